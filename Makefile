@@ -1,0 +1,56 @@
+# lockstrap: build, tests and sign-off.
+#   make           the sequencer's netlist of kit cells (build/ls_seq.spice)
+#   make decode    the main job: the nine codes decoded at typical, as a table
+#   make test      unit tests, then signoff on every configuration in signoff/
+#   make cpu       CPU seconds of one whole-decoder decode at ss_cold
+SHELL := /bin/bash
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+.PHONY: all seq arrays check-arrays unit test signoff decode cpu clean
+
+all: seq check-arrays
+
+seq: build/ls_seq.spice build/ls_seq.vvp
+
+# The kit's cell models (for the clock gate) and the RTL, compiled for
+# ngspice's d_cosim (the decode and margin benches); the kit's models carry
+# the timescale.
+KIT_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+build/ls_seq.vvp: rtl/ls_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ls_seq -o $@ $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v rtl/ls_seq.sv
+
+build/ls_seq.v: rtl/ls_seq.sv tools/ls_seq.ys
+	@mkdir -p build
+	yosys -q -s tools/ls_seq.ys
+
+build/ls_seq.spice: build/ls_seq.v tools/seq2spice.py
+	$(PYTHON) tools/seq2spice.py build/ls_seq.v > build/ls_seq.spice.tmp
+	mv build/ls_seq.spice.tmp build/ls_seq.spice
+
+# The arrays are generated from the weight table and committed: rewrite them
+# with `make arrays`; the build only checks that they match the table.
+arrays:
+	$(PYTHON) tools/arrays.py
+
+check-arrays:
+	$(PYTHON) tools/arrays.py --check
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+test: unit signoff
+
+decode: all
+	$(PYTHON) tools/decode_table.py
+
+cpu: all
+	$(PYTHON) tools/cpu_decode.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""lockstrap's model: the weight table (weights.py) and what is derived from it."""

@@ -1,0 +1,60 @@
+# Estimated wire loads of the capacitor arrays
+
+The kit's `sky130_fd_pr__cap_mim_m3_1` model is the plate capacitance and its
+series resistance only; it has no capacitance to substrate. Until an array is
+drawn and extracted, each generated array (`ip/arrays/ls_arr_<stage>.spice`,
+written by `tools/arrays.py`) carries estimated wire loads as plain capacitors
+named `cw_*`. This note is the one place where they are explained; the
+figures are computed in `tools/arrays.py` from the constants named here.
+
+## Figures used
+
+Capacitance to substrate, Magic's `sky130A.tech` (`$PDK_ROOT/sky130A/libs.tech/magic/`),
+extract style ngspice, nominal variant:
+
+| layer | area | perimeter (per um of edge) |
+|---|---|---|
+| metal3 | 12.37 aF/um2 | 40.99 aF/um |
+| metal4 | 8.42 aF/um2 | 36.68 aF/um |
+
+The same file's low- and high-capacitance variants give metal3 10.2 / 16.3 aF/um2
+and 36.05 / 47.38 aF/um, metal4 7.28 / 10.7 aF/um2 and 32.39 / 42.40 aF/um. The
+estimate uses the nominal figures at every corner; the geometry below is a
+larger uncertainty than the corner spread.
+
+## Assumed geometry (not drawn yet)
+
+- Unit: capm drawn 2 x 2 um. Its bottom plate is metal3 enclosing the capm by
+  0.14 um (the tech file's capm.3): 2.28 x 2.28 um, 5.20 um2, 9.12 um of edge.
+- Each unit has its own metal3 plate (units of different lines sit side by
+  side in a common-centroid array). Pitch 3.5 um: 2.0 um capm + 0.14 um
+  enclosure + 1.34 um, the spacing of capm to unrelated metal3 that the tech
+  file checks as capm.11.
+- Each bottom plate reaches its line through a metal3 strap 0.3 um wide and one
+  pitch (3.5 um) long.
+- The FG (top plates, through via3) is a metal4 strap 0.5 um wide, one pitch
+  long per unit, plus a 20 um metal4 feed from the array to the inverter's gate
+  and its reset switch.
+- A wire counts its area and both long edges; plate edges count in full. Fringe
+  shielding between neighbouring plates is ignored, so the edge terms are an
+  upper estimate.
+
+## Resulting loads
+
+- Bottom plate, per unit: plate 5.20 x 12.37 + 9.12 x 40.99 = 438 aF; strap
+  1.05 x 12.37 + 7.0 x 40.99 = 300 aF; 738 aF a unit. Each array puts
+  `n x 738 aF` from each of its input lines to VSS (`cw_a_l`, `cw_d_u175`, ...).
+  Every line is shared with other arrays or with its driver, so the load goes
+  to VSS from that line; each array carries the part of its own units, and a
+  line's total is the sum over the arrays on it (pin A: 40 units, 29.5 fF; pin
+  B: 28 units, 20.7 fF). Ballast bottom plates sit on VSS, so their load is
+  not written.
+- FG, per array: 271.5 aF a unit (0.5 x 3.5 x 8.42 + 7.0 x 36.68) plus 1551 aF
+  of feed (0.5 x 20 x 8.42 + 40 x 36.68), to VSS (`cw_fg`): 3.18 fF for EA
+  (6 units) up to 6.71 fF for MAG0 (19 units), 3.1 % to 5.8 % of the unit sum
+  at 9.2 fF a unit. Over the array the metal4 faces the metal3 plates rather
+  than the substrate; that coupling is lumped to VSS here, where it only
+  attenuates the FG step (a load to an input line would add a weight).
+
+These loads leave a block once it is drawn: its extracted netlist replaces
+them (lockstrap architecture, section 8, for the LSB path).
