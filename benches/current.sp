@@ -23,7 +23,7 @@ foreach a 0 1 2
     alterparam ia = $a
     alterparam ib = $b
     reset
-    tran 1n 2.05u
+    tran 5n 2.05u
     let h = 0.5 * v(vdd)[0]
     meas tran t_st when v(start)=$&h rise=1
     meas tran t_lat when v(xdut.xcore.lat)=$&h fall=1

@@ -25,7 +25,7 @@ foreach a 0 1 2
     alterparam ia = $a
     alterparam ib = $b
     reset
-    tran 1n 3.5u
+    tran 5n 3.5u
     meas tran q_valid find v(valid) at=2.5u
     meas tran q_vdd avg i(vdd) from=2.5u to=3.5u
     meas tran q_pa avg i(va) from=2.5u to=3.5u

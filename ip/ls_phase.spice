@@ -29,20 +29,22 @@ xcp ev_i CP CN VDD VSS ls_phase_pair
 .ends ls_phase
 
 * One matched pair of drivers. Loads are 50..250 fF of gates and wiring; the
-* last stages (n 1 um, p 2 um at L = 0.15 um) give edges of a few ns at
-* ss_cold, short against the 50 ns clock. Standard-Vt devices: these cells
-* stay powered in idle, where their leakage counts against 2 uA at ff_hot.
+* last stages (n 1/0.15, p 2/0.25 um) give edges of a few ns at ss_cold, short
+* against the 50 ns clock. Standard-Vt devices: these cells stay powered in
+* idle, where their leakage counts against 2 uA at ff_hot; a standard pfet
+* leaks about 0.2 uA/um off at ff_hot at L = 0.15 um and 35 pA/um at 0.25 um,
+* so every pfet is 0.25 um long.
 .subckt ls_phase_pair IN T C VDD VSS
 * true path, first inverter (small: it only loads the second)
 xa_n m IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xa_p m IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_p m IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * true path, output inverter
 xb_n T m VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb_p T m VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb_p T m VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * complement path: always-on TG, its delay close to that of xa
 xt_n IN VDD k VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xt_p IN VSS k VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt_p IN VSS k VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * complement path, output inverter, as xb
 xc_n C k VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc_p C k VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_p C k VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ls_phase_pair

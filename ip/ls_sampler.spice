@@ -18,15 +18,16 @@
 *   with BUS at VSS, so the p side is 2 um long (about 10 nA a sampler).
 * - nfet_01v8_lvt at L = 0.5 um leaks about 0.2 nA/um at ff_hot.
 * - return and idle switches pass a rail with full gate drive, so standard-Vt
-*   devices (low leakage) at minimum length: Ron about 2 kOhm at ss_cold,
-*   Ron * Cbus about 1 ns.
+*   devices (low leakage): Ron about 2 kOhm at ss_cold, Ron * Cbus about 1 ns.
+*   The return pfet of an H bus has VDD across it in idle (bus at VSS): at
+*   L = 0.15 um it would leak about 0.4 uA at ff_hot, so it is 0.25 um long.
 .subckt ls_sampler PIN BUS SMP SMPB RET RETB RELB RAIL VDD VSS
 * sampling transmission gate, lvt on both sides (R7)
 xms_n PIN SMP BUS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms_p PIN SMPB BUS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * return switch to the bus's rail in EV: a TG so that one cell serves both rails
 xmr_n BUS RET RAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr_p BUS RETB RAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr_p BUS RETB RAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * idle clamp: BUS at VSS while the decoder sleeps (released one cycle before SMP, R6)
 xmi BUS RELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends ls_sampler

@@ -1,0 +1,139 @@
+Design review of lockstrap
+==========================
+
+The plan (lockstrap architecture) was reviewed before design work by readers
+who had only the specification and the plan; their findings R1 to R8 were
+folded into the plan. A second reading of the plan gave cases 1 to 5 below.
+This table keeps, for each, the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Figures are from the
+schematic and name their run; the sign-off run is ``signoff run
+signoff/lockstrap.toml`` (its table is in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Idle at ff, 1.98 V, 125 C with CLK running: every flop of the
+       sequencer clocked, about 0.49 uA a flop, 6.4 uA for 13 flops against
+       2 uA.
+     - fatal
+     - A START edge sets a run flag (req xor ack) asynchronously; only the
+       kit clock gate sky130_fd_sc_hd__dlclkp_1 sees CLK in idle. The
+       sequencer has 13 flops, not the planned 8: each of the six phase
+       outputs is its own flop (registered, glitch-free), the 26-cycle AZ
+       wait needs a 5-bit count while the outputs stand still, and the
+       one-decode-per-edge handshake needs req and ack. None is clocked in
+       idle; the sequencer alone idles at 279 nA at ff_hot with CLK running
+       (tests/seq/ls_seq_iq_ff.spice).
+     - row quiescent (ff_hot, CLK running, START held high, sequencer as kit
+       cells)
+   * - R2
+     - ss, 1.62 V, -40 C: a standard-Vt long-channel inverter sits below
+       threshold at its trip point; auto-zero too slow, standard reset switch
+       off.
+     - serious
+     - Inverter core nfet_01v8_lvt and pfet_01v8_lvt 0.42/0.5 um, sized from
+       gm/ID tables simulated at ss_cold (doc/gmid_ss_cold.csv, .png, made by
+       tools/gmid/). The reset TG's n side is lvt; its p side is a standard
+       pfet, since an lvt one leaks into FG at ff_hot (doc/failures.md).
+     - rows az_startup and az_stability at every corner
+   * - R3
+     - Code +4 at tt: stages whose pins only fall swing their FG below VSS
+       with a low trip point.
+     - minor
+     - Trip near 0.44 VDD with the lvt pair; ballast units to VSS as planned
+       (U025 4, U175 3, SGN 1, EA 1).
+     - rows fg_low and fg_high (margin bench, every corner)
+   * - R4
+     - Power-down after code +4: buses return to VSS under floating gates,
+       FG to about -0.8 V.
+     - serious
+     - Idle: AZ closed and the inverter output clamped to VSS. End of a
+       decode: LAT off, AZ on, EV off, buses to VSS, EN off, each on its own
+       edge.
+     - rows fg_low and fg_high, over EV and power-down
+   * - R5
+     - tt, MAG0 at A+B = +-1: the switching output pulls FG back by about
+       7.6 mV; the model had no such term.
+     - serious
+     - Budgeted; L = 0.5 um, which block runs found better than longer L at
+       a fixed width (1.5 mV rising, 1.4 mV falling at ss_cold, 2.4 and
+       1.9 mV at tt on U075's array). The model that takes it from block runs
+       is not written yet.
+     - row model_agreement (pending)
+   * - R6
+     - ss_cold at cap high: the pin's kick from a VSS-held bus settles in
+       about 1.3 us; REL and SMP on one edge would drain the pin.
+     - minor
+     - AZ 26 cycles; REL one cycle before SMP; the sampler adds about 3 ns
+       to the pin's own 100 kOhm time constant.
+     - rows margin and latch_time
+   * - R7
+     - ss_cold, mid 0.52 VDD: the sampler's lvt devices have 30 to 40 mV of
+       overdrive.
+     - serious
+     - Sampler TG of nfet_01v8_lvt 4/0.5 and pfet_01v8_lvt 2/2: about
+       5 kOhm at 0.52 VDD at ss_cold (operating-point run), Ron * Cbus near
+       3 ns against the 30 ns budget.
+     - row decode at ss_cold with mid 0.52
+   * - R8
+     - CPU: about 850 whole-decoder decodes a CI run at 30 to 60 s each.
+     - serious
+     - Measured 28 s a decode at tt with the sequencer as kit cells. The
+       plan's fallbacks, in order: sixteen decodes a run, only floating gates
+       and phases saved, KLU; then the RTL sequencer by d_cosim in the decode
+       and margin benches (4.2 s a decode).
+     - ``make cpu``; CI wall time in the README
+   * - 1
+     - An asynchronous START can give the clock gate a runt first pulse;
+       some flops take it and others miss it, so EN stays off while the
+       counter runs and a wrong code is latched with VALID.
+     - serious
+     - Fixed another way than suggested: on the first gated edge after wake
+       only the wake flop (en) can change; every other flop has D = Q until
+       en is set, so a runt pulse either sets en or changes nothing, and a
+       metastable en has a whole clock period to resolve before any flop
+       reads it. No synchroniser, no extra cycles.
+     - tests/seq/tb_ls_seq.sv (a forced 2 ns pulse on the gated clock in
+       idle changes only en, and the decode that follows is right), on the
+       RTL and on the Yosys netlist; the logic bench row is pending
+   * - 2
+     - No bench checks that the code survives power-down, or that a decode
+       overwrites an earlier code; a weak latch may pass from a lucky start.
+     - serious
+     - The decode bench runs its nine decodes back to back in one transient,
+       in an order with two complementary pairs (1100/0011, 1011/0100), so
+       every latch flips both ways, and reads each code after EN is off and
+       VALID is on, just before the next START.
+     - row decode at every corner (and decode_typ)
+   * - 3
+     - START held high (a power-good signal) keeps run set: decodes repeat or
+       every flop stays clocked, far over 2 uA.
+     - serious
+     - One decode per rising edge of START: the edge toggles a request flop
+       (D = not ack), run = req xor ack, ack := req at the end; edges during a
+       decode are ignored. Stated at the port of lockstrap and ls_seq.
+     - row quiescent (START held high through the idle window);
+       tests/seq/tb_ls_seq.sv
+   * - 4
+     - VALID is never cleared, so a second decode shows the old code as
+       valid, and then changing bits with VALID high.
+     - serious
+     - VALID = seen and not run: it falls as soon as a START edge is
+       accepted and rises only after the new code is latched and EN is off.
+     - row valid_clear (decode bench, every corner); tests/seq/tb_ls_seq.sv
+   * - 5
+     - The quiescent figure leaves out leakage from a strap through an off
+       sampler into a bus held at VSS.
+     - serious
+     - iq_ua adds the current that a strap at VDD or mid-level delivers into
+       its pin to the VDD source's; the sampler's lvt pfet is 2 um long
+       (about 10 nA a sampler at ff_hot), a line of its own in the idle
+       budget of the README.
+     - row quiescent

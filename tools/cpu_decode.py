@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""CPU seconds of one whole-decoder decode at ss_cold (ss, 1.62 V, -40 C).
+
+Runs one decode (pins at supply and mid, 2.3 us: wake, AZ, EV, LAT and
+power-down) twice in ngspice, single-threaded: with the sequencer as kit
+cells (benches/fixture.inc, as the timing, current and quiescent benches
+run it) and as RTL by d_cosim (benches/fixture_cosim.inc, as the decode and
+margin benches run it). Prints the transient analysis time of each, which
+leaves out the kit's 12 s model load that signoff avoids.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def deck(fixture):
+    return f"""* one decode at ss_cold, CPU time
+.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include {CELLS}
+.temp -40
+.option klu
+.param vdd=1.62 mid=0.52
+.include {ROOT}/benches/{fixture}
+va sa 0 {{vdd}}
+vb sb 0 {{mid*vdd}}
+vst sts 0 pwl(0 0 137n 0 139n {{vdd}})
+.control
+save v(valid)
+tran 1n 2.3u
+rusage trantime
+.endc
+.end
+"""
+
+
+def main():
+    folder = ROOT / "build" / "cpu"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    for name, fixture in (("kit cells", "fixture.inc"), ("RTL by d_cosim", "fixture_cosim.inc")):
+        text = deck(fixture)
+        path = folder / f"{fixture.split('.')[0]}.sp"
+        path.write_text(text)
+        # fixture_cosim.inc names the compiled RTL by $ROOT, which signoff fills in
+        inc = folder / fixture
+        inc.write_text((ROOT / "benches" / fixture).read_text().replace("$ROOT", str(ROOT))
+                       .replace(".include board.inc", f".include {ROOT}/benches/board.inc")
+                       .replace(".include ../ip/", f".include {ROOT}/ip/"))
+        path.write_text(text.replace(f"{ROOT}/benches/{fixture}", str(inc)))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        found = re.search(r"Transient analysis time = (\S+)", done.stdout)
+        if done.returncode != 0 or not found:
+            sys.exit(f"cpu_decode: ngspice failed for the {name} sequencer; see {path}\n{done.stdout[-2000:]}")
+        print(f"one decode at ss_cold, sequencer as {name}: {float(found[1]):.1f} s CPU (transient analysis)")
+
+
+if __name__ == "__main__":
+    main()

@@ -58,3 +58,21 @@ larger uncertainty than the corner spread.
 
 These loads leave a block once it is drawn: its extracted netlist replaces
 them (lockstrap architecture, section 8, for the LSB path).
+
+## Loads between the blocks (ls_core, ls_lsb_path)
+
+Capacitors named `cw_` to VSS in ip/ls_core.spice and ip/ls_lsb_path.spice,
+from the same tech-file figures, for routes whose lengths are assumed from a
+floorplan of nine stages side by side, about 300 um wide:
+
+- Plate buses A_L A_H B_L B_H (`cw_pal` ...): about 300 um of metal2, 0.3 um
+  wide, from the samplers across the arrays: 0.3 x 300 x 17.5 aF + 600 x
+  37.76 aF = 24 fF, taken as 30 fF a bus. The bottom plates on each bus are in
+  the arrays' own loads above.
+- Phase lines EN ENB RELB SMP SMPB AZ AZB EV EVB LAT LATB CP CN (`cw_en` ...):
+  about 400 um of metal1, 0.17 um wide, across the nine stages: 0.17 x 400 x
+  25.78 aF + 800 x 40.57 aF = 34 fF, taken as 35 fF a line.
+- Pre-stage decision lines D_EA DB_U025 D_U075 DB_U125 D_U175 (`cw_dea` ...):
+  about 100 um of metal2 each, 8 fF; D_U175 runs both inside the LSB path and
+  out to MAG2 and MAG1, so it carries 8 fF in each.
+- Main-stage outputs to the latches (`cw_qsgn` ...): 5 fF each.

@@ -1,0 +1,103 @@
+# lockstrap
+
+lockstrap is a configuration-pin decoder for a SKY130 power-management chip.
+It reads two three-level strap pins, A and B (each at ground, mid-supply
+0.48..0.52 VDD from a divider, or supply; driven through up to 100 kOhm with
+2 pF of board and pad capacitance), and latches one of nine output-voltage
+settings as a sign bit and three magnitude bits: v = 3A + B in -4..+4, out as
+SGN MAG2 MAG1 MAG0 (-4 -> 1100, -1 -> 1001, 0 -> 0000, +4 -> 0100). It covers
+1.62 to 1.98 V and -40 to 125 C.
+
+The decisions are made by auto-zeroed multiple-input floating-gate inverters,
+the balanced-ternary-to-binary converter of "Ternary to binary converter
+design in CMOS using multiple input floating gate MOSFETs" (M.S. thesis,
+Louisiana State University, 2009) carried to unbalanced levels and 1.8 V
+devices: each floating gate is reset to its own inverter's trip point before
+every decode, so the trip point's spread over process cancels, and every
+decision is ratiometric in VDD. Weights are cap_mim_m3_1 unit capacitors; a
+SystemVerilog sequencer runs reset, evaluate, latch and power-down.
+
+## Block diagram
+
+```
+            +-- ls_sampler --> A_L bus --+        pre-input stages            main stages
+ PA --------+                            |      +--------------------+      +-------------+
+            +-- ls_sampler --> A_H bus --+      | EA    (A >= 0)     |--D-->| MAG1        |--+
+                                         +----->| U025  (A+B >= -1)  |--DB->|             |  |
+            +-- ls_sampler --> B_L bus --+      +--------------------+      | SGN  MAG2   |--+--> ls_latch x4 --> SGN MAG2 MAG1 MAG0
+ PB --------+                            |      | ls_lsb_path:       |      |             |  |
+            +-- ls_sampler --> B_H bus --+----->|  U075 U125 U175 ---|--D-->| (MAG0 here) |--+
+                                                |  and MAG0          |      +-------------+
+                                                +--------------------+
+ CLK RST_N START --> ls_seq (rtl/ls_seq.sv, as sky130_fd_sc_hd cells) --> ls_phase (switch drivers) --> every switch gate, VALID
+```
+
+Each stage is ls_fginv_pre or ls_fginv_main with its array ls_arr_STAGE
+(ip/arrays/, generated from the weight table in model/weights.py by
+tools/arrays.py). Plan, weights and sequence: see doc/design_review.rst for
+the review of the plan and the fixes that came of it.
+
+| block | file | what it is |
+|---|---|---|
+| ls_sampler | ip/ls_sampler.spice | lvt transmission gate pin to plate bus, return switch to the bus's rail, idle clamp |
+| ls_fginv_pre, ls_fginv_main | ip/ls_fginv_*.spice | lvt long-channel inverter, reset TG, power gating, idle clamp, gated outputs |
+| ls_arr_STAGE | ip/arrays/*.spice | one cap_mim_m3_1 2x2 um a unit, generated |
+| ls_latch | ip/ls_latch.spice | static latch, loaded only while LAT, holds the code through power-down |
+| ls_phase | ip/ls_phase.spice | matched true/complement drivers of every phase line |
+| ls_lsb_path | ip/ls_lsb_path.spice | MAG0 with U075, U125, U175: the finest decision (78 mV ideal) |
+| ls_core, lockstrap | ip/ls_core.spice, ip/lockstrap.spice | the decoder; lockstrap adds the sequencer's kit-cell netlist |
+| ls_seq | rtl/ls_seq.sv | sequencer: one decode per rising edge of START, VALID, clock gated in idle |
+
+Ports of lockstrap: VDD VSS PA PB CLK (20 MHz) RST_N START SGN MAG2 MAG1 MAG0
+VALID. A rising edge of START starts one decode; edges during a decode are
+ignored, and START may stay high. VALID falls when a START edge is accepted
+and rises once the new code is latched and the decoder is powered down; the
+code holds until the next decode latches.
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+On a fresh machine of this kind (Debian with the SKY130 kit under $PDK_ROOT,
+ngspice, Yosys, Icarus and signoff on PATH):
+
+    make decode     # the main job: the nine codes decoded at typical, printed as a table
+    make test       # unit tests, then signoff run on each configuration in signoff/
+
+`.ci/run` installs what the project uses and runs `make test`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on these machines
+(`signoff help`). It runs the project's benches at the corners of the locked
+limits (tt; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_hot: ff, 1.98 V,
+125 C, res and cap low), with 40 fixed-seed mismatch samples for the margin,
+and judges every row. Its last line is the verdict: only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that all that failed stands in
+signoff/pending, the list of open items, which CI prints.
+
+## Benches and CPU
+
+Plain ngspice decks in benches/; figures print as BENCH.NAME. The decode and
+margin benches run all their decodes back to back in one transient. With the
+sequencer as kit cells a decode cost 28 s at tt and one at ss_cold costs
+CPU_CELLS s (`make cpu`, transient analysis only). The margin row alone (40
+samples of sixteen decodes) would then take about 40 minutes on 8 cores,
+more than the 15 minutes that the plan allows it, so the plan's fallbacks
+stand, in its order (lockstrap architecture, section 6): sixteen decodes a
+run, only the floating gates and phases saved, KLU for transients; then the
+decode and margin benches run rtl/ls_seq.sv by ngspice's d_cosim (Icarus) into
+the same transistor phase drivers, CPU_COSIM s a decode at ss_cold. The timing,
+current and quiescent benches keep the sequencer as kit cells, so their
+supply currents include it.
+
+CI_TIME
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, a row for each finding.
+- doc/failures.md: design failures met, with cause and fix.
+- doc/wire_loads.md: how the estimated wire loads on the schematic were estimated.
+- doc/gmid_ss_cold.csv, doc/gmid_ss_cold.png: gm/ID of the lvt devices at ss_cold (tools/gmid/).
