@@ -56,7 +56,34 @@ code holds until the next decode latches.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (estimated wire loads and junction areas,
+no drawn layout yet), made by `signoff run signoff/lockstrap.toml` on
+2026-12-24 at 05:05 UTC (SIGNOFF OPEN: every row built is met, the open items
+are the rows whose parts come later; 24 min 47 s on 8 cores). Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
+1.98 V, 125 C, res and cap low).
+
+| row | limit | figure | where (worst) | over the corners run | netlist | status |
+|---|---|---|---|---|---|---|
+| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 | tt | 9 | schematic, RTL sequencer by d_cosim | met |
+| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 | every corner | 9 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 72.3 mV | ss_cold | mean 73.8 mV, sigma 0.5 mV (stage MAG0) | schematic, RTL sequencer by d_cosim | met |
+| margin_stretch (gates nothing) | >= 60 mV | 72.3 mV | ss_cold | as above | schematic | met |
+| latch_time: START to a correct latched code | <= 2 us | 1.850 us | ss_cold, -40 C | 1.849 us at 125 C | schematic, sequencer as kit cells | met |
+| avg_current: START to latch, worst of nine codes | <= 400 uA | 70.8 uA | tt | 68.9..70.8 uA over the codes | schematic, sequencer as kit cells | met |
+| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.861 uA | ff_hot (both straps at VDD) | 0.832..0.861 uA over the codes | schematic, sequencer as kit cells | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 88.6 deg | ss_cold (EA) | 89.3 tt, 89.9 ff_hot | schematic | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 40.7 ns | ss_cold (MAG0 from VSS) | 19.3 tt, 12.8 ff_hot | schematic | met |
+| model_agreement | <= 10 mV | - | - | - | model not written yet | open |
+| logic_bench, logic_reset | 0 | - | - | - | bench not written yet | open |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | - | - | - | flow script not written yet | open |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.128 V | ss_cold | -0.124 tt, -0.101 ff_hot | schematic | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | -0.013 V | ss_cold | -0.026 tt, -0.034 ff_hot | schematic | met |
+| valid_clear (own): VALID low after each later START | >= 8 | 8 | every corner | 8 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
+
+The planted fault (tests/faults/mag1_ea_polarity.patch: MAG1's array on EA's
+complement line) turns decode_typ from met to missed in signoff's faults
+check. Open items: signoff/pending.
 
 ## Two commands
 
@@ -83,13 +110,13 @@ signoff/pending, the list of open items, which CI prints.
 Plain ngspice decks in benches/; figures print as BENCH.NAME. The decode and
 margin benches run all their decodes back to back in one transient. With the
 sequencer as kit cells a decode cost 28 s at tt and one at ss_cold costs
-CPU_CELLS s (`make cpu`, transient analysis only). The margin row alone (40
+84.8 s (`make cpu`, transient analysis only). The margin row alone (40
 samples of sixteen decodes) would then take about 40 minutes on 8 cores,
 more than the 15 minutes that the plan allows it, so the plan's fallbacks
 stand, in its order (lockstrap architecture, section 6): sixteen decodes a
 run, only the floating gates and phases saved, KLU for transients; then the
 decode and margin benches run rtl/ls_seq.sv by ngspice's d_cosim (Icarus) into
-the same transistor phase drivers, CPU_COSIM s a decode at ss_cold. The timing,
+the same transistor phase drivers, 5.0 s a decode at ss_cold. The timing,
 current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
