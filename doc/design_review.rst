@@ -1,9 +1,11 @@
 Design review of lockstrap
 ==========================
 
-The plan (lockstrap architecture) was reviewed before design work by readers
-who had only the specification and the plan; their findings R1 to R8 were
-folded into the plan. A second reading of the plan gave cases 1 to 5 below.
+Findings R1 to R8 come from the design review of the plan (lockstrap
+architecture), held before design work, in which each reading had only the
+specification and the plan; they were folded into the plan. Cases 1 to 5 come
+from a second reading of the plan, in which nothing was simulated; each was
+then run or built here as the table says.
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run

@@ -69,12 +69,12 @@ class Table(unittest.TestCase):
                                  f"{s.name} at {xa} {xb}")
 
     def test_f_from_plate_steps(self):
-        # U075 by hand: B on H gives +4 (FG), CN -1, A on L -4 xA: theta = 3.
+        # U075 worked out from its plate steps: B on H gives +4 (FG), CN -1, A on L -4 xA: theta = 3.
         s = w.stage("U075")
         for _, _, xa, xb in w.pin_states():
             dv = -4 * xa + 4 * (1 - xb) - 1
             self.assertAlmostEqual(w.f_of(s, {"A": xa, "B": xb}, {}), -dv, places=12)
-        # MAG0 by hand at pins (0.52, 1): U075 and U125 decide 1, U175 not.
+        # MAG0 worked out at pins (0.52, 1): U075 and U125 decide 1, U175 not.
         s = w.stage("MAG0")
         d = {"U075": True, "U125": True, "U175": False}
         dv = -4 * 0.52 - 4 * 1 + 1 + 5 - 1

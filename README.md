@@ -11,8 +11,8 @@ SGN MAG2 MAG1 MAG0 (-4 -> 1100, -1 -> 1001, 0 -> 0000, +4 -> 0100). It covers
 The decisions are made by auto-zeroed multiple-input floating-gate inverters,
 the balanced-ternary-to-binary converter of "Ternary to binary converter
 design in CMOS using multiple input floating gate MOSFETs" (M.S. thesis,
-Louisiana State University, 2009) carried to unbalanced levels and 1.8 V
-devices: each floating gate is reset to its own inverter's trip point before
+Louisiana State University, 2009; its chapter 3 and the truth table of its
+section 3.1) carried to unbalanced levels and 1.8 V devices: each floating gate is reset to its own inverter's trip point before
 every decode, so the trip point's spread over process cancels, and every
 decision is ratiometric in VDD. Weights are cap_mim_m3_1 unit capacitors; a
 SystemVerilog sequencer runs reset, evaluate, latch and power-down.
@@ -34,8 +34,8 @@ SystemVerilog sequencer runs reset, evaluate, latch and power-down.
 
 Each stage is ls_fginv_pre or ls_fginv_main with its array ls_arr_STAGE
 (ip/arrays/, generated from the weight table in model/weights.py by
-tools/arrays.py). Plan, weights and sequence: see doc/design_review.rst for
-the review of the plan and the fixes that came of it.
+tools/arrays.py). doc/design_review.rst holds the review of the plan and
+the fixes that came of it.
 
 | block | file | what it is |
 |---|---|---|
@@ -120,7 +120,12 @@ the same transistor phase drivers, 5.0 s a decode at ss_cold. The timing,
 current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
-CI_TIME
+The whole of CI (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
+took 1586 s (26 min) on 2026-12-24, with the same figures as the run in the
+table above (fixed seeds); signoff's own run took about 25 minutes of it,
+about 2 hours of CPU. Its longest single run is the quiescent bench at
+ff_hot: nine decodes with the sequencer as kit cells, about 18 minutes on one
+core. On a machine with 2 cores expect about four times as long.
 
 ## Documents
 

@@ -87,6 +87,6 @@ $isunknown returned true on a concatenation of known outputs
 (`(^{...}) === 1'bx` serves).
 
 ## ngspice traps met
-A parameter named LN clashes with the function ln(); a subcircuit of our own
+A parameter named LN clashes with the function ln(); a subcircuit of the project's own
 with default parameters, loaded with the kit, failed with "Undefined parameter
 [swx_nrds]" (the cells use plain numbers).
