@@ -16,20 +16,13 @@
 * How the loop is broken: it is not cut. FG and OUT (the inverter's output,
 * probed inside the cell as x<stage>.out) are the only two nodes of the
 * loop; two AC runs inject a unit current into every FG (run 1) and into
-* every OUT (run 2), which gives each stage's 2x2 impedance matrix
-* z11 = v(fg)/i_fg, z21 = v(out)/i_fg, z12 = v(fg)/i_out, z22 = v(out)/i_out.
-* Its reciprocal part is the passive feedback from OUT to FG (the reset
-* switch and every overlap and junction between the two nodes), its
-* non-reciprocal part the inverter's transconductance; the loads of both
-* nodes stay where they are. The return ratio of that transconductance,
-* which is the AZ loop's gain with the loop broken at FG and both sides
-* loaded as in the circuit, is
-*   T = z12 (z12 - z21) / (z11 z22 - z12^2)
-* (from Y = Z^-1: T = gm Yf / (Y1 Y2 + Yf (Y1 + Y2)) with Yf = -y12,
-* Y1 = y11 + y12, Y2 = y22 + y12, gm = y21 - y12). T is about gm/gds at
-* low frequency; the phase margin is 180 deg plus its phase where |T|
-* falls through 1.
+* every OUT (run 2), which gives each stage's 2x2 impedance matrix, from
+* which benches/loopgain.inc gives the return ratio T of the inverter's
+* transconductance: the AZ loop's gain with the loop broken at FG and both
+* sides loaded as in the circuit. T is about gm/gds at low frequency; the
+* phase margin is 180 deg plus its phase where |T| falls through 1.
 .param vdd=1.8
+.include loopgain.inc
 
 vdd vdd 0 {vdd}
 vaz az 0 {vdd}
@@ -178,15 +171,15 @@ alter imag1_out ac = 1
 alter imag0_out ac = 1
 ac dec 20 1k 10g
 * T of each stage; mag_ and ph_ are |T| and its continuous phase in degrees
-let t_ea = ac2.v(fg_ea)*(ac2.v(fg_ea) - ac1.v(xea.out))/(ac1.v(fg_ea)*ac2.v(xea.out) - ac2.v(fg_ea)*ac2.v(fg_ea))
-let t_u025 = ac2.v(fg_u025)*(ac2.v(fg_u025) - ac1.v(xu025.out))/(ac1.v(fg_u025)*ac2.v(xu025.out) - ac2.v(fg_u025)*ac2.v(fg_u025))
-let t_u075 = ac2.v(fg_u075)*(ac2.v(fg_u075) - ac1.v(xu075.out))/(ac1.v(fg_u075)*ac2.v(xu075.out) - ac2.v(fg_u075)*ac2.v(fg_u075))
-let t_u125 = ac2.v(fg_u125)*(ac2.v(fg_u125) - ac1.v(xu125.out))/(ac1.v(fg_u125)*ac2.v(xu125.out) - ac2.v(fg_u125)*ac2.v(fg_u125))
-let t_u175 = ac2.v(fg_u175)*(ac2.v(fg_u175) - ac1.v(xu175.out))/(ac1.v(fg_u175)*ac2.v(xu175.out) - ac2.v(fg_u175)*ac2.v(fg_u175))
-let t_sgn = ac2.v(fg_sgn)*(ac2.v(fg_sgn) - ac1.v(xsgn.out))/(ac1.v(fg_sgn)*ac2.v(xsgn.out) - ac2.v(fg_sgn)*ac2.v(fg_sgn))
-let t_mag2 = ac2.v(fg_mag2)*(ac2.v(fg_mag2) - ac1.v(xmag2.out))/(ac1.v(fg_mag2)*ac2.v(xmag2.out) - ac2.v(fg_mag2)*ac2.v(fg_mag2))
-let t_mag1 = ac2.v(fg_mag1)*(ac2.v(fg_mag1) - ac1.v(xmag1.out))/(ac1.v(fg_mag1)*ac2.v(xmag1.out) - ac2.v(fg_mag1)*ac2.v(fg_mag1))
-let t_mag0 = ac2.v(fg_mag0)*(ac2.v(fg_mag0) - ac1.v(xmag0.out))/(ac1.v(fg_mag0)*ac2.v(xmag0.out) - ac2.v(fg_mag0)*ac2.v(fg_mag0))
+let t_ea = loopgain(ac1.v(fg_ea), ac1.v(xea.out), ac2.v(fg_ea), ac2.v(xea.out))
+let t_u025 = loopgain(ac1.v(fg_u025), ac1.v(xu025.out), ac2.v(fg_u025), ac2.v(xu025.out))
+let t_u075 = loopgain(ac1.v(fg_u075), ac1.v(xu075.out), ac2.v(fg_u075), ac2.v(xu075.out))
+let t_u125 = loopgain(ac1.v(fg_u125), ac1.v(xu125.out), ac2.v(fg_u125), ac2.v(xu125.out))
+let t_u175 = loopgain(ac1.v(fg_u175), ac1.v(xu175.out), ac2.v(fg_u175), ac2.v(xu175.out))
+let t_sgn = loopgain(ac1.v(fg_sgn), ac1.v(xsgn.out), ac2.v(fg_sgn), ac2.v(xsgn.out))
+let t_mag2 = loopgain(ac1.v(fg_mag2), ac1.v(xmag2.out), ac2.v(fg_mag2), ac2.v(xmag2.out))
+let t_mag1 = loopgain(ac1.v(fg_mag1), ac1.v(xmag1.out), ac2.v(fg_mag1), ac2.v(xmag1.out))
+let t_mag0 = loopgain(ac1.v(fg_mag0), ac1.v(xmag0.out), ac2.v(fg_mag0), ac2.v(xmag0.out))
 let mag_ea = mag(t_ea)
 let mag_u025 = mag(t_u025)
 let mag_u075 = mag(t_u075)
