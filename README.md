@@ -121,7 +121,7 @@ current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
 The whole of CI (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
-took 1586 s (26 min) on 2026-12-24, with the same figures as the run in the
+took 1374 s (23 min) on 2026-12-24 on the tree as committed, with the same figures as the run in the
 table above (fixed seeds); signoff's own run took about 25 minutes of it,
 about 2 hours of CPU. Its longest single run is the quiescent bench at
 ff_hot: nine decodes with the sequencer as kit cells, about 18 minutes on one
