@@ -1,21 +1,22 @@
-# lockstrap: build, tests and sign-off.
-#   make           the sequencer's netlist of kit cells (build/ls_seq.spice)
-#   make decode    the main job: the nine codes decoded at typical, as a table
-#   make test      unit tests, then signoff on every configuration in signoff/
-#   make cpu       CPU seconds of one whole-decoder decode at ss_cold
+# ==============================================================================
+# Makefile: build, tests and sign-off of lockstrap
+# ==============================================================================
+#   make           sequencer netlist of kit cells
+#   make decode    nine codes at typical, a table
+#   make test      unit tests, then signoff
+#   make cpu       CPU seconds of one decode
+#   make crossings the short benches at the crossing corners: doc/crossings.md
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq arrays check-arrays unit test signoff decode cpu clean
+.PHONY: all seq arrays check-arrays unit test signoff decode cpu crossings clean
 
 all: seq check-arrays
 
 seq: build/ls_seq.spice build/ls_seq.vvp
 
-# The kit's cell models (for the clock gate) and the RTL, compiled for
-# ngspice's d_cosim (the decode and margin benches); the kit's models carry
-# the timescale.
+# RTL for d_cosim; kit models give the timescale
 KIT_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/ls_seq.vvp: rtl/ls_seq.sv
 	@mkdir -p build
@@ -29,8 +30,7 @@ build/ls_seq.spice: build/ls_seq.v tools/seq2spice.py
 	$(PYTHON) tools/seq2spice.py build/ls_seq.v > build/ls_seq.spice.tmp
 	mv build/ls_seq.spice.tmp build/ls_seq.spice
 
-# The arrays are generated from the weight table and committed: rewrite them
-# with `make arrays`; the build only checks that they match the table.
+# arrays: generated, committed, checked
 arrays:
 	$(PYTHON) tools/arrays.py
 
@@ -51,6 +51,11 @@ decode: all
 
 cpu: all
 	$(PYTHON) tools/cpu_decode.py
+
+# Outside CI: each short bench once at each crossing corner
+# (crossings/crossings.toml), four runs at a time, into build/crossings/.
+crossings: all
+	$(PYTHON) tools/crossings.py run
 
 clean:
 	rm -rf build

@@ -1,34 +1,32 @@
-* lockstrap decode: the nine pin combinations in one continuous run
-* Pins at 0, {mid} or 1 of VDD through {rsrc} and 2 pF; CLK 20 MHz; START
-* rises every 3 us (137 ns, 3.137 us, ...). The straps change 1.9 us after
-* each START, once the code is latched, and settle for ten time constants
-* before the next auto-zero ends. The order -4 +3 -3 +4 0 -1 +2 -2 +1 holds two
-* complementary pairs (1100/0011, 1011/0100): every latch must flip both ways,
-* and each code must survive its power-down, since it is read 2.9 us after its
-* START, after EN has fallen and VALID has risen (about 2.2 us) and just
-* before the next START. The sequencer is the RTL by d_cosim (fixture_cosim.inc).
-* Prints correct (codes right of nine, VALID high when read) and valid_clear
-* (of eight: VALID low 100 ns after each later START edge).
+* ==============================================================================
+* decode: the nine pin combinations in one run
+* ==============================================================================
 .param vdd=1.8 mid=0.5
 .include fixture_cosim.inc
-* pin levels of the nine decodes, A: 0 1 0 1 m m 1 0 m, B: 0 m m 1 m 0 0 1 1
+
+* ---- straps and START --------------------------------------------------------
+* A: 0 1 0 1 m m 1 0 m
+* B: 0 m m 1 m 0 0 1 1
 va sa 0 pwl(0 0 2.037u 0 2.047u {vdd} 5.037u {vdd} 5.047u 0 8.037u 0 8.047u {vdd}
 + 11.037u {vdd} 11.047u {mid*vdd} 14.037u {mid*vdd} 14.047u {mid*vdd} 17.037u {mid*vdd}
 + 17.047u {vdd} 20.037u {vdd} 20.047u 0 23.037u 0 23.047u {mid*vdd})
 vb sb 0 pwl(0 0 2.037u 0 2.047u {mid*vdd} 5.037u {mid*vdd} 5.047u {mid*vdd}
 + 8.037u {mid*vdd} 8.047u {vdd} 11.037u {vdd} 11.047u {mid*vdd} 14.037u {mid*vdd}
 + 14.047u 0 17.037u 0 17.047u 0 20.037u 0 20.047u {vdd})
+* START every 3 us
 vst sts 0 pulse(0 {vdd} 137n 2n 2n 1u 3u)
 
 .control
+* ---- one run, nine decodes ---------------------------------------------------
 save v(valid) v(sgn) v(mag2) v(mag1) v(mag0) v(vdd)
 tran 1n 27.1u
 let h = 0.5 * v(vdd)[0]
-* expected SGN MAG2 MAG1 MAG0 of v = -4 +3 -3 +4 0 -1 +2 -2 +1
+* ---- expected code, v = -4 +3 -3 +4 0 -1 +2 -2 +1 ----------------------------
 set es = ( 1 0 1 0 0 1 0 1 0 )
 set e2 = ( 1 0 0 1 0 0 0 0 0 )
 set e1 = ( 0 1 1 0 0 0 1 1 0 )
 set e0 = ( 0 1 1 0 0 1 0 0 1 )
+* ---- codes read just before the next START -----------------------------------
 set nok = 0
 set nvc = 0
 set k = 1
@@ -45,6 +43,7 @@ foreach tr 3.037u 6.037u 9.037u 12.037u 15.037u 18.037u 21.037u 24.037u 27.037u
   let kk = $k + 1
   set k = "$&kk"
 end
+* ---- VALID low 100 ns after START --------------------------------------------
 foreach tc 3.237u 6.237u 9.237u 12.237u 15.237u 18.237u 21.237u 24.237u
   meas tran c_valid find v(valid) at=$tc
   let n = $nvc + (c_valid lt h)

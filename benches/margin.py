@@ -1,29 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the margin bench: floating-gate margins of the sixteen pin states.
-
-Reads $SIGNOFF_DIR/fg.data, one continuous run of sixteen decodes in the order
-of model.weights.pin_states() (ia outer, ib inner; ia, ib = 0..3 index the pin
-levels 0, 0.48, 0.52, 1 VDD of pins A and B), written by ngspice `wrdata`
-under `set wr_singlescale` and `set wr_vecnames`: a header of names, then rows.
-Columns, found by name (`az` or `v(az)`): time en az ev lat fg_<stage>. VDD is
-$SIGNOFF_VDD. The run is cut into decodes at the rising edges of en through
-0.5 VDD (the decoder wakes); there must be exactly sixteen.
-
-For each decode and stage:
-  t_az   first fall of az through 0.9 VDD (the reset switch starts to open;
-         FG there is the auto-zeroed trip point)
-  t_lat  first fall of lat through 0.5 VDD after its first rise (latch closes)
-  margin s * (FG(t_az) - FG(t_lat)), s = +1 where the stage's expected f > 0
-         (its FG must fall), -1 where f < 0 (model/weights.py); in mV,
-         negative when the stage decides wrong. Linear interpolation.
-FG range: lowest and highest FG of any stage from the first rise of ev through
-0.5 VDD to the next wake (EV and power-down); a decode must reach past ev's
-fall after LAT (the start of power-down).
-
-Prints worst_mv, worst_<stage>_mv, fg_min_v, fg_max_v, fg_over_vdd_v as
-'name = number', and 'worst at stage S, pins ia ib'. On any fault of the input
-it prints only a message naming the file (and the decode) to stderr and exits 1.
-"""
+# ==============================================================================
+# margin.py: floating-gate margins of the sixteen pin states
+# ==============================================================================
 
 import math
 import os
@@ -34,13 +12,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import weights  # noqa: E402
 
-AZ_LEVEL = 0.9     # of VDD: az falling, the reset switch starts to open
-LAT_LEVEL = 0.5    # of VDD: lat falling, the latch closes
-EV_LEVEL = 0.5     # of VDD: ev rising, start of the FG range window
-PHASES = ("en", "az", "ev", "lat")
-EN_LEVEL = 0.5     # of VDD: en rising, the decoder wakes: a decode starts
+# ------------------------------------------------------------------------------
+# Levels and columns
+# ------------------------------------------------------------------------------
+AZ_LEVEL  = 0.9    # of VDD: az falls, reset switch opens
+LAT_LEVEL = 0.5    # of VDD: lat falls, latch closes
+EV_LEVEL  = 0.5    # of VDD: ev rises, FG range opens
+EN_LEVEL  = 0.5    # of VDD: en rises, a decode starts
+PHASES    = ("en", "az", "ev", "lat")
+FGS       = tuple(f"fg_{s.name.lower()}" for s in weights.TABLE)
+DATA      = "fg.data"  # wrdata, wr_singlescale and wr_vecnames
 
 
+# ------------------------------------------------------------------------------
+# Reading the run
+# ------------------------------------------------------------------------------
 class MarginError(Exception):
     pass
 
@@ -90,6 +76,9 @@ def read_data(path, needed):
     return data
 
 
+# ------------------------------------------------------------------------------
+# One decode
+# ------------------------------------------------------------------------------
 def crossing(t, v, level, rising, after=None):
     """First time v crosses level (rising or falling) after time `after`; None if never."""
     for i in range(1, len(t)):
@@ -114,9 +103,6 @@ def value_at(t, v, tx):
     raise MarginError(f"time {tx} outside the file")
 
 
-FGS = tuple(f"fg_{s.name.lower()}" for s in weights.TABLE)
-
-
 def decodes(path, vdd):
     """The run cut at each rising edge of en: a list of column dicts, one a decode."""
     data = read_data(path, ("time",) + PHASES + FGS)
@@ -131,8 +117,10 @@ def decodes(path, vdd):
 
 
 def measure(data, path, vdd, xa, xb):
-    """(margins in mV by stage, FG min, FG max over EV and power-down) of one decode."""
-    fgs = FGS
+    """(margins in mV by stage, lowest FG, highest FG) of one decode.
+
+    An extreme is (volts, stage, phase), phase "EV" or "power-down".
+    """
     t = data["time"]
     t_az = crossing(t, data["az"], AZ_LEVEL * vdd, rising=False)
     if t_az is None:
@@ -148,21 +136,31 @@ def measure(data, path, vdd, xa, xb):
     t_ev = crossing(t, data["ev"], EV_LEVEL * vdd, rising=True)
     if t_ev is None:
         raise MarginError(f"{path}: ev never rises through {EV_LEVEL} VDD")
-    if crossing(t, data["ev"], EV_LEVEL * vdd, rising=False, after=t_lat) is None:
+    t_pd = crossing(t, data["ev"], EV_LEVEL * vdd, rising=False, after=t_lat)
+    if t_pd is None:
         raise MarginError(f"{path}: ends before power-down (ev does not fall after lat);"
                           " truncated run")
 
     f, _ = weights.evaluate(xa, xb)
-    margins, lo, hi = {}, math.inf, -math.inf
-    for s, name in zip(weights.TABLE, fgs):
+    margins = {}
+    lo, hi = (math.inf, None, None), (-math.inf, None, None)
+    for s, name in zip(weights.TABLE, FGS):
         v = data[name]
-        sgn = 1.0 if f[s.name] > 0 else -1.0
+        sgn = 1.0 if f[s.name] > 0 else -1.0             # FG must fall where f > 0
         margins[s.name] = sgn * (value_at(t, v, t_az) - value_at(t, v, t_lat)) * 1e3
-        window = [value_at(t, v, t_ev)] + [x for tt, x in zip(t, v) if tt >= t_ev]
-        lo, hi = min(lo, min(window)), max(hi, max(window))
+        window = [(t_ev, value_at(t, v, t_ev))] + [(tt, x) for tt, x in zip(t, v) if tt >= t_ev]
+        t_lo, v_lo = min(window, key=lambda p: p[1])
+        t_hi, v_hi = max(window, key=lambda p: p[1])
+        if v_lo < lo[0]:
+            lo = (v_lo, s.name, "EV" if t_lo < t_pd else "power-down")
+        if v_hi > hi[0]:
+            hi = (v_hi, s.name, "EV" if t_hi < t_pd else "power-down")
     return margins, lo, hi
 
 
+# ------------------------------------------------------------------------------
+# Sixteen decodes
+# ------------------------------------------------------------------------------
 def supply():
     text = os.environ.get("SIGNOFF_VDD")
     if text is None:
@@ -182,24 +180,33 @@ def run():
     if not folder:
         raise MarginError("SIGNOFF_DIR is not set")
     worst = {s.name: (math.inf, None) for s in weights.TABLE}
-    lo, hi = math.inf, -math.inf
-    path = Path(folder) / "fg.data"
+    lo, hi = (math.inf, None, None, None), (-math.inf, None, None, None)
+    path = Path(folder) / DATA
     for (ia, ib, xa, xb), data in zip(weights.pin_states(), decodes(path, vdd)):
         margins, flo, fhi = measure(data, f"{path}: decode at pins {ia} {ib}", vdd, xa, xb)
         for name, m in margins.items():
             if m < worst[name][0]:
                 worst[name] = (m, (ia, ib))
-        lo, hi = min(lo, flo), max(hi, fhi)
+        if flo[0] < lo[0]:
+            lo = flo + ((ia, ib),)
+        if fhi[0] > hi[0]:
+            hi = fhi + ((ia, ib),)
     order = [s.name for s in weights.TABLE]
     stage = min(order, key=lambda n: worst[n][0])
     out = [f"worst_mv = {worst[stage][0]:.3f}"]
     out += [f"worst_{n.lower()}_mv = {worst[n][0]:.3f}" for n in order]
-    out += [f"fg_min_v = {lo:.4f}", f"fg_max_v = {hi:.4f}", f"fg_over_vdd_v = {hi - vdd:.4f}"]
+    out += [f"fg_min_v = {lo[0]:.4f}", f"fg_max_v = {hi[0]:.4f}",
+            f"fg_over_vdd_v = {hi[0] - vdd:.4f}"]
     ia, ib = worst[stage][1]
     out.append(f"worst at stage {stage}, pins {ia} {ib}")
+    for label, (_, name, phase, (ia, ib)) in (("fg_min", lo), ("fg_max", hi)):
+        out.append(f"{label} at stage {name}, pins {ia} {ib}, {phase}")
     return out
 
 
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
 def main():
     try:
         out = run()

@@ -1,12 +1,12 @@
-* ls_core: the analog decoder, every block as transistors (hand-written)
-* lockstrap architecture, sections 2 to 4.
-*
-* PA PB      strap pins
-* en_i .. lat_i  registered phase outputs of the sequencer
-* SGN MAG2 MAG1 MAG0  latched code, sign-magnitude of v = 3A + B
+* ==============================================================================
+* ls_core: analog decoder, every block as transistors
+* ==============================================================================
+
+* ---- blocks ------------------------------------------------------------------
 .include ls_sampler.spice
 .include ls_latch.spice
 .include ls_phase.spice
+.include ls_fginv_core.spice
 .include ls_fginv_pre.spice
 .include ls_fginv_main.spice
 .include ls_lsb_path.spice
@@ -19,63 +19,72 @@
 .include arrays/ls_arr_u125.spice
 .include arrays/ls_arr_u175.spice
 .include arrays/ls_arr_mag0.spice
+
 .subckt ls_core PA PB en_i rel_i smp_i az_i ev_i lat_i SGN MAG2 MAG1 MAG0 VDD VSS
+
+* ---- phase drivers -----------------------------------------------------------
 xph en_i rel_i smp_i az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn VDD VSS ls_phase
-* samplers: each pin feeds an L bus (returns to VSS in EV) and an H bus (to VDD)
+
+* ---- samplers ----------------------------------------------------------------
+* L bus to VSS, H bus to VDD
 xsal PA pa_l smp smpb ev evb relb VSS VDD VSS ls_sampler
 xsah PA pa_h smp smpb ev evb relb VDD VDD VSS ls_sampler
 xsbl PB pb_l smp smpb ev evb relb VSS VDD VSS ls_sampler
 xsbh PB pb_h smp smpb ev evb relb VDD VDD VSS ls_sampler
-* pre-input stages outside the LSB path
-* EA decides A >= 0 (f = 4xA - 1); its D line enters MAG1 with -4
-xea fg_ea d_ea db_ea az azb ev evb en enb VDD VSS ls_fginv_pre
+
+* ---- pre-input stages --------------------------------------------------------
+* EA: A >= 0
+xea   fg_ea   d_ea   db_ea   az azb ev evb en enb VDD VSS ls_fginv_pre
 xaea fg_ea pa_l cp VSS ls_arr_ea
-* U025 decides A+B >= -1 (f = 4xA + 4xB - 1); its DB line enters MAG1 with +2
+* U025: A+B >= -1
 xu025 fg_u025 d_u025 db_u025 az azb ev evb en enb VDD VSS ls_fginv_pre
 xau025 fg_u025 pa_l pb_l cp VSS ls_arr_u025
-* the LSB path: U075, U125, U175 and MAG0
+* LSB path: U075 U125 U175 MAG0
 xlsb pa_l pa_h pb_l pb_h cp cn az azb ev evb en enb d_u175 q_mag0 VDD VSS ls_lsb_path
-* main stages; SGN and MAG2 are [f < 0], so their latches take QB
-* SGN decides v < 0 (f = 8xA + 4xB - 5)
-xsgn fg_sgn q_sgn qb_sgn az azb ev evb en enb VDD VSS ls_fginv_main
+
+* ---- main stages -------------------------------------------------------------
+* SGN: v < 0, latched from QB
+xsgn  fg_sgn  q_sgn  qb_sgn  az azb ev evb en enb VDD VSS ls_fginv_main
 xasgn fg_sgn pa_l pb_h cp VSS ls_arr_sgn
-* MAG2 decides |v| = 4 (f = 4xA + 4xB - 8 U175 - 1)
+* MAG2: |v| = 4, latched from QB
 xmag2 fg_mag2 q_mag2 qb_mag2 az azb ev evb en enb VDD VSS ls_fginv_main
 xamag2 fg_mag2 pa_l pb_l cp d_u175 VSS ls_arr_mag2
-* MAG1 decides |v| in {2, 3} (f = 4xA - 4 EA + 2 U025 - 2 U175 - 1)
+* MAG1: |v| in {2, 3}
 xmag1 fg_mag1 q_mag1 qb_mag1 az azb ev evb en enb VDD VSS ls_fginv_main
 xamag1 fg_mag1 pa_l cp d_ea db_u025 d_u175 VSS ls_arr_mag1
-* output latches, loaded while LAT inside EV
-xlsgn qb_sgn lat latb SGN sgn_b VDD VSS ls_latch
+
+* ---- output latches ----------------------------------------------------------
+xlsgn  qb_sgn  lat latb SGN  sgn_b  VDD VSS ls_latch
 xlmag2 qb_mag2 lat latb MAG2 mag2_b VDD VSS ls_latch
-xlmag1 q_mag1 lat latb MAG1 mag1_b VDD VSS ls_latch
-xlmag0 q_mag0 lat latb MAG0 mag0_b VDD VSS ls_latch
-* estimated wire loads (doc/wire_loads.md)
-* plate buses: about 300 um of metal2 from the samplers across the arrays
+xlmag1 q_mag1  lat latb MAG1 mag1_b VDD VSS ls_latch
+xlmag0 q_mag0  lat latb MAG0 mag0_b VDD VSS ls_latch
+
+* ---- estimated wire loads ----------------------------------------------------
+* plate buses, 300 um metal2
 cw_pal pa_l VSS 30f
 cw_pah pa_h VSS 30f
 cw_pbl pb_l VSS 30f
 cw_pbh pb_h VSS 30f
-* phase lines: about 400 um of metal1 each across the nine stages
-cw_en en VSS 35f
-cw_enb enb VSS 35f
+* phase lines, 400 um metal1
+cw_en   en   VSS 35f
+cw_enb  enb  VSS 35f
 cw_relb relb VSS 35f
-cw_smp smp VSS 35f
+cw_smp  smp  VSS 35f
 cw_smpb smpb VSS 35f
-cw_az az VSS 35f
-cw_azb azb VSS 35f
-cw_ev ev VSS 35f
-cw_evb evb VSS 35f
-cw_lat lat VSS 35f
+cw_az   az   VSS 35f
+cw_azb  azb  VSS 35f
+cw_ev   ev   VSS 35f
+cw_evb  evb  VSS 35f
+cw_lat  lat  VSS 35f
 cw_latb latb VSS 35f
-cw_cp cp VSS 35f
-cw_cn cn VSS 35f
-* decision lines outside the LSB path, about 100 um of metal2 each
-cw_dea d_ea VSS 8f
+cw_cp   cp   VSS 35f
+cw_cn   cn   VSS 35f
+* decision lines, 100 um metal2
+cw_dea   d_ea    VSS 8f
 cw_db025 db_u025 VSS 8f
-cw_d175 d_u175 VSS 8f
-cw_qsgn qb_sgn VSS 5f
+cw_d175  d_u175  VSS 8f
+cw_qsgn  qb_sgn  VSS 5f
 cw_qmag2 qb_mag2 VSS 5f
-cw_qmag1 q_mag1 VSS 5f
-cw_qmag0 q_mag0 VSS 5f
+cw_qmag1 q_mag1  VSS 5f
+cw_qmag0 q_mag0  VSS 5f
 .ends ls_core

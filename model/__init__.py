@@ -1,1 +1,3 @@
-"""lockstrap's model: the weight table (weights.py) and what is derived from it."""
+# ==============================================================================
+# model: the weight table and its consequences
+# ==============================================================================

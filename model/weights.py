@@ -1,35 +1,14 @@
-"""Weight table of the nine floating-gate stages (lockstrap architecture, section 3).
-
-This file is the single source of the table: the capacitor arrays
-(tools/arrays.py -> ip/arrays/), the margin bench's post script and the tests
-read it, and everything else here is derived from it.
-
-Each stage is a list of unit capacitors, top plates on the floating gate FG,
-bottom plates on input lines. In EV the lines step and FG moves, in units of
-VDD / Ctot, by one step per unit:
-
-    pin on an L bus (returns to VSS):      -x       (x: the pin level / VDD)
-    pin on an H bus (returns to VDD):      1 - x
-    CP (control plate, VSS -> VDD):        +1
-    CN (control plate, VDD -> VSS):        -1
-    D_<stage> (reset low, rises on a 1):   +D       (D: that pre-stage's decision)
-    DB_<stage> (reset high, falls on a 1): -D
-    VSS (ballast):                          0
-
-    dV = sum(n * step),   f = -dV = sum(w x) + sum(c D) - theta
-
-The inverter's output goes high (decision 1) when FG falls, i.e. f > 0. A
-pre-stage's decision drives its D and DB lines; a main stage's bit is its
-decision ([f > 0]) or the complement ([f < 0]).
-"""
+# ==============================================================================
+# weights: weight table of the nine stages
+# ==============================================================================
 
 from dataclasses import dataclass, field
 
-VDD_SLOW = 1.62          # V, the slow corner's supply: the ideal margins are taken there
-LEVELS = (0.0, 0.48, 0.52, 1.0)   # the pin levels of the sixteen pin states, / VDD
-PINS = ("A", "B")
+VDD_SLOW = 1.62                   # V, ideal margins taken here
+LEVELS   = (0.0, 0.48, 0.52, 1.0)  # pin levels, / VDD
+PINS     = ("A", "B")
 
-# The global order of an array's ports after FG (and of the lines of the core).
+# array ports after FG
 LINE_ORDER = ("A_L", "A_H", "B_L", "B_H", "CP", "CN",
               "D_EA", "DB_U025", "D_U075", "DB_U125", "D_U175", "VSS")
 
@@ -37,13 +16,13 @@ LINE_ORDER = ("A_L", "A_H", "B_L", "B_H", "CP", "CN",
 @dataclass(frozen=True)
 class Stage:
     name: str
-    kind: str                 # "pre" or "main"
-    decides: str              # what its bit means, in the pins' trits
-    pins: dict                # pin -> (units, bus): bus "L" returns to VSS, "H" to VDD
-    control: str              # "CP" or "CN": one unit
-    pre: dict = field(default_factory=dict)   # line D_<stage> / DB_<stage> -> units
-    ballast: int = 0          # units with their bottom plates on VSS
-    bit: str = "f>0"          # "f>0" or "f<0"
+    kind: str                                # "pre" or "main"
+    decides: str                             # bit's meaning, in trits
+    pins: dict                               # pin -> (units, bus L or H)
+    control: str                             # "CP" or "CN", one unit
+    pre: dict = field(default_factory=dict)  # D_ or DB_ line -> units
+    ballast: int = 0                         # units on VSS
+    bit: str = "f>0"                         # "f>0" or "f<0"
 
     def units(self):
         """Line -> unit count, in LINE_ORDER (lines outside it after, sorted)."""
@@ -59,11 +38,11 @@ class Stage:
         return dict(sorted(u.items(), key=lambda kv: (key.get(kv[0], len(key)), kv[0])))
 
 
-# The table (lockstrap architecture, section 3, with its ballast column).
+# ---- weight table ------------------------------------------------------------
 TABLE = (
     Stage("EA",   "pre",  "A >= 0",        {"A": (4, "L")},                 "CP", ballast=1),
     Stage("U025", "pre",  "A+B >= -1",     {"A": (4, "L"), "B": (4, "L")}, "CP", ballast=4),
-    Stage("U075", "pre",  "A+B >= 0",      {"A": (4, "L"), "B": (4, "H")}, "CN"),
+    Stage("U075", "pre",  "A+B >= 0",      {"A": (4, "L"), "B": (4, "H")}, "CN", ballast=2),
     Stage("U125", "pre",  "A+B >= 1",      {"A": (4, "H"), "B": (4, "L")}, "CP"),
     Stage("U175", "pre",  "A+B = 2",       {"A": (4, "H"), "B": (4, "H")}, "CN", ballast=3),
     Stage("SGN",  "main", "v < 0",         {"A": (8, "L"), "B": (4, "H")}, "CP", ballast=1,
@@ -76,8 +55,10 @@ TABLE = (
           pre={"D_U075": 5, "DB_U125": 1, "D_U175": 4}),
 )
 
-MAIN_ORDER = ("SGN", "MAG2", "MAG1", "MAG0")   # the code's bits, MSB first
+MAIN_ORDER = ("SGN", "MAG2", "MAG1", "MAG0")  # code bits, MSB first
 
+
+# ---- steps and decisions -----------------------------------------------------
 
 def stage(name, table=TABLE):
     for s in table:

@@ -1,4 +1,6 @@
-"""Tests of tools/decode_table.py's reading of the decode bench's log."""
+# ==============================================================================
+# test_decode_table: reading of the decode log
+# ==============================================================================
 
 import sys
 import unittest

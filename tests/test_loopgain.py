@@ -1,11 +1,6 @@
-"""Known-answer tests of the stability bench's loop-gain formula (benches/loopgain.inc).
-
-tests/cases/loopgain_known.sp is a two-node loop of lumped parts whose return
-ratio is known in closed form; ngspice runs the bench's two current injections
-through the included function, and each printed value of T is compared with
-the formula below, in magnitude and phase, for two transconductances (a factor
-of 2 or a swapped sign or argument order shows).
-"""
+# ==============================================================================
+# test_loopgain: known answers of the loop-gain formula
+# ==============================================================================
 
 import cmath
 import math
@@ -53,7 +48,7 @@ def test_return_ratio(tmp_path, gm_text, gm):
 
 
 def test_formula_tells_the_loops_apart(tmp_path):
-    # the two cases differ by their gm alone: T doubles at every frequency
+    # T doubles with gm
     one, two = simulate(tmp_path, "1m"), simulate(tmp_path, "2m")
     for name in FREQS:
         ratio = complex(two[f"tr_{name}"], two[f"ti_{name}"]) / complex(one[f"tr_{name}"], one[f"ti_{name}"])
@@ -61,5 +56,5 @@ def test_formula_tells_the_loops_apart(tmp_path):
 
 
 def test_case_is_a_real_loop():
-    # |T| passes through 1 between 1 MHz and 1 GHz, so the phase margin is defined there
+    # |T| crosses 1 in band
     assert abs(expected(1e-3, 1e6)) > 1 > abs(expected(1e-3, 1e9))

@@ -1,14 +1,8 @@
-"""Tests of the margin bench's post script, benches/margin.py.
-
-The inputs are made at run time, in a temporary folder, by write_case() below:
-one fg.data file in ngspice wrdata form (wr_singlescale, wr_vecnames) holding
-sixteen decodes back to back, 2 us apart, each woken by a rise of en, with
-piecewise-linear phase lines and FG waveforms of known steps.
-Every signal's breakpoints are samples, so linear interpolation is exact and
-the answers are known to rounding. Nothing is kept in tests/cases/margin/.
-
-Run: python3 -m unittest discover -s tests
-"""
+# ==============================================================================
+# test_margin.py: the margin script on known floating-gate sums
+# ==============================================================================
+# Inputs: fg.data written by write_case() in a temporary folder; every
+# breakpoint a sample, so linear interpolation is exact.
 
 import os
 import re
@@ -209,6 +203,30 @@ class Known(unittest.TestCase):
         self.assertAlmostEqual(fig["fg_min_v"], -0.150, delta=1e-4)
         self.assertAlmostEqual(fig["fg_max_v"], 1.870, delta=1e-4)
         self.assertAlmostEqual(fig["fg_over_vdd_v"], 0.070, delta=1e-4)
+        self.assertIn("fg_min at stage U075, pins 2 1, power-down", r.stdout)
+        self.assertIn("fg_max at stage U175, pins 0 3, EV", r.stdout)
+
+    def test_fg_extremes_in_both_orders(self):
+        low = [(1, 2, "SGN", 1.300), (2, 0, "MAG2", 1.550)]     # EV, power-down
+        high = [(3, 1, "U025", 1.550), (0, 2, "MAG0", 1.300)]  # power-down, EV
+        for swap in (False, True):
+            with self.subTest(swap=swap):
+                lv, hv = (-0.120, -0.100), (0.090, 0.060)
+                if swap:
+                    lv, hv = lv[::-1], hv[::-1]
+                spikes = [p + (v,) for p, v in zip(low, lv)]
+                spikes += [p + (1.8 + v,) for p, v in zip(high, hv)]
+                write_case(self.dir, spikes=spikes)
+                r, fig = run(self.dir)
+                self.assertEqual(r.returncode, 0, r.stderr)
+                self.assertAlmostEqual(fig["fg_min_v"], -0.120, delta=1e-4)
+                self.assertAlmostEqual(fig["fg_over_vdd_v"], 0.090, delta=1e-4)
+                if swap:
+                    self.assertIn("fg_min at stage MAG2, pins 2 0, power-down", r.stdout)
+                    self.assertIn("fg_max at stage MAG0, pins 0 2, EV", r.stdout)
+                else:
+                    self.assertIn("fg_min at stage SGN, pins 1 2, EV", r.stdout)
+                    self.assertIn("fg_max at stage U025, pins 3 1, power-down", r.stdout)
 
     def test_fg_range_without_spikes(self):
         write_case(self.dir)
@@ -219,6 +237,7 @@ class Known(unittest.TestCase):
         # trip 0.81 + 0.024 + 0.015, - Q, + its step 0.108, + DRIFT
         self.assertAlmostEqual(fig["fg_max_v"], 0.849 - 0.010 + 0.108 + 0.020, delta=1e-4)
         self.assertAlmostEqual(fig["fg_over_vdd_v"], 0.967 - 1.8, delta=1e-4)
+        self.assertIn("fg_max at stage MAG0, pins 3 3, EV", r.stdout)
 
     def test_vector_names(self):
         names = ["time", "v(en)", "v(az)", "v(ev)", "v(lat)"] + [f"v(fg_{n.lower()})" for n in STAGES]

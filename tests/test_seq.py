@@ -1,5 +1,6 @@
-"""Sequencer tests: the Icarus bench tests/seq/tb_ls_seq.sv on the RTL and on its Yosys
-netlist of kit cells, and tools/seq2spice.py on small netlists with known answers."""
+# ==============================================================================
+# test_seq: sequencer bench, netlist and seq2spice
+# ==============================================================================
 import os
 import re
 import shutil

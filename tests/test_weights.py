@@ -1,7 +1,6 @@
-"""The weight table (lockstrap architecture, section 3) and the arrays written from it.
-
-Run: python3 -m unittest discover -s tests
-"""
+# ==============================================================================
+# test_weights: the weight table and its arrays
+# ==============================================================================
 
 import dataclasses
 import re
@@ -15,16 +14,16 @@ sys.path.insert(0, str(ROOT))
 
 from model import weights as w  # noqa: E402
 
-# Section 3's columns, typed in: Ctot, theta and the ideal margin in mV.
-SECTION3 = {
-    "EA": (6, 1, 248), "U025": (13, 1, 115), "U075": (9, 3, 151),
+# the architecture's table, typed in: Ctot, theta, margin mV
+PLAN = {
+    "EA": (6, 1, 248), "U025": (13, 1, 115), "U075": (11, 3, 124),
     "U125": (9, 5, 151), "U175": (12, 7, 124), "SGN": (14, 5, 88),
     "MAG2": (17, 1, 88), "MAG1": (13, 1, 115), "MAG0": (19, 1, 78),
 }
-# Section 3's pre-stage inputs as c in f.
-SECTION3_PRE = {"MAG2": {"U175": -8}, "MAG1": {"EA": -4, "U025": 2, "U175": -2},
+# its pre-stage inputs, c in f
+PLAN_PRE = {"MAG2": {"U175": -8}, "MAG1": {"EA": -4, "U025": 2, "U175": -2},
                 "MAG0": {"U075": -5, "U125": 1, "U175": -4}}
-# The nine codes as the converter's truth table gives them, v = 3A + B.
+# the nine codes, v = 3A + B
 NINE = {-4: "1100", -3: "1011", -2: "1010", -1: "1001", 0: "0000",
         1: "0001", 2: "0010", 3: "0011", 4: "0100"}
 
@@ -42,17 +41,17 @@ class Table(unittest.TestCase):
             self.assertEqual(w.code(xa, xb), NINE[v], f"pins {ia} {ib}")
         self.assertEqual(seen, set(NINE))
 
-    def test_section3_columns(self):
-        self.assertEqual([s.name for s in w.TABLE], list(SECTION3))
+    def test_plan_columns(self):
+        self.assertEqual([s.name for s in w.TABLE], list(PLAN))
         for s in w.TABLE:
-            ct, th, mv = SECTION3[s.name]
+            ct, th, mv = PLAN[s.name]
             self.assertEqual(w.ctot(s), ct, s.name)
             self.assertAlmostEqual(w.theta(s), th, places=12, msg=s.name)
             self.assertAlmostEqual(w.ideal_margin_v(s) * 1e3, mv, delta=1.0, msg=s.name)
-            self.assertEqual(w.pre_weights(s), SECTION3_PRE.get(s.name, {}), s.name)
+            self.assertEqual(w.pre_weights(s), PLAN_PRE.get(s.name, {}), s.name)
 
-    def test_stage_decisions_match_section3(self):
-        # Each stage's bit as section 3's 'decides' column reads, from the trits.
+    def test_stage_decisions_match_plan(self):
+        # each stage's bit from the trits
         rule = {
             "EA": lambda a, b: a >= 0, "U025": lambda a, b: a + b >= -1,
             "U075": lambda a, b: a + b >= 0, "U125": lambda a, b: a + b >= 1,
@@ -69,12 +68,12 @@ class Table(unittest.TestCase):
                                  f"{s.name} at {xa} {xb}")
 
     def test_f_from_plate_steps(self):
-        # U075 worked out from its plate steps: B on H gives +4 (FG), CN -1, A on L -4 xA: theta = 3.
+        # U075 from its plate steps
         s = w.stage("U075")
         for _, _, xa, xb in w.pin_states():
             dv = -4 * xa + 4 * (1 - xb) - 1
             self.assertAlmostEqual(w.f_of(s, {"A": xa, "B": xb}, {}), -dv, places=12)
-        # MAG0 worked out at pins (0.52, 1): U075 and U125 decide 1, U175 not.
+        # MAG0 at pins (0.52, 1)
         s = w.stage("MAG0")
         d = {"U075": True, "U125": True, "U175": False}
         dv = -4 * 0.52 - 4 * 1 + 1 + 5 - 1
@@ -83,17 +82,16 @@ class Table(unittest.TestCase):
     def test_pin_loads(self):
         self.assertEqual(w.pin_load("A"), 40)
         self.assertEqual(w.pin_load("B"), 28)
-        self.assertEqual(w.total_units(), 112)
+        self.assertEqual(w.total_units(), 114)
 
     def test_wrong_table_fails_to_decode(self):
-        # One pre-stage input with its sign swapped: MAG2 takes U175 on the
-        # complement line (FG -8 instead of +8 when U175 decides 1).
+        # MAG2 on U175's complement line
         bad = tuple(dataclasses.replace(s, pre={"DB_U175": 8}) if s.name == "MAG2" else s
                     for s in w.TABLE)
         wrong = [(xa, xb) for _, _, xa, xb in w.pin_states()
                  if w.code(xa, xb, bad) != NINE[3 * w.trit(xa) + w.trit(xb)]]
         self.assertEqual(wrong, [(1.0, 1.0)])
-        # The same on MAG0's U125 input: the A+B = +1 states decode wrong.
+        # MAG0 on U125's true line
         bad = tuple(dataclasses.replace(s, pre={"D_U075": 5, "D_U125": 1, "D_U175": 4})
                     if s.name == "MAG0" else s for s in w.TABLE)
         wrong = [(xa, xb) for _, _, xa, xb in w.pin_states()

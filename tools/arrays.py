@@ -9,7 +9,8 @@ One subcircuit a stage: one sky130_fd_pr__cap_mim_m3_1 (w=2 l=2) a unit, top
 plate c0 on FG, bottom plate c1 on its input line (ballast on VSS), no m=.
 Instances of one line are named x<line>_<i> (xa_l_0, xd_u175_3, xvss_0 ...).
 Ports: FG, then the lines the stage uses in weights.LINE_ORDER; VSS always
-(it takes the wire loads). Estimated wire loads cw_* follow doc/wire_loads.md.
+(it takes the wire loads). Estimated wire loads cw_* follow doc/wire_loads.md,
+except on the drawn stages (DRAWN), whose wiring comes from the extracted layout.
 """
 
 import sys
@@ -34,6 +35,9 @@ PITCH_UM = 3.5         # unit pitch: 2.0 + 0.14 + 1.34 (capm to unrelated metal3
 M3_STRAP_W_UM = 0.3    # metal3 strap, one pitch long, from a plate to its line
 M4_STRAP_W_UM = 0.5    # metal4 FG strap over each unit, one pitch long
 FG_FEED_UM = 20.0      # metal4 from the array to the inverter gate and reset switch
+
+# Stages of the drawn LSB path (layout/ls_lsb_path.py): no estimated wire loads.
+DRAWN = ("U075", "U125", "U175", "MAG0")
 
 
 def wire_af(w, length, area, perim):
@@ -94,6 +98,10 @@ def netlist(s):
         prefix = f"x{line.lower()}_"
         for i in range(n):
             out.append(f"{prefix}{i} FG {line} {UNIT} w=2 l=2")
+    if s.name in DRAWN:
+        out.append("* drawn in layout/ls_lsb_path.py: wiring from the extracted layout")
+        out.append(f".ends {name}")
+        return name, "\n".join(out) + "\n"
     out.append("* estimated wire loads (doc/wire_loads.md), until the array is drawn:")
     out.append(f"* FG metal4 straps ({weights.ctot(s)} units) and feed to the inverter, to VSS")
     out.append(f"cw_fg FG VSS {fg_af(weights.ctot(s)) / 1000:.3f}f")

@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""CPU seconds of one whole-decoder decode at ss_cold (ss, 1.62 V, -40 C).
-
-Runs one decode (pins at supply and mid, 2.3 us: wake, AZ, EV, LAT and
-power-down) twice in ngspice, single-threaded: with the sequencer as kit
-cells (benches/fixture.inc, as the timing, current and quiescent benches
-run it) and as RTL by d_cosim (benches/fixture_cosim.inc, as the decode and
-margin benches run it). Prints the transient analysis time of each, which
-leaves out the kit's 12 s model load that signoff avoids.
-"""
+# ==============================================================================
+# cpu_decode: CPU seconds of one decode at ss_cold
+# ==============================================================================
 
 import os
 import re
@@ -20,6 +14,7 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+# one decode, sequencer as kit cells or as RTL
 def deck(fixture):
     return f"""* one decode at ss_cold, CPU time
 .lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice ss
@@ -48,7 +43,7 @@ def main():
         text = deck(fixture)
         path = folder / f"{fixture.split('.')[0]}.sp"
         path.write_text(text)
-        # fixture_cosim.inc names the compiled RTL by $ROOT, which signoff fills in
+        # $ROOT: filled in by signoff
         inc = folder / fixture
         inc.write_text((ROOT / "benches" / fixture).read_text().replace("$ROOT", str(ROOT))
                        .replace(".include board.inc", f".include {ROOT}/benches/board.inc")

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""The main job: decode the nine pin combinations at typical, print a table.
-
-Runs the decode bench at the typical corner through `signoff sim` (which
-supplies the kit's models and the corner) and reads the run's log: one line
-a decode, 'decode K at T: ok O, sgn S mag2 M2 mag1 M1 mag0 M0 valid V'. The
-bench's order of pin states is fixed in benches/decode.sp. Exits non-zero if
-the simulation fails or any line is missing or garbled.
-"""
+# ==============================================================================
+# decode_table: the nine codes at typical, as a table
+# ==============================================================================
 
 import re
 import subprocess
@@ -14,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# benches/decode.sp: v = -4 +3 -3 +4 0 -1 +2 -2 +1, as trits (A, B) with v = 3A + B
+# the deck's order: v = -4 +3 -3 +4 0 -1 +2 -2 +1
 ORDER = [(-1, -1), (1, 0), (-1, 0), (1, 1), (0, 0), (0, -1), (1, -1), (-1, 1), (0, 1)]
 LINE = re.compile(r"^decode (\d) at \S+: ok (\d), sgn (\S+) mag2 (\S+) mag1 (\S+) mag0 (\S+) valid (\S+)$")
 LEVEL = {-1: "ground", 0: "mid", 1: "supply"}

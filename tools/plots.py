@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, from a margin run (schematic, no mismatch).
-
-    python3 tools/plots.py RUN_DIR_TT RUN_DIR_SS_COLD
-
-RUN_DIR_* are folders of `signoff sim signoff/lockstrap.toml margin --corner
-tt,ss_cold --samples 0`, each holding fg.data and post.log. Writes
-doc/decode_fg.png (one decode of the LSB path at tt: phases and floating gates)
-and doc/margins.png (each stage's worst margin at ss_cold against its ideal
-margin from the weight table). Needs matplotlib.
-"""
+# ==============================================================================
+# plots: datasheet curves from margin runs
+# ==============================================================================
+# usage: python3 tools/plots.py RUN_DIR_TT RUN_DIR_SS_COLD
 
 import re
 import sys
@@ -70,6 +64,6 @@ def margin_plot(folder, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 tools/plots.py RUN_DIR_TT RUN_DIR_SS_COLD")
     decode_plot(sys.argv[1], ROOT / "doc" / "decode_fg.png")
     margin_plot(sys.argv[2], ROOT / "doc" / "margins.png")

@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Write the sequencer's Yosys netlist of sky130_fd_sc_hd cells as a SPICE subcircuit.
-
-Usage (from the project root):
-    python3 tools/seq2spice.py build/ls_seq.v > build/ls_seq.spice
-
-Input: a flat structural Verilog netlist as written by Yosys's `write_verilog -noattr`
-(one module, wires, cell instances with named pins; no assigns or constants).
-Output on stdout: `.subckt NAME <ports> VDD VSS`, one X line per cell, pins in the
-kit's SPICE order (read from sky130_fd_sc_hd.spice under $PDK_ROOT, or --kit-spice),
-VPWR and VPB tied to VDD, VGND and VNB to VSS. Any cell missing from the kit, any
-cell pin left unconnected, or anything the parser does not know is an error
-(message on stderr, exit status 1).
-"""
+# ==============================================================================
+# seq2spice: Yosys cell netlist to a SPICE subcircuit
+# ==============================================================================
+# usage: python3 tools/seq2spice.py build/ls_seq.v > build/ls_seq.spice
 import argparse
 import os
 import re
@@ -30,12 +21,13 @@ TOKEN = re.compile(r"""
 """, re.VERBOSE)
 
 
+# ---- parser ------------------------------------------------------------------
 class NetlistError(Exception):
     pass
 
 
 def read_kit_pins(path):
-    """Cell name -> pin list, in the order of the kit's .subckt lines."""
+    """Cell name -> pin list, in the kit's .subckt order."""
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -215,6 +207,7 @@ def parse_netlist(path, top=None):
     return top, modules[top]
 
 
+# ---- writer ------------------------------------------------------------------
 def spice_name(base, bit):
     """SPICE-safe node name: bus bits as name_N_, other characters as '_'."""
     s = base if bit is None else f"{base}_{bit}_"
@@ -224,7 +217,7 @@ def spice_name(base, bit):
 def convert(netlist_path, kit_path, top=None):
     kit = read_kit_pins(kit_path)
     mname, (ports, widths, cells) = parse_netlist(netlist_path, top)
-    seen = {}  # lower-case SPICE name -> Verilog name (ngspice ignores case)
+    seen = {}  # ngspice ignores case
 
     def node(base, bit, where):
         if base not in widths:
@@ -283,7 +276,7 @@ def convert(netlist_path, kit_path, top=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(description="Write a Yosys netlist of kit cells as a SPICE subcircuit.")
     ap.add_argument("netlist", help="Yosys structural Verilog netlist (build/ls_seq.v)")
     ap.add_argument("--kit-spice", help="the kit's cell SPICE file "
                     f"(default $PDK_ROOT/{KIT_SPICE})")

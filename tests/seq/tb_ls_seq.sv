@@ -1,8 +1,6 @@
-// Self-checking Icarus bench of ls_seq (RTL, or the Yosys netlist of kit cells).
-// Checks the order and counts of the phases, VALID after reset, at a START edge and
-// after power-down, one decode for START held high, a second decode, START edges
-// during a decode ignored, and that only the clock gate sees CLK in idle.
-// Ends with 'N passed, M failed'; exits non-zero on any failure.
+// =============================================================================
+// tb_ls_seq: self-checking bench of ls_seq
+// =============================================================================
 `timescale 1ns / 1ps
 
 module tb_ls_seq;
@@ -11,7 +9,7 @@ module tb_ls_seq;
   localparam int  N_EV  = 4;
   localparam int  N_LAT = 2;
 
-  // Expected gated-edge index of each change, counted from the wake edge (en on).
+  // ---- expected edge index from wake ----------------------------------------
   localparam int T_REL_ON  = 1;
   localparam int T_SMP_ON  = 2;
   localparam int T_AZ_OFF  = T_SMP_ON + N_AZ;   // 28
@@ -25,7 +23,7 @@ module tb_ls_seq;
   localparam int T_EN_OFF  = T_REL_OFF + 1;     // 40
   localparam int T_VALID   = T_EN_OFF + 1;      // 41
 
-  logic clk = 1'b0, rst_n, start = 1'b0;  // rst_n from unknown to low: an edge at 1 ns
+  logic clk = 1'b0, rst_n, start = 1'b0;  // rst_n: x to 0 at 1 ns
   wire  en, rel, smp, az, ev, lat, valid;
 
   ls_seq dut (.clk(clk), .rst_n(rst_n), .start(start), .en(en), .rel(rel), .smp(smp),
@@ -42,7 +40,7 @@ module tb_ls_seq;
     end
   endtask
 
-  // Event log of the current decode: times and counts of every rise and fall.
+  // ---- event log of one decode ----------------------------------------------
   real t_rise[7], t_fall[7];
   int  n_rise[7], n_fall[7];
   int  n_gclk;
@@ -75,7 +73,7 @@ module tb_ls_seq;
   always @(valid) note(VALID, valid);
   always @(posedge dut.gclk) n_gclk++;
 
-  // Any unknown output after reset is a failure.
+  // unknown output after reset fails
   int n_unknown = 0;
   always @(en, rel, smp, az, ev, lat, valid)
     if (rst_n === 1'b1 && (^{en, rel, smp, az, ev, lat, valid}) === 1'bx) n_unknown++;
@@ -85,16 +83,15 @@ module tb_ls_seq;
            lat === 1'b0;
   endfunction
 
-  // Cycle index of an event time, counted from the wake edge.
+  // cycle index from wake
   function automatic int idx(input real t);
     return $rtoi((t - t_rise[EN]) / TCLK + 0.5);
   endfunction
 
-  // Checks one logged decode that began with an accepted START edge at t_start.
-  // valid_was_high: VALID was high before the START edge (not the first decode
-  // after a reset), so it must fall once at that edge.
+  // ---- checks of one decode -------------------------------------------------
+  // valid_was_high: not the first after reset
   task automatic check_decode(input string tag, input real t_start, input bit valid_was_high);
-    int ti[8];  // fixed array: Icarus 13 crashes on a queue in an automatic task
+    int ti[8];  // fixed array: Icarus queue crash
     for (int i = 0; i < 6; i++)
       check(n_rise[i] == 1 && n_fall[i] == 1,
             $sformatf("%s: %s rose %0d and fell %0d times (want 1 and 1)", tag, name(i),
@@ -116,21 +113,21 @@ module tb_ls_seq;
     check(idx(t_fall[EV])  == T_EV_OFF,  $sformatf("%s: ev off at t%0d", tag, idx(t_fall[EV])));
     check(idx(t_fall[REL]) == T_REL_OFF, $sformatf("%s: rel off at t%0d", tag, idx(t_fall[REL])));
     check(idx(t_fall[EN])  == T_EN_OFF,  $sformatf("%s: en off at t%0d", tag, idx(t_fall[EN])));
-    // The durations the plan asks for, measured on the outputs.
+    // durations on the outputs
     check(idx(t_fall[AZ]) - idx(t_rise[SMP]) == N_AZ,
           $sformatf("%s: AZ with SMP for %0d cycles", tag, idx(t_fall[AZ]) - idx(t_rise[SMP])));
     check(idx(t_rise[LAT]) - idx(t_rise[EV]) == N_EV,
           $sformatf("%s: EV before LAT %0d cycles", tag, idx(t_rise[LAT]) - idx(t_rise[EV])));
     check(idx(t_fall[LAT]) - idx(t_rise[LAT]) == N_LAT,
           $sformatf("%s: LAT %0d cycles", tag, idx(t_fall[LAT]) - idx(t_rise[LAT])));
-    // No two of rel, smp, az, ev change on one edge.
+    // one of rel smp az ev an edge
     ti[0] = idx(t_rise[REL]); ti[1] = idx(t_fall[REL]); ti[2] = idx(t_rise[SMP]);
     ti[3] = idx(t_fall[SMP]); ti[4] = idx(t_rise[AZ]); ti[5] = idx(t_fall[AZ]);
     ti[6] = idx(t_rise[EV]); ti[7] = idx(t_fall[EV]);
     for (int a = 0; a < 8; a++)
       for (int b = a + 1; b < 8; b++)
         check(ti[a] != ti[b], $sformatf("%s: two of rel smp az ev change at t%0d", tag, ti[a]));
-    // VALID: cleared at the START edge (before any gated edge), set only after en falls.
+    // VALID: clear at START, set after en off
     if (valid_was_high)
       check(t_fall[VALID] >= t_start && t_fall[VALID] < t_rise[EN],
             $sformatf("%s: valid cleared %.1f ns after START, before wake", tag,
@@ -146,7 +143,7 @@ module tb_ls_seq;
              t_fall[LAT] - t_start, (t_fall[LAT] - t_start) / TCLK, n_gclk);
   endtask
 
-  // Idle for n periods: nothing moves, the sequencer's clock stays still.
+  // ---- idle: nothing moves, no gated edge -----------------------------------
   task automatic check_idle(input string tag, input int n, input logic want_valid);
     int g0;
     g0 = n_gclk;
@@ -158,10 +155,8 @@ module tb_ls_seq;
   endtask
 
 
-  // Rule 1: the first gated edge after wake may be a runt. Emulated here by a 2 ns
-  // pulse on the gated clock in idle: only en may change (every other flop keeps its
-  // value, cnt and ack included), and the decode that follows a START edge then runs
-  // with the runt as its wake edge.
+  // ---- runt first gated edge ------------------------------------------------
+  // 2 ns GCLK pulse in idle: only en moves
   task automatic runt_wake(input string tag);
     logic [10:0] snap;
     snap = {dut.rel, dut.smp, dut.az, dut.ev, dut.lat, dut.cnt, dut.ack};
@@ -190,18 +185,19 @@ module tb_ls_seq;
     check(is_idle() && valid === 1'b1, $sformatf("%s: idle and valid after", tag));
   endtask
 
+  // ---- stimulus -------------------------------------------------------------
   real t0;
 
   initial begin
     clear_log();
-    // Reset from power-up, released in the middle of a clock period, START low.
+    // reset from power-up, mid-period release
     #1 rst_n = 1'b0;
     #(3.3 * TCLK);
     check(is_idle() && valid === 1'b0, "reset: idle outputs and valid low");
     rst_n = 1'b1;
     check_idle("after reset", 10, 1'b0);
 
-    // 1: START rising 13 ns after a CLK edge, then held high (power-good).
+    // START 13 ns after CLK, held high
     @(posedge clk); #13;
     clear_log();
     start = 1'b1; t0 = $realtime;
@@ -210,7 +206,7 @@ module tb_ls_seq;
     #1 check_decode("decode 1 (START held high)", t0, 1'b0);
     check_idle("START held high", 60, 1'b1);
 
-    // 2: a second decode, START edge just before a CLK edge (1 ns).
+    // START 1 ns before CLK
     start = 1'b0;
     repeat (4) @(posedge clk);
     #(TCLK - 1.0);
@@ -221,7 +217,7 @@ module tb_ls_seq;
     #1 check_decode("decode 2", t0, 1'b1);
     check_idle("after decode 2", 20, 1'b1);
 
-    // 3: START edges during a decode are ignored: pulses in AZ, at LAT and in power-down.
+    // START edges inside a decode ignored
     start = 1'b0;
     repeat (3) @(posedge clk);
     #31;
@@ -238,7 +234,7 @@ module tb_ls_seq;
     #1 check_decode("decode 3 (START edges inside ignored)", t0, 1'b1);
     check_idle("after decode 3", 60, 1'b1);
 
-    // 4: reset in the middle of a decode: idle and valid low at once, then a clean decode.
+    // reset inside a decode
     start = 1'b0;
     repeat (2) @(posedge clk);
     #5 start = 1'b1;
@@ -256,7 +252,7 @@ module tb_ls_seq;
     #1 check_decode("decode 4 (after reset)", t0, 1'b0);
     check_idle("after decode 4", 10, 1'b1);
 
-    // 5: a runt first gated edge in idle, after a decode (seen set) and after a reset.
+    // runt wake after a decode, after reset
     start = 1'b0;
     runt_wake("runt wake after a decode");
     check_idle("after the runt wake", 10, 1'b1);
@@ -272,7 +268,7 @@ module tb_ls_seq;
     $finish(0);
   end
 
-  // Hard stop: a bench that hangs fails.
+  // time-out fails
   initial begin
     #(2000.0 * TCLK);
     $display("FAIL: time-out");

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Tabulate gm/ID of nfet_01v8_lvt and pfet_01v8_lvt at ss_cold (ss, 1.62 V, -40 C).
-
-Runs gmid.sp (beside this file) in ngspice with the kit's ss models put in
-front of it, then writes doc/gmid_ss_cold.csv and doc/gmid_ss_cold.png.
-Usage, from the project's root: python3 tools/gmid/gmid.py
-"""
+# ==============================================================================
+# gmid: gm/ID table of the lvt devices at ss_cold
+# ==============================================================================
+# usage: python3 tools/gmid/gmid.py
 import os
 import re
 import subprocess
@@ -18,8 +16,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 PROCESS, VDD, TEMP = "ss", 1.62, -40
 LENGTHS = (0.5, 0.75, 1.0)
-WIDTH = 1.0  # um, the deck's wt
-DV = 0.01  # V, the deck's dv
+WIDTH = 1.0   # um, the deck's wt
+DV    = 0.01  # V, the deck's dv
 
 
 def kit_section(path, name):

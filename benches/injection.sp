@@ -1,0 +1,66 @@
+* ==============================================================================
+* injection: floating-gate step when the reset switch opens
+* ==============================================================================
+.param vdd=1.8 taz=1u
+
+* ---- supply, pins at mid through the board -----------------------------------
+vdd  vdd  0 {vdd}
+vmid smid 0 {vdd/2}
+rpa  smid pa 100k
+cpa  pa   0  2p
+rpb  smid pb 100k
+cpb  pb   0  2p
+
+* ---- phases: flop-like edges into the real drivers ---------------------------
+ven  en_i  0 pwl(0 0 5n 0 5.3n {vdd})
+vaz  az_i  0 pwl(0 {vdd} {taz} {vdd} {taz+0.3n} 0)
+vlo  lo    0 0
+xph  en_i lo lo az_i lo lo en enb relb smp smpb az azb ev evb lat latb cp cn vdd 0 ls_phase
+* phase-line wiring, as in the decoder
+cw_en  en  0 35f
+cw_enb enb 0 35f
+cw_az  az  0 35f
+cw_azb azb 0 35f
+cw_ev  ev  0 35f
+cw_evb evb 0 35f
+cw_cp  cp  0 35f
+cw_cn  cn  0 35f
+
+* ---- the LSB path and EA, plates at their AZ levels --------------------------
+xl   pa pa pb pb cp cn az azb ev evb en enb d_u175 q_mag0 vdd 0 ls_lsb_path
+cw_d175 d_u175 0 16f
+cw_q0   q_mag0 0 5f
+xea  fg_ea d_ea db_ea az azb ev evb en enb vdd 0 ls_fginv_pre
+xaea fg_ea pa cp 0 ls_arr_ea
+cw_dea  d_ea   0 10f
+
+* ---- blocks ------------------------------------------------------------------
+.include ../ip/ls_phase.spice
+.include ../ip/ls_fginv_core.spice
+.include ../ip/ls_fginv_pre.spice
+.include ../ip/ls_fginv_main.spice
+.include ../ip/ls_lsb_path.spice
+.include ../ip/arrays/ls_arr_ea.spice
+.include ../ip/arrays/ls_arr_u075.spice
+.include ../ip/arrays/ls_arr_u125.spice
+.include ../ip/arrays/ls_arr_u175.spice
+.include ../ip/arrays/ls_arr_mag0.spice
+
+.control
+save v(az) v(fg_ea) v(xl.fg_u075) v(xl.fg_u125) v(xl.fg_u175) v(xl.fg_mag0)
+tran 0.1n 1.05u
+* ---- FG before AZ opens and 40 ns after --------------------------------------
+let tb = 0.995u
+let ta = 1.04u
+set worst = 0
+foreach st fg_ea xl.fg_u075 xl.fg_u125 xl.fg_u175 xl.fg_mag0
+  meas tran vb find v($st) at=$&tb
+  meas tran va find v($st) at=$&ta
+  let dv = (va - vb) * 1e3
+  echo "inj $st = $&dv mV (trip $&vb V)"
+  let w = max($worst, abs(dv))
+  set worst = "$&w"
+end
+echo "inj_mv = $worst"
+.endc
+.end

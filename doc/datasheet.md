@@ -6,7 +6,7 @@ Every figure below says where it comes from; "schematic" figures include the
 estimated wire loads of doc/wire_loads.md and the junction areas of every
 device, not a drawn layout.
 
-## Pins
+## 1 Pins
 
 | pin | direction | function |
 |---|---|---|
@@ -18,7 +18,7 @@ device, not a drawn layout.
 | SGN MAG2 MAG1 MAG0 | out | code, sign-magnitude of v: -4 1100, -3 1011, -2 1010, -1 1001, 0 0000, +1 0001, +2 0010, +3 0011, +4 0100; held through power-down until the next decode latches |
 | VALID | out | falls when a START edge is accepted; rises once the code is latched and the decoder is powered down |
 
-## Operation
+## 2 Operation
 
 A decode takes 41 gated clock cycles after the wake (at most one cycle after
 START): EN (inverters powered), REL (buses released from VSS), SMP with AZ
@@ -28,7 +28,7 @@ rails, control plates step, pre-stages decide) for 4 cycles, LAT for 2
 cycles, AZ on, EV off, REL off, EN off, VALID. Start to latch is 37 cycles
 at the most, 1.85 us.
 
-## Specification table
+## 3 Specification table
 
 All figures are from the schematic (estimated wire loads and junction areas,
 no drawn layout yet), made by `signoff run signoff/lockstrap.toml` on
@@ -59,7 +59,7 @@ The planted fault (tests/faults/mag1_ea_polarity.patch: MAG1's array on EA's
 complement line) turns decode_typ from met to missed in signoff's faults
 check. Open items: signoff/pending.
 
-## Idle current budget (ff_hot: ff, 1.98 V, 125 C, CLK running, START high)
+## 4 Idle current budget (ff_hot: ff, 1.98 V, 125 C, CLK running, START high)
 
 From the quiescent bench of the run above (schematic, sequencer as kit
 cells), and from the sequencer alone (tests/seq/ls_seq_iq_ff.spice, kit
@@ -73,7 +73,7 @@ difference of those runs, not a separate measurement of each block.
 | straps at VDD leaking through the off samplers into the buses held at VSS | 0.029 uA (both pins) | quiescent bench, straps at VDD less straps at ground |
 | total, worst code | 0.861 uA | quiescent bench (limit 2 uA) |
 
-## Curves
+## 5 Curves
 
 ![one decode](decode_fg.png)
 
@@ -92,3 +92,330 @@ without mismatch, against the ideal margin of the weight table at 1.62 V
 
 gm/ID of the lvt devices at ss_cold (tools/gmid/), from which the inverter
 core was sized.
+
+## 6 Design
+
+This section gives the reasons for each block's form and sizes. A figure
+named "block run" comes from a run of that block's schematic with its own
+array and loads, made while sizing and not repeated by CI; "gm/ID table" is
+`python3 tools/gmid/gmid.py` on the kit's device models at ss_cold
+(doc/gmid_ss_cold.csv); "model" is `python3 model/weights.py`. Every MOS has
+ad = as = 0.29 w and pd = ps = 2 (w + 0.29), one contacted diffusion a side.
+
+### 6.1 Weight table
+
+Each stage is a row of unit capacitors (cap_mim_m3_1, 2 x 2 um) with their
+top plates on the floating gate FG and their bottom plates on input lines.
+In EV the lines step, and FG moves by one step a unit, in units of
+VDD / Ctot. The steps of the lines are these:
+
+| line | step a unit |
+|---|---|
+| pin on an L bus (returns to VSS) | -x, x the pin level over VDD |
+| pin on an H bus (returns to VDD) | 1 - x |
+| CP, control plate, VSS to VDD | +1 |
+| CN, control plate, VDD to VSS | -1 |
+| D of a pre-stage (reset low, rises on a 1) | +D, D its decision |
+| DB of a pre-stage (reset high, falls on a 1) | -D |
+| VSS (ballast) | 0 |
+
+With dV = sum(n step) the stage computes f = -dV = sum(w x) + sum(c D) -
+theta; its inverter output goes high (decision 1) when FG falls, that is
+when f > 0. A pre-stage's decision drives its D and DB lines; a main stage's
+bit is its decision, or its complement for SGN and MAG2, whose latches take
+QB. The table below is printed by the model; the ideal margin is the least
+|f| over the sixteen pin states over Ctot, times 1.62 V, before parasitics.
+
+| stage | decides | Ctot (units) | f | ideal margin at 1.62 V (model) |
+|---|---|---|---|---|
+| EA | A >= 0 | 6 | 4 xA - 1 | 248.4 mV |
+| U025 | A+B >= -1 | 13 | 4 xA + 4 xB - 1 | 114.6 mV |
+| U075 | A+B >= 0 | 9 | 4 xA + 4 xB - 3 | 151.2 mV |
+| U125 | A+B >= 1 | 9 | 4 xA + 4 xB - 5 | 151.2 mV |
+| U175 | A+B = 2 | 12 | 4 xA + 4 xB - 7 | 124.2 mV |
+| SGN | v < 0 | 14 | 8 xA + 4 xB - 5 | 87.9 mV |
+| MAG2 | \|v\| = 4 | 17 | 4 xA + 4 xB - 8 D_U175 - 1 | 87.7 mV |
+| MAG1 | \|v\| in {2, 3} | 13 | 4 xA - 4 D_EA + 2 D_U025 - 2 D_U175 - 1 | 114.6 mV |
+| MAG0 | v odd | 19 | 4 xA + 4 xB - 5 D_U075 + 1 D_U125 - 4 D_U175 - 1 | 78.4 mV |
+
+Pin A carries 40 units and pin B 28, 112 units in all (model). The model's
+table is the single source of the arrays (tools/arrays.py writes
+ip/arrays/ from it), of the margin bench's post script and of the tests.
+
+### 6.2 Inverter core (ls_fginv_core)
+
+The core is an lvt inverter. At ss_cold a standard pair needs Vtn + |Vtp| =
+0.68 + 1.11 = 1.79 V against 1.62 V and sits below threshold at its trip
+point; the lvt pair needs 0.57 + 0.66 = 1.23 V (operating-point run of the
+kit's devices at ss, -40 C).
+
+The nfet is 0.42/0.5 um, the lvt nfet's least width. The gate area on FG is
+what the array sees as parasitic capacitance and what carries the output's
+pull-back, so both devices are as small as the kit allows at L = 0.5 um. At
+ss_cold the trip point is 0.44 VDD, where ID/W is 5.5 uA/um and gm/ID about
+14 /V (moderate inversion, gm/ID table): gm is about 44 uS with both devices,
+which sets the auto-zero time constant C_FG / gm at about 5 ns for 19 units.
+At tt the pair draws about 8 uA at its trip point, against a budget of 12 uA
+(block run).
+
+The pfet has the same W and L. At VSG = 0.9 V and L = 0.5 um the lvt pfet's
+ID/W at ss_cold is close to the nfet's at VGS = 0.72 V (gm/ID table), so the
+equal pair trips at 0.44 VDD at ss_cold and tt and at 0.45 VDD at ff_hot
+(block runs), near the 0.46 VDD that the FG range budget assumes. L = 1 um
+would need a pfet three times wider (five times less current per um) and
+triple its gate area.
+
+The FG parasitics of the cell (gates, switch junctions and overlaps) are
+about 2.8 fF at every corner (block runs). The output's pull-back on FG for
+a 100 to 110 mV step on U075's nine units is given below, from block runs of
+the schematic; L = 0.5 um gives less pull-back than 0.75 or 1 um, since at a
+fixed W the overlap charge stays and the channel charge grows with L.
+
+| corner | output rising | output falling | budget |
+|---|---|---|---|
+| ss_cold | 1.5 mV | 1.4 mV | 4 mV |
+| tt | 2.4 mV | 1.9 mV | 8 mV |
+| ff_hot | 3.1 mV | 2.2 mV | - |
+
+The header is a standard pfet_01v8, 1.5/0.25 um, on while EN. At ff_hot a
+pfet at L = 0.15 um leaks about 0.2 uA/um off and one at 0.25 um about
+35 pA/um (block run in idle), against 0.6 uA for all the gated blocks
+together. In triode with VSG = VDD it drops about 11 mV at ss_cold, so the
+lvt pair keeps its headroom.
+
+The idle clamp pulls OUT to VSS while EN is low; with AZ closed, FG follows
+it through the reset switch. The decoder therefore idles with every floating
+gate at VSS, and the buses, returning to VSS at the end of a decode, cannot
+drive a floating gate below VSS (by arithmetic, SGN would otherwise fall to
+about -0.8 V after code +4). The clamp only holds a gated-off node and is of least size.
+
+The reset switch is a transmission gate. Its n side, an lvt nfet of least
+width and length, conducts alone in every state: FG and OUT always have one
+terminal low enough (at the trip point VGS = 0.56 VDD, 0.3 V above the lvt
+threshold at ss_cold; from either rail one terminal is near VSS). It is kept
+small, since its junction and overlap sit on FG and its channel charge is
+what it injects when AZ opens. The p side is a standard pfet_01v8,
+0.42/0.5 um, whose overlap on AZB offsets the n side's on AZ. An lvt pfet
+there has no threshold left at ff_hot with AZ open, OUT at VDD and FG near
+VSS (U075's largest fall): it leaks 79 nA into FG at L = 0.5 um and 8.8 nA
+at 1 um, and at 2 um still moves FG by 13 mV over EV; the standard pfet
+leaks 10 pA there (operating-point block runs at ff_hot).
+
+### 6.3 Output gates (ls_fginv_pre, ls_fginv_main)
+
+A stage's outputs are NAND(EV, OUT) and its inverse. With EV low the series
+nfet on EV is off, so OUT resting at its trip point in AZ draws no crowbar
+current, and DB (QB) is held high, D (Q) low. The NAND's OUT nfet is long
+(0.42/0.5 um) and its pfets wide (0.84/0.15 um), so its threshold on OUT
+sits above the inverter's trip point: when EV rises before a pre-stage has
+decided, DB sags only slowly (to 0.69 VDD after 30 ns at ss_cold, block
+run), and D does not glitch into the arrays that it drives; in a main stage
+Q stays low while OUT waits for the pre-stages. The gates are of standard
+devices, for low idle leakage at ff_hot; once a stage decides, its gate sees
+OUT near the rails. EVB is not used by this gate form; the port list is the
+same for every stage and its phase driver.
+
+A pre-stage's D driver (pfet 1/0.25, nfet 0.5/0.15 um) drives up to 14
+units (D_U175: 157 fF at cap high) and about 20 fF of wiring and bottom-plate
+straps, to the rails in a few ns at ss_cold. A main stage's Q driver
+(0.42/0.25 and 0.42/0.15 um) drives one latch input and wiring, about 5 fF,
+in about 1 ns at ss_cold. Both pfets are off in idle with their outputs low
+and are 0.25 um long for their leakage at ff_hot, as the header.
+
+The main stages share the pre-stages' core at the same sizes. A main array
+is larger (13 to 19 units, 120 to 213 fF), so the core's 2.8 fF and its
+pull-back weigh less than on a nine-unit pre-stage, and its auto-zero, about
+5 ns at ss_cold, is far inside 300 ns. Longer devices would add gate area on
+FG and buy nothing that a stage needs.
+
+### 6.4 Sampler (ls_sampler)
+
+Each pin feeds two plate buses, an L bus that returns to VSS in EV and an H
+bus that returns to VDD. The sampling gate must pass a mid level (0.48 to
+0.52 VDD), where both lvt devices are near threshold at ss_cold. With the
+nfet at 4/0.5 um and the pfet at 2/2 um it gives about 5 kOhm at 0.52 VDD
+and 2.6 kOhm at 0.48 VDD at ss_cold (operating-point runs), so Ron Cbus is
+at most about 3 ns for a bus of at most 0.55 pF, against a budget of 30 ns;
+the pin's own 100 kOhm and 2 pF dominate the settling.
+
+In idle a strap may sit at VDD with its bus held at VSS. At ff_hot with
+1.98 V across it, pfet_01v8_lvt leaks about 1 uA/um at L = 0.35 um,
+25 nA/um at 1 um and 5 nA/um at 2 um (operating-point runs), so the p side
+is 2 um long, about 10 nA a sampler; the lvt nfet at L = 0.5 um leaks about
+0.2 nA/um there. The return and idle switches pass a rail with full gate
+drive and are of standard devices: Ron about 2 kOhm at ss_cold, Ron Cbus
+about 1 ns. The return switch is a transmission gate so that one cell
+serves either rail; the return pfet of an H bus has VDD across it in idle,
+where at L = 0.15 um it would leak about 0.4 uA at ff_hot, so it is 0.25 um
+long. The buses are released from VSS one cycle before SMP, so that the
+sampler never drains a pin through the bus's VSS switch.
+
+### 6.5 Phase drivers (ls_phase)
+
+Every phase line comes as a true and complement pair from one cell,
+ls_phase_pair: the true output through two inverters, the complement
+through an always-on transmission gate and one inverter, so that the gate's
+delay stands in for the first inverter and the two edges cross together.
+This matters most on AZ and AZB: the n and p halves of each reset switch
+then inject opposite charges into the floating gate at the same moment.
+The loads are 50 to 250 fF of gates and wiring; the last stages (n 1/0.15,
+p 2/0.25 um) give edges of a few ns at ss_cold, short against the 50 ns
+clock. The cells stay powered in idle, where their leakage counts against
+2 uA at ff_hot, so every pfet is 0.25 um long. CP steps from VSS to VDD in
+EV and CN from VDD to VSS; each has one unit a stage, and its own driver
+keeps it a clean rail. The true output of the REL pair is not used.
+
+### 6.6 Output latch (ls_latch)
+
+A latch is loaded only while LAT, is always powered and holds its bit
+through power-down. Standard devices at L = 0.5 um keep the leakage of this
+always-on cell small at ff_hot, and the pfets of its transmission gates are
+0.25 um long, since the input gate may hold VDD across. LAT lasts two cycles
+(100 ns), so speed is of no concern. The input gate is wider than the
+feedback gate, and the forward inverter stronger than the feedback inverter
+(whose devices are 0.42/1 um), so a new D overwrites the held state at ss_cold from either
+state. Q and QB each drive a setting input of the regulator.
+
+### 6.7 Wire loads (ls_core)
+
+The core carries estimated wire loads until a layout is drawn. Each is
+given below with the length that it stands for.
+
+| nets | wire | load a net |
+|---|---|---|
+| plate buses PA_L, PA_H, PB_L, PB_H | about 300 um of metal2 across the arrays | 30 fF |
+| phase lines EN..CN, both polarities | about 400 um of metal1 across nine stages | 35 fF |
+| decision lines D_EA, DB_U025, D_U175 | about 100 um of metal2 | 8 fF |
+| main outputs into the latches | - | 5 fF |
+
+### 6.8 Sequencer (ls_seq)
+
+The sequencer runs a decode from the bench clock, one decode for each
+rising edge of START. The steps below are counted in gated clock edges from
+the wake edge.
+
+| edge | change | note |
+|---|---|---|
+| t0 | en = 1 | wake: the only flop that may change |
+| t1 | rel = 1 | buses released, one cycle before SMP |
+| t2 | smp = 1 | AZ, already on, runs N_AZ = 26 cycles from here |
+| t28 | az = 0 | t2 + N_AZ |
+| t29 | smp = 0 | |
+| t30 | ev = 1 | |
+| t34 | lat = 1 | t30 + N_EV; ev stays on |
+| t36 | lat = 0 | t34 + N_LAT: code latched |
+| t37 | az = 1 | FG held at trip while the plates return |
+| t38 | ev = 0 | return switches open first |
+| t39 | rel = 0 | then the buses return to VSS |
+| t40 | en = 0 | |
+| t41 | ack = req | run off, VALID on |
+
+No two of rel, smp, az and ev change on one edge. START to the fall of LAT
+is the wake (at most one clock period) plus 36 periods: at most 37 x 50 ns =
+1.85 us. REL rises one edge after EN, since the wake edge may change EN
+alone; EV and REL fall on two edges, EV first, so that a bus never has its
+return switch and its VSS switch on together.
+
+The sequencer has 13 flops: the six phase outputs, a five-bit counter, and
+req and ack. Each phase output is its own flop; the outputs stay constant
+through the AZ wait, so that wait needs ceil(log2(N_AZ + 3)) counter bits of
+its own; and the one-decode-an-edge handshake needs req and ack. The counter
+serves the AZ wait and the EV and LAT steps, and its top bit doubles as the
+flag that a decode has been seen. No flop is clocked in idle: only the kit's
+clock gate sky130_fd_sc_hd__dlclkp_1 sees CLK. The counter's width keeps the
+AZ wait (up to N_AZ + 2) and the count after EV on (up to N_EV + N_LAT + 4)
+below the top bit, so that neither looks like a start value nor sets the
+flag.
+
+A START edge toggles req (its D is not ack) and run = req xor ack. While a
+decode runs req already equals not ack, so a further edge leaves req as it
+is and is ignored; START held high gives no further edge, hence one decode.
+The clock gate's latch is transparent while CLK is low and run rises
+asynchronously, so the first gated pulse may be a runt. While en = 0 and the
+counter is at a start value, every flop but en has D equal to Q, so a runt
+edge either sets en or leaves every flop as it was, and a metastable en has
+one whole clock period to resolve before any flop reads it.
+
+VALID is the seen flag and not run. req changes only at a START edge, ack
+and the counter only on a gated edge, when req equals ack; so VALID falls
+only with req and rises only on the done edge, where both of its inputs
+rise: it cannot glitch. The asynchronous reset puts every flop in idle (AZ
+closed) and holds VALID low until the first decode completes.
+
+Yosys (read_slang, the kit's tt Liberty) maps the RTL to kit cells, keeps
+the clock gate as the kit cell, and maps constants to tie cells and assigns
+to buffers, so that the netlist holds kit cells only; tools/seq2spice.py
+writes it as a SPICE subcircuit in the kit's pin order, with VPWR and VPB on
+VDD and VGND and VNB on VSS, and stops on any cell, pin or construct that it
+does not know.
+
+### 6.9 Benches
+
+The stability bench holds every stage in AZ (AZ closed, EN on, EV low), so
+that each floating gate sits on its own inverter output through the reset
+switch. Each stage carries its own array with the plates at their AZ-phase
+levels: pin buses on pins at VDD/2 through 100 kOhm with 2 pF, CP low, CN
+high. Each pre-stage's D and DB lines are driven by its own output gate into
+the main arrays that use them, with 10 fF of wiring, and each main output
+drives about 5 fF. Every stage has its own pins, so that no stage's
+injection reaches another. The loop is not cut: FG and OUT are its only two
+nodes, and two AC runs inject a unit current into every FG (run 1) and into
+every OUT (run 2). This gives each stage's impedance matrix, z11 = v(fg) /
+i_fg, z21 = v(out) / i_fg, z12 = v(fg) / i_out and z22 = v(out) / i_out.
+Its reciprocal part is the passive feedback from OUT to FG (the reset switch
+and every overlap and junction between the nodes), its non-reciprocal part
+the inverter's transconductance. The return ratio of that transconductance,
+the loop's gain broken at FG with both sides loaded as in the circuit, is
+
+    T = z12 (z12 - z21) / (z11 z22 - z12^2)
+
+(from Y = Z^-1: T = gm Yf / (Y1 Y2 + Yf (Y1 + Y2)) with Yf = -y12, Y1 =
+y11 + y12, Y2 = y22 + y12 and gm = y21 - y12). T is about gm/gds at low
+frequency, and the phase margin is 180 degrees plus its phase where |T|
+falls through 1. A lumped two-node loop with a known return ratio
+(tests/cases/loopgain_known.sp) checks the formula at two values of gm.
+At tt the gain at 1 kHz is 37.8 in every stage and the worst phase margin
+89.3 degrees, EA's (`signoff sim signoff/lockstrap.toml stability --corner
+tt`, schematic, 2026-12-24).
+
+The start-up bench runs two copies of the nine stages with the same plates
+and loads. One starts from idle (EN low, AZ closed, the clamp holding OUT
+and FG at VSS: the operating point at t = 0), the other with every FG at
+VDD. At t = 0 EN rises with a 1 ns edge while AZ stays closed and EV low.
+The settling time is the last instant at which FG is 1 mV or more away from
+its value at the end of the 400 ns run (its trip point), counted from the
+start of the EN edge. At tt the worst is 18.7 ns, MAG0 from VSS (`signoff
+sim signoff/lockstrap.toml startup --corner tt`, schematic, 2026-12-24).
+
+The decode bench decodes the nine pin combinations back to back in one
+transient, since d_cosim does not survive a reset of the circuit. START
+rises every 3 us from 137 ns; the straps change 1.9 us after each START,
+once the code is latched, and settle for ten time constants before the next
+auto-zero ends. The order v = -4 +3 -3 +4 0 -1 +2 -2 +1 holds two
+complementary pairs (1100 and 0011, 1011 and 0100), so every latch flips
+both ways. Each code is read 2.9 us after its START, after EN has fallen and
+VALID has risen (about 2.2 us) and just before the next START, so it must
+survive its power-down. The bench also counts VALID low 100 ns after each
+later START edge.
+
+The whole-decoder benches share one board: the straps through 100 kOhm with
+2 pF at each pin, the clock at 20 MHz from 1 kOhm with 2 ns edges, reset and
+START through 1 kOhm, and 20 fF on each output. With the sequencer as kit
+cells, reset is low from the start (the operating point holds every flop in
+reset) and released at 61 ns. With the RTL sequencer, Icarus runs
+rtl/ls_seq.sv through ngspice's d_cosim into the same transistor phase
+drivers, at about a seventh of the CPU time of a decode; the bridges stand
+in for the kit flops' inputs and outputs only, with 0.3 ns output edges, and
+reset falls at 5 ns, since an event-driven flop sees no reset that is low
+from time zero.
+
+The gm/ID table holds each device at |VDS| = VDD/2 with its source and body
+on their rail, and a twin at |VDS| + 10 mV gives gds by difference; the gate
+sweeps from 0 to VDD (the pfets' gates at VDD less the sweep), and gm is the
+derivative of ID along the sweep. The sequencer's own decks
+(tests/seq/ls_seq_tt.spice, tests/seq/ls_seq_iq_ff.spice) give the input
+buffers a supply of their own, so that i(VDD) is the sequencer's alone, and
+load each output with 20 fF for the phase drivers' inputs and wiring.
+`make cpu` runs one decode at ss_cold (pins at supply and mid, 2.3 us)
+twice, with the sequencer as kit cells and as RTL, and prints the transient
+analysis time of each, which leaves out the kit's 12 s model load.
