@@ -31,15 +31,48 @@ there). Its n side stays lvt and conducts alone in every state at ss_cold,
 since FG or OUT is always low enough (review finding R2 asks for an lvt
 switch; the n side is it).
 
-## Charge injection when AZ opens is over its budget (open)
+## Charge injection when AZ opens is over its budget (improved, still open)
 Seen: a block run put the step of a floating gate at AZ opening at -2.2 mV
 (tt), -1.3 mV (ss_cold), -2.1 mV (ff_hot) on U075's nine units, about half
-that on MAG0; the architecture budgets 1 mV (section 6).
-Cause: the reset TG's halves no longer match (lvt n, standard p), so their
-channel charges no longer cancel.
-Fix: none yet. It is inside the margin that the margin bench measures (the
-trip point is read before AZ opens); dummy switches or another edge order of
-AZ and AZB are the candidates.
+that on MAG0; the plan budgets 1 mV (lockstrap architecture, section 6).
+Cause: the reset TG's halves no longer match (lvt n, standard p), so the
+n side's channel charge and its overlap on AZ are no longer cancelled by the
+p side's on AZB.
+Attempts, each one block run of benches/injection.sp (EA and the four stages
+of the LSB path, the phases from ls_phase, schematic, 2026-12-24), step on
+U075 at tt unless named:
+1. A dummy nfet_01v8_lvt 0.42/0.15 um on AZB, drain and source on FG (the
+   smallest the kit draws, so a full-size dummy, not a half-size one):
+   +3.5 mV; it overcompensates.
+2. The switch's n side at 0.42/0.3 um with the same dummy (the dummy then
+   holds half the switch's channel): +2.1 mV.
+3. A standard nfet dummy 0.42/0.15 um on AZB: +3.3 mV; the overlap alone is
+   too large. A standard pfet dummy on AZ: -3.8 mV (wrong sign).
+4. Edge order: AZB rising 5 ns after AZ falls: -2.2 mV, no change (the
+   standard p side is nearly off at the trip point, so the loop cannot take
+   the n side's charge back through it).
+5. The p side widened to 0.63 um: -1.8 mV (tt), -1.1 mV (ss_cold), -0.7 mV
+   (ff_hot); to 0.84 um: -1.3 mV (tt), -0.9 mV (ss_cold), +0.6 mV (ff_hot).
+Fix: the p side of the reset switch is 0.84/0.5 um (attempt 5), the best
+balance over the corners: a wider one turns ff_hot positive faster than it
+brings tt to zero. With U075's two ballast units the worst steps are now
+-1.74 mV on EA (six units) at tt, -1.31 mV on U125 and -1.09 mV on U075 at
+tt, -1.14 mV on EA at ss_cold, +0.66 mV at ff_hot (row az_injection). Still
+over the 1 mV budget at tt and ss_cold: listed in signoff/pending. The
+margin bench reads the trip point before AZ opens, so every margin figure
+already carries this step.
+
+## Floating gate below VSS - 0.2 V at the skewed and fast cold crossings
+Seen: the crossing runs (doc/crossings.md, schematic, margin bench without
+mismatch) put the lowest floating gate at -0.258 V at sf (1.62 V, -40 C) and
+-0.201 V at ff (1.98 V, -40 C), on U075 with both pins at VDD, in EV; at the
+signed-off ss_cold corner it was -0.160 V, less than 50 mV inside the bound.
+Cause: U075's pins fall by 5 of its 9 units with both pins at VDD (A on its
+L bus, B on its H bus, CN), and a skewed process lowers the trip point.
+Fix: two ballast units on U075 (Ctot 11, ideal margin 124 mV, still above
+MAG0's 78 mV). The lowest gate then moved to MAG2 with both pins at VDD
+(-0.234 V at sf_cold): its pins fall by 8 units before U175's decision lifts
+it by 8.
 
 ## The kit cells' flops miscount in ngspice
 Seen: the sequencer as kit cells counted its sequence one to four cycles short
