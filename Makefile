@@ -10,11 +10,19 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq arrays check-arrays unit test signoff decode cpu crossings clean
+.PHONY: all seq gds png arrays check-arrays unit test signoff decode cpu crossings clean
 
-all: seq check-arrays
+all: seq check-arrays gds
 
 seq: build/ls_seq.spice build/ls_seq.vvp
+
+# drawn LSB path: GDS from its script (never committed); png renders it
+gds: build/gds/ls_lsb_path.gds
+build/gds/ls_lsb_path.gds: layout/ls_lsb_path.py model/weights.py ip/ls_lsb_path.spice ip/ls_fginv_*.spice ip/arrays/*.spice
+	$(PYTHON) layout/ls_lsb_path.py
+
+png: build/gds/ls_lsb_path.gds layout/plot_gds.py
+	$(PYTHON_EXE) layout/plot_gds.py build/gds/ls_lsb_path.gds doc/ls_lsb_path.png
 
 # RTL for d_cosim; kit models give the timescale
 KIT_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

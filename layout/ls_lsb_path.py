@@ -1,0 +1,394 @@
+# ==============================================================================
+# ls_lsb_path.py: layout of the LSB path, common-centroid arrays
+# ==============================================================================
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import weights  # noqa: E402
+
+OUT = ROOT / "build" / "gds" / "ls_lsb_path.gds"
+TOP = "ls_lsb_path"
+
+# ---- kit layers (GDS layer, datatype) ----------------------------------------
+L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
+         licon=(66, 44), npc=(95, 20), nsdm=(93, 44), psdm=(94, 20),
+         lvtn=(125, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20),
+         via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
+         via3=(70, 44), m4=(71, 20), capm=(89, 44))
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
+PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16)}
+
+# ---- pitches (um) ------------------------------------------------------------
+PX, PY  = 4.2, 4.6     # unit pitch, every array
+CAP     = 2.0          # capm side, w = l = 2
+PLATE_B = -1.11        # met3 plate bottom: bus room under the plate
+STRIP   = 0.64         # plate's left strip, via2 landing
+BUS_P   = 0.45         # band bus pitch under a row
+TRK_P   = 0.6          # channel track pitch
+TRUNK_P = 0.9          # met3 trunk pitch
+COL     = 0.6          # MOS pin column pitch
+DEV_GAP = 1.4          # pin column gap between devices
+FG_Y    = 2.3          # FG met1 line over the device row
+ARR_Y   = 8.2          # bottom ring row origin over the device row
+
+cell = gdstk.Cell(TOP)
+
+
+def rect(layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=L[layer][0], datatype=L[layer][1]))
+
+
+def sq(layer, x, y, a):
+    rect(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+
+
+def label(layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+    cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1),
+                             layer=PIN[layer][0], datatype=PIN[layer][1]))
+
+
+def via1(x, y):          # met1 -> met2, pads both sides
+    sq("via1", x, y, 0.15)
+    rect("m1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    rect("m2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+
+def via2(x, y):          # met2 -> met3
+    sq("via2", x, y, 0.2)
+    rect("m2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(x, y):          # met3 -> met4, outside capm
+    sq("via3", x, y, 0.2)
+    rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# ---- netlists ----------------------------------------------------------------
+def subckts(path):
+    """name -> (ports, [(inst, nets, model, params)]) of one SPICE file."""
+    out, cur, lines = {}, None, []
+    for raw in Path(path).read_text().splitlines():
+        s = raw.split("*")[0].strip() if not raw.lstrip().startswith("*") else ""
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s:
+            lines.append(s)
+    for s in lines:
+        tok = s.split()
+        if tok[0].lower() == ".subckt":
+            cur = out[tok[1]] = (tok[2:], [])
+        elif tok[0].lower().startswith(".ends"):
+            cur = None
+        elif cur is not None and tok[0][0] in "xX":
+            par = dict(t.split("=") for t in tok[1:] if "=" in t)
+            pos = [t for t in tok[1:] if "=" not in t]
+            cur[1].append((tok[0], pos[:-1], pos[-1], par))
+    return out
+
+
+LIB = {}
+for f in ["ls_lsb_path", "ls_fginv_core", "ls_fginv_pre", "ls_fginv_main"]:
+    LIB.update(subckts(ROOT / "ip" / f"{f}.spice"))
+for f in (ROOT / "ip" / "arrays").glob("ls_arr_*.spice"):
+    LIB.update(subckts(f))
+
+
+def flatten(name, nets, prefix):
+    """MOS devices of subcircuit `name`, nets mapped to the level above."""
+    ports, insts = LIB[name]
+    conn = dict(zip(ports, nets))
+    devs = []
+    for inst, pos, model, par in insts:
+        mapped = [conn.get(n, f"{prefix}{n}") for n in pos]
+        if model in LIB:
+            devs += flatten(model, mapped, f"{prefix}{inst}.")
+        else:
+            d, g, s, b = mapped
+            devs.append(dict(name=prefix + inst, d=d, g=g, s=s, b=b, model=model,
+                             w=float(par["w"]), l=float(par["l"])))
+    return devs
+
+
+PORTS, TOP_INSTS = LIB[TOP]
+STAGES = []                                    # one per floating gate
+for inst, pos, model, _ in TOP_INSTS:
+    if model.startswith("ls_arr_"):
+        st = weights.stage(model[len("ls_arr_"):].upper())
+        aports = LIB[model][0]
+        amap = dict(zip(aports, pos))
+        units = {amap[line]: n for line, n in st.units().items()}
+        gate = next(i for i in TOP_INSTS if i[1][0] == pos[0] and not i[2].startswith("ls_arr_"))
+        devs = flatten(gate[2], gate[1], f"{gate[0]}.")
+        STAGES.append(dict(name=st.name, fg=pos[0], units=units, devs=devs))
+
+TOPCH = []                                     # plate and decision lines, top channel
+for s in STAGES:
+    for n in s["units"]:
+        if n not in TOPCH:
+            TOPCH.append(n)
+count = {}
+for s in STAGES:
+    for n in {d[k] for d in s["devs"] for k in "dgsb"}:
+        count[n] = count.get(n, 0) + 1
+GLOBAL = [p for p in PORTS if p not in TOPCH and (count.get(p, 0) > 1 or p not in count)]
+if "VSS" not in GLOBAL:
+    GLOBAL.append("VSS")
+
+
+# ---- common-centroid assignment ------------------------------------------------
+def assign(units, rows=3):
+    """(r, c) -> net or None (dummy), point symmetric pairs about the centre."""
+    n = sum(units.values())
+    cols = math.ceil(n / rows)
+    if (rows * cols - n) % 2:
+        cols += 1
+    cr, cc = (rows - 1) / 2, (cols - 1) / 2
+    slots = sorted(((r, c) for r in range(rows) for c in range(cols)),
+                   key=lambda p: ((p[0] - cr) ** 2 + (p[1] - cc) ** 2, p))
+    centre = [p for p in slots if p == (cr, cc)]
+    pairs, seen = [], set(centre)
+    for p in slots:
+        q = (rows - 1 - p[0], cols - 1 - p[1])
+        if p not in seen:
+            pairs.append((p, q))
+            seen |= {p, q}
+    grid = {}
+    left = {k: v for k, v in units.items()}
+    odd = [k for k, v in left.items() if v % 2]
+    ctrl = [k for k in odd if units[k] == 1] or odd
+    if centre:
+        grid[centre[0]] = ctrl[0]
+        left[ctrl[0]] -= 1
+        odd.remove(ctrl[0])
+    for a, b in zip(odd[0::2], odd[1::2]):     # leftover units share a pair
+        p, q = pairs.pop(0)
+        grid[p], grid[q] = a, b
+        left[a] -= 1
+        left[b] -= 1
+    keep = sum(v // 2 for v in left.values())
+    for p, q in pairs[keep:]:                  # farthest pairs stay dummies
+        grid[p] = grid[q] = None
+    pairs = pairs[:keep]
+    while any(left.values()):                  # round robin, nearest first
+        for k in units:
+            if left[k] >= 2:
+                p, q = pairs.pop(0)
+                grid[p] = grid[q] = k
+                left[k] -= 2
+    return grid, rows, cols
+
+
+# ---- MIM unit ----------------------------------------------------------------
+def unit(x, y, active):
+    """One cap_mim_m3_1 2 x 2 at (x, y); its plate strip is at the left."""
+    rect("capm", x, y, x + CAP, y + CAP)
+    rect("m3", x - STRIP, y + PLATE_B, x + CAP + 0.14, y + CAP + 0.14)
+    for vx in (0.6, 1.4):
+        for vy in (0.6, 1.4):
+            sq("via3", x + vx, y + vy, 0.2)
+    if active:                                 # top plate and spur to the row strap
+        rect("m4", x, y, x + CAP, y + CAP)
+        rect("m4", x + 0.8, y - 1.9, x + 1.2, y)
+    else:                                      # dummy: top plate tied to its plate
+        sq("via3", x + 1.0, y - 0.6, 0.2)
+        rect("m4", x, y - 0.77, x + CAP, y + CAP)
+
+
+def array(s, xa, ya, trunk_x):
+    """Array of stage s, unit (0, 0) at (xa, ya); returns the FG strap x."""
+    grid, rows, cols = assign(s["units"])
+    s["grid"] = grid
+    ux = lambda c: xa + c * PX
+    uy = lambda r: ya + r * PY
+    for r in range(-1, rows + 1):              # ring and interior
+        for c in range(-1, cols + 1):
+            unit(ux(c), uy(r), grid.get((r, c)) is not None)
+    # ring ties, top plates of the ring joined on met4 (open under the FG exit)
+    ring = [(r, c) for r in range(-1, rows + 1) for c in range(-1, cols + 1)
+            if r in (-1, rows) or c in (-1, cols)]
+    for r, c in ring:
+        if (r, c + 1) in ring and r in (-1, rows) and not (r == -1 and c == cols - 1):
+            rect("m4", ux(c) + CAP - 0.1, uy(r) + 0.8, ux(c + 1) + 0.1, uy(r) + 1.2)
+        if (r + 1, c) in ring and c in (-1, cols):
+            rect("m4", ux(c) + 0.8, uy(r) + CAP - 0.1, ux(c) + 1.2, uy(r + 1) - 0.67)
+    # buses under each row, one per net in the row, to the trunks on the left
+    tx = {n: trunk_x - i * TRUNK_P for i, n in enumerate(["VSS"] + [n for n in s["units"] if n != "VSS"])}
+    low = {}
+    for r in range(rows):
+        nets = []
+        for c in range(cols):
+            n = grid[(r, c)] or "VSS"
+            if n not in nets:
+                nets.append(n)
+        assert len(nets) <= 7, "more nets in a row than bus room"
+        for k, n in enumerate(nets):
+            yb = uy(r) + CAP - 0.05 - k * BUS_P
+            cs = [c for c in range(cols) if (grid[(r, c)] or "VSS") == n]
+            rect("m2", tx[n] - 0.2, yb - 0.15, ux(max(cs)) - STRIP / 2 + 0.2, yb + 0.15)
+            for c in cs:
+                via2(ux(c) - STRIP / 2 - 0.07, yb)
+            via2(tx[n], yb)
+            low[n] = min(low.get(n, yb), yb)
+    # FG: strap under each row, one riser right of the last column
+    xs = ux(cols - 1) + 2.45
+    for r in range(rows):
+        cs = [c for c in range(cols) if grid[(r, c)]]
+        rect("m4", ux(min(cs)) + 0.8, uy(r) - 1.9, xs + 0.4, uy(r) - 1.5)
+    rect("m4", xs, uy(-1) - 0.9, xs + 0.4, uy(rows - 1) - 1.5)
+    # ring to the VSS trunk
+    rect("m4", tx["VSS"] - 0.2, uy(0) + 0.8, ux(-1) + 0.1, uy(0) + 1.2)
+    via3(tx["VSS"], uy(0) + 1.0)
+    low["VSS"] = min(low.get("VSS", uy(0)), uy(0))
+    s["trunks"] = {n: (x, low[n]) for n, x in tx.items()}
+    s["fgx"], s["fgy"] = xs, uy(-1) - 0.9
+    return xs
+
+
+# ---- MOS devices -------------------------------------------------------------
+def contact(x, y):       # licon, li, mcon, met1 pad
+    sq("licon", x, y, 0.17)
+    sq("li", x, y, 0.33)
+    sq("mcon", x, y, 0.17)
+    rect("m1", x - 0.15, y - 0.175, x + 0.15, y + 0.175)
+
+
+def mos(x0, d, pins, fg):
+    """Device d with drain column x0, gate x0+COL, source x0+2 COL; diff from y 0."""
+    w, l = d["w"], d["l"]
+    p = "pfet" in d["model"]
+    xg, xs = x0 + COL, x0 + 2 * COL
+    rect("diff", x0 - 0.2, 0, xs + 0.2, w)
+    rect("psdm" if p else "nsdm", x0 - 0.325, -0.125, xs + 0.325, w + 0.125)
+    if "lvt" in d["model"]:
+        rect("lvtn", x0 - 0.45, -0.25, xs + 0.45, w + 0.25)
+    up = d["g"] == fg
+    yp = w + 0.365 if up else -0.365
+    rect("poly", xg - l / 2, -0.13, xg + l / 2, w + 0.13)
+    rect("poly", xg - max(l, 0.27) / 2, yp - 0.165, xg + max(l, 0.27) / 2, yp + 0.165)
+    rect("poly", xg - l / 2, min(yp, 0), xg + l / 2, max(yp, w))
+    rect("npc", xg - 0.185, yp - 0.185, xg + 0.185, yp + 0.185)
+    contact(xg, yp)
+    pins.append((xg, yp, d["g"]))
+    for x, net in ((x0, d["d"]), (xs, d["s"])):
+        n = max(1, int((w - 0.14 + 0.17) / 0.34))
+        for i in range(n):
+            sq("licon", x, w / 2 + (i - (n - 1) / 2) * 0.34, 0.17)
+        rect("li", x - 0.165, w / 2 - (n - 1) * 0.17 - 0.165, x + 0.165, w / 2 + (n - 1) * 0.17 + 0.165)
+        sq("mcon", x, w / 2, 0.17)
+        rect("m1", x - 0.15, w / 2 - 0.175, x + 0.15, w / 2 + 0.175)
+        pins.append((x, w / 2, net))
+    return xs + 0.2
+
+
+def tap(x, well, pins, net):
+    rect("tap", x - 0.205, 0, x + 0.205, 0.41)
+    rect("nsdm" if well else "psdm", x - 0.33, -0.125, x + 0.33, 0.535)
+    contact(x, 0.205)
+    pins.append((x, 0.205, net))
+
+
+def devices(s, x, ych):
+    """Device row of stage s from x; pins to the channel below, FG pins up."""
+    fg = s["fg"]
+    fgk = lambda d: fg in (d["d"], d["g"], d["s"])
+    nd = sorted((d for d in s["devs"] if "nfet" in d["model"]), key=lambda d: (fgk(d), d["name"]))
+    pd = sorted((d for d in s["devs"] if "pfet" in d["model"]),
+                key=lambda d: (not fgk(d), "lvt" not in d["model"], d["name"]))
+    assert all(d["b"] == "VSS" for d in nd) and all(d["b"] == "VDD" for d in pd)
+    pins = []
+    tap(x, False, pins, "VSS")
+    x += 1.2
+    for d in nd:
+        x = mos(x + 0.2, d, pins, fg) + DEV_GAP - 0.4
+    tap(x + 0.2, False, pins, "VSS")                  # taps at both ends: latch-up
+    x += 2.8
+    xw = x - 0.4
+    tap(x + 0.2, True, pins, "VDD")
+    x += 1.2
+    for d in pd:
+        x = mos(x + 0.2, d, pins, fg) + DEV_GAP - 0.4
+    tap(x + 0.2, True, pins, "VDD")
+    rect("nwell", xw, -0.6, x + 0.8, max(d["w"] for d in pd) + 0.6)
+    # pins: FG up to its line, the rest down to their tracks
+    fgx = [px for px, _, n in pins if n == fg]
+    for px, py, n in pins:
+        if n == fg:
+            rect("m1", px - 0.15, py, px + 0.15, FG_Y + 0.2)
+        else:
+            ty = ych[n]
+            rect("m1", px - 0.15, ty - 0.16, px + 0.15, py)
+            via1(px, ty)
+    return x + 1.2, pins, fgx
+
+
+# ---- floor plan ----------------------------------------------------------------
+def build():
+    n_loc = max(len({d[k] for d in s["devs"] for k in "dgs"} - set(GLOBAL) - {s["fg"]}) for s in STAGES)
+    ych = {n: -1.3 - TRK_P * (n_loc + i) for i, n in enumerate(GLOBAL)}
+    y_top = ARR_Y + 5 * PY + 2.5
+    ytop = {n: y_top + i * TRK_P for i, n in enumerate(TOPCH)}
+    x, links = 0.0, []
+    for s in STAGES:
+        local = sorted({d[k] for d in s["devs"] for k in "dgs"} - set(GLOBAL) - {s["fg"]})
+        yl = {n: -1.3 - TRK_P * i for i, n in enumerate(local)}
+        export = [n for n in local if n in TOPCH]
+        xl = x + 0.5                                     # D trunk, VSS link
+        x_tr = xl + 2 * TRUNK_P + (len(s["units"]) + 1) * TRUNK_P
+        xa = x_tr + 1.5 + 0.64 + 1.4 + PX                # column 0 of the array
+        array(s, xa, ARR_Y + PY, x_tr)
+        xend, pins, fgx = devices(s, xl + 2 * TRUNK_P + 0.6, {**ych, **yl})
+        xs = s["fgx"]
+        # FG: riser down to the met1 line over the device row
+        rect("m4", xs, FG_Y - 0.2, xs + 0.4, s["fgy"])
+        via3(xs + 0.2, FG_Y + 0.1)
+        rect("m3", xs + 0.2, FG_Y - 0.1, xs + 0.9, FG_Y + 0.3)
+        via2(xs + 0.7, FG_Y + 0.1)
+        rect("m2", xs + 0.7, FG_Y - 0.05, xs + 1.4, FG_Y + 0.25)
+        via1(xs + 1.2, FG_Y + 0.1)
+        rect("m1", min(fgx) - 0.15, FG_Y - 0.1, max(max(fgx), xs + 1.2) + 0.15, FG_Y + 0.3)
+        # local tracks
+        for n, ty in yl.items():
+            xs_n = [px for px, _, pn in pins if pn == n]
+            x0 = xl if n in export else min(xs_n)
+            rect("m2", x0 - 0.2, ty - 0.15, max(xs_n) + 0.2, ty + 0.15)
+            if n in export:                              # decision line up to its bus
+                via2(xl, ty)
+                rect("m3", xl - 0.2, ty, xl + 0.2, ytop[n])
+                via2(xl, ytop[n])
+            if n in PORTS and n not in export:
+                label("m2", n, max(xs_n), ty)
+        # VSS link between the channels
+        xv = xl + TRUNK_P
+        via2(xv, ych["VSS"])
+        rect("m3", xv - 0.2, ych["VSS"], xv + 0.2, ytop["VSS"])
+        via2(xv, ytop["VSS"])
+        # array trunks to the top channel
+        for n, (tx, lo) in s["trunks"].items():
+            rect("m3", tx - 0.2, lo - 0.2, tx + 0.2, ytop[n] + 0.2)
+            via2(tx, ytop[n])
+        x = max(xend, xs + 2.0, xa + (max(c for _, c in s["grid"]) + 2) * PX) + 2.0
+    # channels across the block
+    for n, ty in ych.items():
+        rect("m2", -0.5, ty - 0.15, x, ty + 0.15)
+        label("m2", n, -0.3, ty)
+    for n, ty in ytop.items():
+        rect("m2", -0.5, ty - 0.15, x, ty + 0.15)
+        if n in PORTS:
+            label("m2", n, -0.3, ty)
+
+
+build()
+OUT.parent.mkdir(parents=True, exist_ok=True)
+lib = gdstk.Library(unit=1e-6, precision=5e-9)
+lib.add(cell)
+lib.write_gds(OUT)

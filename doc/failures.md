@@ -123,3 +123,22 @@ $isunknown returned true on a concatenation of known outputs
 A parameter named LN clashes with the function ln(); a subcircuit of the project's own
 with default parameters, loaded with the kit, failed with "Undefined parameter
 [swx_nrds]" (the cells use plain numbers).
+
+## LSB path layout: dummy top-plate ties
+Seen: the first GDS of the LSB path gave 52 errors of m4.3_a in KLayout's deck
+and 260 in Magic's (via3 not enclosed by met4).
+Cause: the dummy units' tie via3, centred 0.6 um under the capm, reaches
+0.7 um down; their met4 stopped at 0.665 um.
+Fix: the dummy met4 reaches 0.77 um under the capm (0.07 um past the via).
+
+## LSB path layout: one substrate tap a device row
+Seen: Magic's LU.2 and LU.3 (n-diff to p-tap, p-diff to n-tap under 15 um)
+failed once in each stage's device row.
+Cause: a row of some 40 um had one p-tap at its n end and one n-tap at its
+p end.
+Fix: taps at both ends of the n group and of the p group.
+
+## ngspice: a parameter named sgn
+Seen: "Expression err: sgn}" and a fatal error in the MAG0 margin bench.
+Cause: sgn is an ngspice function; a .param of that name cannot be used.
+Fix: the decision sign is the parameter dsign.
