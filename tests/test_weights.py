@@ -113,8 +113,8 @@ class Arrays(unittest.TestCase):
         for s in w.TABLE:
             path = ROOT / "ip" / "arrays" / f"ls_arr_{s.name.lower()}.spice"
             lines = path.read_text().splitlines()
-            self.assertIn("generated", " ".join(lines[:3]).lower(), path.name)
-            self.assertIn("tools/arrays.py", " ".join(lines[:3]), path.name)
+            self.assertIn("generated", " ".join(lines[:4]).lower(), path.name)
+            self.assertIn("tools/arrays.py", " ".join(lines[:4]), path.name)
             sub = [ln.split() for ln in lines if ln.lower().startswith(".subckt")]
             self.assertEqual(len(sub), 1, path.name)
             ports = sub[0][2:]
