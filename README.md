@@ -40,7 +40,8 @@ the fixes that came of it.
 | block | file | what it is |
 |---|---|---|
 | ls_sampler | ip/ls_sampler.spice | lvt transmission gate pin to plate bus, return switch to the bus's rail, idle clamp |
-| ls_fginv_pre, ls_fginv_main | ip/ls_fginv_*.spice | lvt long-channel inverter, reset TG, power gating, idle clamp, gated outputs |
+| ls_fginv_core | ip/ls_fginv_core.spice | lvt long-channel inverter, reset TG, power gating, idle clamp: shared by every stage |
+| ls_fginv_pre, ls_fginv_main | ip/ls_fginv_pre.spice, ip/ls_fginv_main.spice | the core with its gated outputs (D, DB or Q, QB) |
 | ls_arr_STAGE | ip/arrays/*.spice | one cap_mim_m3_1 2x2 um a unit, generated |
 | ls_latch | ip/ls_latch.spice | static latch, loaded only while LAT, holds the code through power-down |
 | ls_phase | ip/ls_phase.spice | matched true/complement drivers of every phase line |
@@ -56,34 +57,48 @@ code holds until the next decode latches.
 
 ## Results
 
-All figures are from the schematic (estimated wire loads and junction areas,
-no drawn layout yet), made by `signoff run signoff/lockstrap.toml` on
-2026-12-24 at 05:05 UTC (SIGNOFF OPEN: every row built is met, the open items
-are the rows whose parts come later; 24 min 47 s on 8 cores). Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
-1.98 V, 125 C, res and cap low).
+The rows of the whole decoder are from the schematic (estimated wire loads
+and junction areas; the LSB path is drawn but not put back yet, so its
+schematic carries no wire loads), made by `signoff run signoff/lockstrap.toml`
+inside `.ci/run` in a fresh clone on 2026-12-24 at about 15:28 UTC (SIGNOFF
+OPEN: every row built is met but az_injection; the open items are in
+signoff/pending). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
+and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low).
 
-| row | limit | figure | where (worst) | over the corners run | netlist | status |
+| row | limit | figure | where (worst) | over the runs | netlist | status |
 |---|---|---|---|---|---|---|
 | decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 | tt | 9 | schematic, RTL sequencer by d_cosim | met |
 | decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 | every corner | 9 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
-| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 72.3 mV | ss_cold | mean 73.8 mV, sigma 0.5 mV (stage MAG0) | schematic, RTL sequencer by d_cosim | met |
-| margin_stretch (gates nothing) | >= 60 mV | 72.3 mV | ss_cold | as above | schematic | met |
-| latch_time: START to a correct latched code | <= 2 us | 1.850 us | ss_cold, -40 C | 1.849 us at 125 C | schematic, sequencer as kit cells | met |
-| avg_current: START to latch, worst of nine codes | <= 400 uA | 70.8 uA | tt | 68.9..70.8 uA over the codes | schematic, sequencer as kit cells | met |
-| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.861 uA | ff_hot (both straps at VDD) | 0.832..0.861 uA over the codes | schematic, sequencer as kit cells | met |
-| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 88.6 deg | ss_cold (EA) | 89.3 tt, 89.9 ff_hot | schematic | met |
-| az_startup: AZ from either rail to 1 mV | <= 300 ns | 40.7 ns | ss_cold (MAG0 from VSS) | 19.3 tt, 12.8 ff_hot | schematic | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 74.3 mV | ss_cold | samples 74.3..77.3 mV | schematic, RTL sequencer by d_cosim | met |
+| margin_stretch (gates nothing) | >= 60 mV | 74.3 mV | ss_cold | as above | schematic | met |
+| latch_time, latch_time_codes (own): START to a correct latched code | <= 2 us | 1.850 us | ss_cold, -40 C | 1.849..1.850 us, nine codes, both temperatures | schematic, sequencer as kit cells | met |
+| avg_current, avg_current_codes (own): START to latch | <= 400 uA | 70.8 uA | tt, pin A at mid | 69.8..70.8 uA over the nine codes | schematic, sequencer as kit cells | met |
+| quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.859 uA | ff_hot, pin A at VDD | 0.846..0.859 uA over the nine codes | schematic, sequencer as kit cells | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 88.5 deg | ss_cold | 88.5..89.1 deg | schematic | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 39.6 ns | ss_cold | 12.4..39.6 ns | schematic | met |
 | model_agreement | <= 10 mV | - | - | - | model not written yet | open |
 | logic_bench, logic_reset | 0 | - | - | - | bench not written yet | open |
 | flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | - | - | - | flow script not written yet | open |
-| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.128 V | ss_cold | -0.124 tt, -0.101 ff_hot | schematic | met |
-| fg_high (own): highest FG less VDD | <= 0.2 V | -0.013 V | ss_cold | -0.026 tt, -0.034 ff_hot | schematic | met |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.113 V | ss_cold | -0.113..-0.088 V | schematic | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | +0.021 V | ff_hot | +0.014..+0.021 V | schematic | met |
 | valid_clear (own): VALID low after each later START | >= 8 | 8 | every corner | 8 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
+| cells_decode_* (own): codes right, sequencer as kit cells | 3 a run | 3 | tt and ff_hot | 9 of 9 at tt, 9 of 9 at ff_hot | schematic, sequencer as kit cells | met |
+| az_injection (own): FG step when AZ opens | <= 1 mV | 1.74 mV | tt (EA) | 0.66..1.74 mV | schematic | missed, pending |
 
-The planted fault (tests/faults/mag1_ea_polarity.patch: MAG1's array on EA's
-complement line) turns decode_typ from met to missed in signoff's faults
-check. Open items: signoff/pending.
+The LSB path alone (`signoff run signoff/lsb_path.toml`, same CI run):
+SIGNOFF PASS. Its layout is drawn by layout/ls_lsb_path.py (8637 um2). It has
+zero DRC errors in KLayout's and Magic's decks, and LVS matches. Row
+mag0_margin, MAG0's margin on its three hardest pin states, is met on the
+extracted layout: worst 70.7 mV at ss_cold against 30 mV.
+
+The kit-cell benches run three codes a run, pin A at one level. The locked
+rows run one level; the rows marked own run the other two under the same
+limit.
+
+Two planted faults are in place. tests/faults/mag1_ea_polarity.patch puts
+MAG1's array on EA's complement line, and turns decode_typ from met to
+missed. tests/faults/lsb_via2_slip.patch moves one unit's via onto the wrong
+bus, and is caught by LVS. Open items: signoff/pending.
 
 ## Two commands
 
@@ -120,16 +135,18 @@ the same transistor phase drivers, 5.0 s a decode at ss_cold. The timing,
 current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
-The whole of CI (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
-took 1374 s (23 min) on 2026-12-24 on the tree as committed, with the same figures as the run in the
-table above (fixed seeds); signoff's own run took about 25 minutes of it,
-about 2 hours of CPU. Its longest single run is the quiescent bench at
-ff_hot: nine decodes with the sequencer as kit cells, about 18 minutes on one
-core. On a machine with 2 cores expect about four times as long.
+The whole of CI (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took
+1302 s (22 min) on 2026-12-24 on the tree as committed. The figures are the
+ones in the table above. Each kit-cell bench now runs three codes a run, so
+the nine codes run in parallel; before that, one clean-clone run took 3116 s.
+The wall time varies from machine to machine. On a machine with 2 cores,
+expect about four times as long.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, a row for each finding.
 - doc/failures.md: design failures met, with cause and fix.
 - doc/wire_loads.md: how the estimated wire loads on the schematic were estimated.
+- doc/crossings.md: the short benches at the crossing corners (`make crossings`).
+- doc/ls_lsb_path.png: the drawn LSB path (`make png`).
 - doc/gmid_ss_cold.csv, doc/gmid_ss_cold.png: gm/ID of the lvt devices at ss_cold (tools/gmid/).
