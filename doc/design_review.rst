@@ -5,7 +5,10 @@ Findings R1 to R8 come from the design review of the plan (lockstrap
 architecture), held before design work, in which each reading had only the
 specification and the plan; they were folded into the plan. Cases 1 to 5 come
 from a second reading of the plan, in which nothing was simulated; each was
-then run or built here as the table says.
+then run or built here as the table says. Items F1 to F5 come from a review
+of the first circuit, made on its netlists, benches and CI run; rows X1
+onwards are the crossing corners where a figure missed or came within its
+design headroom (doc/crossings.md).
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run
@@ -139,3 +142,48 @@ signoff/lockstrap.toml`` (its table is in the README).
        (about 10 nA a sampler at ff_hot), a line of its own in the idle
        budget of the README.
      - row quiescent
+   * - F1
+     - Source files opened with long summaries of ports, timing and steps;
+       reasoning paragraphs sat in the netlists; the reset switch, inverter
+       and power gating were written twice, in ls_fginv_pre and
+       ls_fginv_main.
+     - minor
+     - One ruled banner a file, label comments, the reasoning moved into the
+       datasheet's design section and doc/failures.md; the shared devices are
+       one subcircuit, ip/ls_fginv_core.spice, used by both stages.
+     - every row (both stage kinds simulate the one core); the files
+       themselves
+   * - F2
+     - The sequencer as kit cells was seen decoding only at ss_cold (timing
+       bench); the current and quiescent benches read no code.
+     - serious
+     - The current (tt) and quiescent (ff_hot) benches read each latched code
+       and print how many are right; three codes a run, pin A at one level.
+     - rows cells_decode_tt, cells_decode_tt_codes, cells_decode_ff_hot,
+       cells_decode_ff_hot_codes (9 of 9 at each corner)
+   * - F3
+     - A clean-clone CI run took over 50 minutes against the 30 minutes
+       aimed at: nine kit-cell decodes ran serially on one core each.
+     - serious
+     - Each kit-cell bench runs three codes a run, the runs in parallel, each
+       transient stopping shortly after its figure is known (2.03 us for
+       current and timing, 3.0 us for quiescent); no check was cut.
+     - CI wall time in the README (1302 s on 8 cores before the put-back)
+   * - F4
+     - The floating gate steps by 1.3 to 2.2 mV when AZ opens, against the
+       plan's 1 mV budget.
+     - serious
+     - Six attempts (doc/failures.md). Kept: the reset switch's p side at
+       0.84/0.5 um, and every stage at 15 units or more, so that no gate is
+       small against the switch's charge. Worst step 0.84 mV at tt with the
+       LSB path extracted.
+     - row az_injection (tt, ss_cold, ff_hot)
+   * - F5
+     - fg_low sat at -0.128 V at ss_cold against its -0.2 V bound and
+       fg_high 13 mV under VDD; skewed process and temperature move both.
+     - serious
+     - Ballast units so that no stage's gate moves by more than 7 units in
+       15 from its trip point, before or after its pre-stages decide
+       (weight table in the datasheet, section 6.1).
+     - rows fg_low and fg_high at every corner; the margin bench at every
+       crossing (doc/crossings.md, 50 mV headroom marked)

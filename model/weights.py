@@ -40,17 +40,17 @@ class Stage:
 
 # ---- weight table ------------------------------------------------------------
 TABLE = (
-    Stage("EA",   "pre",  "A >= 0",        {"A": (4, "L")},                 "CP", ballast=1),
-    Stage("U025", "pre",  "A+B >= -1",     {"A": (4, "L"), "B": (4, "L")}, "CP", ballast=4),
-    Stage("U075", "pre",  "A+B >= 0",      {"A": (4, "L"), "B": (4, "H")}, "CN", ballast=2),
-    Stage("U125", "pre",  "A+B >= 1",      {"A": (4, "H"), "B": (4, "L")}, "CP"),
-    Stage("U175", "pre",  "A+B = 2",       {"A": (4, "H"), "B": (4, "H")}, "CN", ballast=3),
-    Stage("SGN",  "main", "v < 0",         {"A": (8, "L"), "B": (4, "H")}, "CP", ballast=1,
+    Stage("EA",   "pre",  "A >= 0",        {"A": (4, "L")},                 "CP", ballast=10),
+    Stage("U025", "pre",  "A+B >= -1",     {"A": (4, "L"), "B": (4, "L")}, "CP", ballast=7),
+    Stage("U075", "pre",  "A+B >= 0",      {"A": (4, "L"), "B": (4, "H")}, "CN", ballast=6),
+    Stage("U125", "pre",  "A+B >= 1",      {"A": (4, "H"), "B": (4, "L")}, "CP", ballast=6),
+    Stage("U175", "pre",  "A+B = 2",       {"A": (4, "H"), "B": (4, "H")}, "CN", ballast=6),
+    Stage("SGN",  "main", "v < 0",         {"A": (8, "L"), "B": (4, "H")}, "CP", ballast=2,
           bit="f<0"),
     Stage("MAG2", "main", "|v| = 4",       {"A": (4, "L"), "B": (4, "L")}, "CP",
-          pre={"D_U175": 8}, bit="f<0"),
+          pre={"D_U175": 8}, ballast=2, bit="f<0"),
     Stage("MAG1", "main", "|v| in {2,3}",  {"A": (4, "L")},                 "CP",
-          pre={"D_EA": 4, "DB_U025": 2, "D_U175": 2}),
+          pre={"D_EA": 4, "DB_U025": 2, "D_U175": 2}, ballast=2),
     Stage("MAG0", "main", "v odd",         {"A": (4, "L"), "B": (4, "L")}, "CP",
           pre={"D_U075": 5, "DB_U125": 1, "D_U175": 4}),
 )

@@ -100,6 +100,10 @@ def write_run(out, case, meta=None):
         for bench, figs in benches.items():
             folder = out / name / bench
             (folder / "spec").mkdir(parents=True, exist_ok=True)
+            (folder / "netlists").mkdir(parents=True, exist_ok=True)
+            (folder / "netlists" / "ls_phase.schematic.spice").write_text("* x\n")
+            if bench in ("decode", "margin"):
+                (folder / "netlists" / "ls_lsb_path.spice").write_text("* x\n")
             (out / name / f"{bench}.json").write_text('{"command": "signoff sim", "rc": 0}')
             (out / name / f"{bench}.log").write_text("")
             rows = ["row,where,value,unit,netlist"]
@@ -155,6 +159,13 @@ class Writer(unittest.TestCase):
         self.assertEqual(len(hits), 1, text)
         return hits[0]
 
+    def written(self, case):
+        shutil.rmtree(self.out, ignore_errors=True)
+        write_run(self.out, case)
+        rc, out, err = self.write()
+        self.assertEqual(rc, 0, err)
+        return out
+
     def failed(self, *needles):
         rc, _, err = self.write()
         self.assertEqual(rc, 1)
@@ -169,9 +180,7 @@ class Writer(unittest.TestCase):
         case["fs_cold"]["margin"]["fg_min_v"] = -0.17
         case["sf_cold"]["margin"]["fg_over_vdd_v"] = 0.21
         case["ff_cold"]["stability"]["pm_mag2"] = 40.0
-        write_run(self.out, case)
-        rc, out, err = self.write()
-        self.assertEqual(rc, 0, err)
+        out = self.written(case)
         self.assertEqual(self.line(3, "ss_cold"),
                          "| ss_cold | 9 | >= 9 of 9 | every mid level | met | 8 | >= 8 of 8 | every mid level | met |")
         self.assertEqual(self.line(3, "tt_rc_low"),
@@ -192,7 +201,8 @@ class Writer(unittest.TestCase):
                          "| ss_cold | ss | 1.62 V | -40 C | high | " + dict(cx.CROSSINGS)["ss_cold"] + " |")
         text = self.doc.read_text()
         self.assertIn("| tree | commit abc1234, with local changes (1 paths: ip/x.spice) |", text)
-        self.assertIn("the schematic of every block", text)
+        self.assertIn("| figures from | ls_lsb_path from its extracted layout in margin, decode;"
+                      " every other block from its schematic", text)
         self.assertIn("Every run gave every figure.", text)
         self.assertIn("| ff_cold | stability | pm_deg | 40 | MAG2 | missed |", text)
         self.assertEqual(out.count(": missed") + out.count("headroom"), 4, out)
@@ -200,9 +210,7 @@ class Writer(unittest.TestCase):
     def test_margin_limit(self):
         case = default_case()
         case["ss_hot"]["margin"]["worst_mv"] = 29.9
-        write_run(self.out, case)
-        rc, _, err = self.write()
-        self.assertEqual(rc, 0, err)
+        self.written(case)
         self.assertIn("| ss_hot | 29.9 | MAG0, A 1, B 0.48 VDD | **missed** |", self.line(4, "ss_hot"))
 
     # ---- worst in both orders --------------------------------------------------
@@ -214,10 +222,7 @@ class Writer(unittest.TestCase):
                 case["tt_rc_high"]["stability"][f"pm_{second}"] = 61.0
                 case["tt_rc_high"]["startup"][f"settle_{first}_lo"] = 250.0
                 case["tt_rc_high"]["startup"][f"settle_{second}_hi"] = 249.0
-                shutil.rmtree(self.out, ignore_errors=True)
-                write_run(self.out, case)
-                rc, _, err = self.write()
-                self.assertEqual(rc, 0, err)
+                self.written(case)
                 self.assertEqual(self.line(5, "tt_rc_high"),
                                  f"| tt_rc_high | 60.0 | {first.upper()} | met | 250.0 |"
                                  f" {first.upper()} from VSS | met |")
@@ -228,15 +233,17 @@ class Writer(unittest.TestCase):
                 case = default_case()
                 case["ff_hot_1v62"]["decode"][low] = (7, 6)
                 case["ff_hot_1v62"]["decode"][high] = (8, 7)
-                shutil.rmtree(self.out, ignore_errors=True)
-                write_run(self.out, case)
-                rc, _, err = self.write()
-                self.assertEqual(rc, 0, err)
+                self.written(case)
                 self.assertEqual(self.line(3, "ff_hot_1v62"),
                                  f"| ff_hot_1v62 | 7 | >= 9 of 9 | mid {low:.2f} | **missed** | 6"
                                  f" | >= 8 of 8 | mid {low:.2f} | **missed** |")
 
     # ---- faults of the input ---------------------------------------------------
+    def test_missing_netlists(self):
+        write_run(self.out, default_case())
+        shutil.rmtree(self.out / "tt_rc_low" / "startup" / "netlists")
+        self.failed("tt_rc_low startup", "no netlist")
+
     def test_missing_figure_in_log(self):
         write_run(self.out, default_case())
         log = self.out / "ss_hot" / "stability" / "spec" / "stability" / "ss_hot" / "run.log"

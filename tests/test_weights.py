@@ -16,10 +16,13 @@ from model import weights as w  # noqa: E402
 
 # the architecture's table, typed in: Ctot, theta, margin mV
 PLAN = {
-    "EA": (6, 1, 248), "U025": (13, 1, 115), "U075": (11, 3, 124),
+    "EA": (6, 1, 248), "U025": (13, 1, 115), "U075": (9, 3, 151),
     "U125": (9, 5, 151), "U175": (12, 7, 124), "SGN": (14, 5, 88),
     "MAG2": (17, 1, 88), "MAG1": (13, 1, 115), "MAG0": (19, 1, 78),
 }
+# ballast units added since, for FG range and AZ injection
+ADDED = {"EA": 9, "U025": 3, "U075": 6, "U125": 6, "U175": 3, "SGN": 1,
+         "MAG2": 2, "MAG1": 2, "MAG0": 0}
 # its pre-stage inputs, c in f
 PLAN_PRE = {"MAG2": {"U175": -8}, "MAG1": {"EA": -4, "U025": 2, "U175": -2},
                 "MAG0": {"U075": -5, "U125": 1, "U175": -4}}
@@ -45,9 +48,10 @@ class Table(unittest.TestCase):
         self.assertEqual([s.name for s in w.TABLE], list(PLAN))
         for s in w.TABLE:
             ct, th, mv = PLAN[s.name]
-            self.assertEqual(w.ctot(s), ct, s.name)
+            self.assertEqual(w.ctot(s), ct + ADDED[s.name], s.name)
             self.assertAlmostEqual(w.theta(s), th, places=12, msg=s.name)
-            self.assertAlmostEqual(w.ideal_margin_v(s) * 1e3, mv, delta=1.0, msg=s.name)
+            self.assertAlmostEqual(w.ideal_margin_v(s) * 1e3 * w.ctot(s) / ct, mv,
+                                   delta=1.0, msg=s.name)
             self.assertEqual(w.pre_weights(s), PLAN_PRE.get(s.name, {}), s.name)
 
     def test_stage_decisions_match_plan(self):
@@ -82,7 +86,7 @@ class Table(unittest.TestCase):
     def test_pin_loads(self):
         self.assertEqual(w.pin_load("A"), 40)
         self.assertEqual(w.pin_load("B"), 28)
-        self.assertEqual(w.total_units(), 114)
+        self.assertEqual(w.total_units(), 144)
 
     def test_wrong_table_fails_to_decode(self):
         # MAG2 on U175's complement line

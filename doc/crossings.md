@@ -10,11 +10,11 @@ Each bench ran once at each corner below, a corner at a time in its own folder, 
 |---|---|
 | command | `make crossings (tools/crossings.py run)` |
 | each run | `signoff sim crossings/crossings.toml BENCH --corner C --at temp=T --samples 0 -j 1 --out build/crossings/C/BENCH` |
-| started | 2026-12-24 10:41:50 UTC |
-| finished | 2026-12-24 10:53:06 UTC |
-| table written | 2026-12-24 10:59:23 UTC, tools/crossings.py write |
-| tree | commit 1580ef6, with local changes (34 paths: Makefile, benches/board.inc, benches/decode.sp, benches/fixture.inc, benches/fixture_cosim.inc, benches/loopgain.inc, benches/margin.py, benches/stability.sp, benches/startup.sp, crossings/, ip/arrays/ls_arr_mag0.spice, ip/arrays/ls_arr_u075.spice, ip/arrays/ls_arr_u125.spice, ip/arrays/ls_arr_u175.spice, ip/lockstrap.spice, ip/ls_core.spice, ip/ls_fginv_core.spice, ip/ls_fginv_main.spice, ip/ls_fginv_pre.spice, ip/ls_latch.spice, ip/ls_lsb_path.spice, ip/ls_phase.spice, ip/ls_sampler.spice, rtl/ls_seq.sv, signoff/lockstrap.toml, tests/cases/loopgain_known.sp, tests/seq/ls_seq_iq_ff.spice, tests/seq/ls_seq_tt.spice, tests/seq/tb_ls_seq.sv, tests/test_arrays_drawn.py, tests/test_margin.py, tools/arrays.py, tools/crossings.py, tools/gmid/gmid.sp) |
-| figures from | the schematic of every block (estimated wire loads, no extracted layout) |
+| started | 2026-12-24 16:25:29 UTC |
+| finished | 2026-12-24 16:37:54 UTC |
+| table written | 2026-12-24 16:38:31 UTC, tools/crossings.py write |
+| tree | commit abe79d3, with local changes (15 paths: doc/failures.md, ip/arrays/ls_arr_ea.spice, ip/arrays/ls_arr_mag1.spice, ip/arrays/ls_arr_mag2.spice, ip/arrays/ls_arr_sgn.spice, ip/arrays/ls_arr_u025.spice, ip/arrays/ls_arr_u075.spice, ip/arrays/ls_arr_u125.spice, ip/arrays/ls_arr_u175.spice, model/weights.py, signoff/lockstrap.toml, signoff/pending, tests/faults/lsb_via2_slip.patch, tests/test_crossings.py, tests/test_weights.py) |
+| figures from | ls_lsb_path from its extracted layout in margin, decode; every other block from its schematic (estimated wire loads). signoff's values.csv calls every figure 'schematic', since no row names a cell |
 
 ## 2. Corners
 
@@ -56,16 +56,16 @@ The margin bench runs the sixteen pin states at the nominal sample (no mismatch)
 
 | corner | worst_mv | at | status | fg_min_v | at | status | fg_over_vdd_v | at | status |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 76.1 | MAG0, A 1, B 0.48 VDD | met | -0.1604 | U075, A 1, B 1 VDD, EV | **met; inside the 50 mV headroom** | 0.0183 | U175, A 0, B 0 VDD, EV | met |
-| ff_hot_1v62 | 76.4 | MAG0, A 1, B 0.48 VDD | met | -0.1016 | U075, A 1, B 1 VDD, EV | met | 0.0454 | U175, A 0, B 0 VDD, EV | met |
-| tt_rc_high | 84.6 | MAG0, A 1, B 0.48 VDD | met | -0.1726 | U075, A 1, B 1 VDD, EV | **met; inside the 50 mV headroom** | 0.0206 | U175, A 0, B 0 VDD, EV | met |
-| tt_rc_low | 84.3 | MAG0, A 1, B 0.48 VDD | met | -0.1590 | U075, A 1, B 1 VDD, EV | **met; inside the 50 mV headroom** | 0.0089 | U175, A 0, B 0 VDD, EV | met |
-| ss_cold_rc_low | 75.8 | MAG0, A 1, B 0.48 VDD | met | -0.1494 | U075, A 1, B 1 VDD, EV | met | 0.0086 | U175, A 0, B 0 VDD, EV | met |
-| ff_hot_rc_high | 93.1 | MAG0, A 1, B 0.48 VDD | met | -0.1726 | U075, A 1, B 1 VDD, EV | **met; inside the 50 mV headroom** | 0.0348 | U175, A 0, B 0 VDD, EV | met |
-| ss_hot | 76.7 | MAG0, A 1, B 0.48 VDD | met | -0.1299 | U075, A 1, B 1 VDD, EV | met | 0.0433 | U175, A 0, B 0 VDD, EV | met |
-| ff_cold | 92.4 | MAG0, A 1, B 0.48 VDD | met | -0.2006 | U075, A 1, B 1 VDD, EV | **missed** | -0.0159 | U175, A 0, B 0 VDD, EV | met |
-| sf_cold | 75.9 | MAG0, A 1, B 0.48 VDD | met | -0.2581 | U075, A 1, B 1 VDD, EV | **missed** | -0.0578 | U175, A 0, B 0 VDD, EV | met |
-| fs_cold | 76.1 | MAG0, A 1, B 0.48 VDD | met | -0.0676 | U075, A 1, B 1 VDD, EV | met | 0.1084 | U175, A 0, B 0 VDD, EV | met |
+| ss_cold | 70.1 | MAG0, A 0.48, B 1 VDD | met | -0.0043 | SGN, A 1, B 1 VDD, EV | met | -0.1988 | U175, A 0, B 0 VDD, EV | met |
+| ff_hot_1v62 | 67.5 | MAG0, A 0.48, B 1 VDD | met | -0.0029 | MAG0, A 0.52, B 0 VDD, power-down | met | -0.1796 | U175, A 0, B 0 VDD, EV | met |
+| tt_rc_high | 78.2 | MAG0, A 0.48, B 1 VDD | met | -0.0031 | MAG0, A 0, B 0.52 VDD, power-down | met | -0.2202 | U175, A 0, B 0 VDD, EV | met |
+| tt_rc_low | 75.3 | MAG0, A 0.48, B 1 VDD | met | -0.0038 | U075, A 0, B 0.52 VDD, power-down | met | -0.2425 | U175, A 0, B 0 VDD, EV | met |
+| ss_cold_rc_low | 67.5 | MAG0, A 0.48, B 1 VDD | met | -0.0047 | U075, A 0, B 0.52 VDD, power-down | met | -0.2184 | U175, A 0, B 0 VDD, EV | met |
+| ff_hot_rc_high | 84.7 | MAG0, A 1, B 0.48 VDD | met | -0.0025 | MAG0, A 0, B 0.48 VDD, power-down | met | -0.2289 | U175, A 0, B 0 VDD, EV | met |
+| ss_hot | 70.6 | MAG0, A 0.48, B 1 VDD | met | -0.0026 | MAG0, A 0.52, B 0 VDD, power-down | met | -0.1734 | U175, A 0, B 0 VDD, EV | met |
+| ff_cold | 83.0 | MAG0, A 0.48, B 1 VDD | met | -0.0041 | SGN, A 1, B 1 VDD, EV | met | -0.2925 | U175, A 0, B 0 VDD, EV | met |
+| sf_cold | 70.3 | MAG0, A 0.48, B 1 VDD | met | -0.1055 | SGN, A 1, B 1 VDD, EV | met | -0.2749 | U175, A 0, B 0 VDD, EV | met |
+| fs_cold | 70.0 | MAG0, A 0.48, B 1 VDD | met | -0.0034 | MAG0, A 0, B 0.52 VDD, power-down | met | -0.1084 | U175, A 0, B 0 VDD, EV | met |
 
 ## 5. Auto-zero loop
 
@@ -73,28 +73,19 @@ Stability gives the phase margin of the worst of the nine AZ loops (>= 45 deg); 
 
 | corner | pm_deg | worst stage | status | settle_ns | worst stage | status |
 |---|---|---|---|---|---|---|
-| ss_cold | 88.5 | EA | met | 39.6 | MAG0 from VSS | met |
-| ff_hot_1v62 | 88.3 | EA | met | 15.8 | MAG0 from VSS | met |
-| tt_rc_high | 89.3 | EA | met | 22.6 | MAG0 from VSS | met |
-| tt_rc_low | 88.5 | EA | met | 15.4 | MAG0 from VSS | met |
-| ss_cold_rc_low | 87.5 | EA | met | 26.9 | MAG0 from VSS | met |
-| ff_hot_rc_high | 90.0 | EA | met | 18.1 | MAG0 from VSS | met |
-| ss_hot | 87.3 | EA | met | 38.3 | MAG0 from VSS | met |
-| ff_cold | 89.6 | EA | met | 9.5 | MAG0 from VSS | met |
-| sf_cold | 90.3 | EA | met | 32.6 | MAG0 from VSS | met |
-| fs_cold | 68.0 | EA | met | 38.7 | MAG0 from VSS | met |
+| ss_cold | 90.0 | U125 | met | 41.0 | MAG2 from VSS | met |
+| ff_hot_1v62 | 90.5 | U125 | met | 16.6 | MAG2 from VSS | met |
+| tt_rc_high | 90.5 | U125 | met | 23.4 | MAG2 from VSS | met |
+| tt_rc_low | 90.1 | U125 | met | 16.2 | MAG2 from VSS | met |
+| ss_cold_rc_low | 89.4 | U125 | met | 28.1 | MAG2 from VSS | met |
+| ff_hot_rc_high | 91.4 | U125 | met | 18.8 | MAG2 from VSS | met |
+| ss_hot | 89.7 | U125 | met | 39.7 | MAG2 from VSS | met |
+| ff_cold | 90.7 | U125 | met | 10.0 | MAG2 from VSS | met |
+| sf_cold | 90.8 | U125 | met | 33.7 | MAG2 from VSS | met |
+| fs_cold | 80.0 | U125 | met | 40.2 | MAG2 from VSS | met |
 
 ## 6. Misses and failures
 
-These figures miss their row's limit or leave the 50 mV FG headroom.
-
-| corner | bench | figure | value | at | status |
-|---|---|---|---|---|---|
-| ss_cold | margin | fg_min_v | -0.1604 | U075, A 1, B 1 VDD, EV | met; inside the 50 mV headroom |
-| tt_rc_high | margin | fg_min_v | -0.1726 | U075, A 1, B 1 VDD, EV | met; inside the 50 mV headroom |
-| tt_rc_low | margin | fg_min_v | -0.159 | U075, A 1, B 1 VDD, EV | met; inside the 50 mV headroom |
-| ff_hot_rc_high | margin | fg_min_v | -0.1726 | U075, A 1, B 1 VDD, EV | met; inside the 50 mV headroom |
-| ff_cold | margin | fg_min_v | -0.2006 | U075, A 1, B 1 VDD, EV | missed |
-| sf_cold | margin | fg_min_v | -0.2581 | U075, A 1, B 1 VDD, EV | missed |
+Every figure read meets its row's limit and the FG headroom.
 
 Every run gave every figure.

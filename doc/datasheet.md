@@ -126,21 +126,32 @@ bit is its decision, or its complement for SGN and MAG2, whose latches take
 QB. The table below is printed by the model; the ideal margin is the least
 |f| over the sixteen pin states over Ctot, times 1.62 V, before parasitics.
 
-| stage | decides | Ctot (units) | f | ideal margin at 1.62 V (model) |
-|---|---|---|---|---|
-| EA | A >= 0 | 6 | 4 xA - 1 | 248.4 mV |
-| U025 | A+B >= -1 | 13 | 4 xA + 4 xB - 1 | 114.6 mV |
-| U075 | A+B >= 0 | 9 | 4 xA + 4 xB - 3 | 151.2 mV |
-| U125 | A+B >= 1 | 9 | 4 xA + 4 xB - 5 | 151.2 mV |
-| U175 | A+B = 2 | 12 | 4 xA + 4 xB - 7 | 124.2 mV |
-| SGN | v < 0 | 14 | 8 xA + 4 xB - 5 | 87.9 mV |
-| MAG2 | \|v\| = 4 | 17 | 4 xA + 4 xB - 8 D_U175 - 1 | 87.7 mV |
-| MAG1 | \|v\| in {2, 3} | 13 | 4 xA - 4 D_EA + 2 D_U025 - 2 D_U175 - 1 | 114.6 mV |
-| MAG0 | v odd | 19 | 4 xA + 4 xB - 5 D_U075 + 1 D_U125 - 4 D_U175 - 1 | 78.4 mV |
+| stage | decides | Ctot (units) | ballast (units) | f | ideal margin at 1.62 V (model) |
+|---|---|---|---|---|---|
+| EA | A >= 0 | 15 | 10 | 4 xA - 1 | 99.4 mV |
+| U025 | A+B >= -1 | 16 | 7 | 4 xA + 4 xB - 1 | 93.1 mV |
+| U075 | A+B >= 0 | 15 | 6 | 4 xA + 4 xB - 3 | 90.7 mV |
+| U125 | A+B >= 1 | 15 | 6 | 4 xA + 4 xB - 5 | 90.7 mV |
+| U175 | A+B = 2 | 15 | 6 | 4 xA + 4 xB - 7 | 99.4 mV |
+| SGN | v < 0 | 15 | 2 | 8 xA + 4 xB - 5 | 82.1 mV |
+| MAG2 | \|v\| = 4 | 19 | 2 | 4 xA + 4 xB - 8 D_U175 - 1 | 78.4 mV |
+| MAG1 | \|v\| in {2, 3} | 15 | 2 | 4 xA - 4 D_EA + 2 D_U025 - 2 D_U175 - 1 | 99.4 mV |
+| MAG0 | v odd | 19 | 0 | 4 xA + 4 xB - 5 D_U075 + 1 D_U125 - 4 D_U175 - 1 | 78.4 mV |
 
-Pin A carries 40 units and pin B 28, 112 units in all (model). The model's
+Pin A carries 40 units and pin B 28, 144 units in all (model). The model's
 table is the single source of the arrays (tools/arrays.py writes
-ip/arrays/ from it), of the margin bench's post script and of the tests.
+ip/arrays/ from it), of the LSB path's layout, of the margin bench's post
+script and of the tests.
+
+Ballast units sit on VSS and only add to Ctot. They hold two things. First,
+no stage's gate moves by more than 7 units in 15 (0.47 VDD) from its trip
+point, before or after its pre-stages decide, which keeps every gate inside
+VSS - 0.2 V and VDD + 0.2 V with 50 mV to spare at every corner and crossing
+run. Second, every stage has at least 15 units, so that the reset switch's
+charge at AZ opening moves no gate by more than 1 mV. Both cost margin only
+where there was margin to spare: the lowest ideal margins stay MAG2's and
+MAG0's, 78.4 mV, as in the plan; MAG2 needed two units for its range and
+MAG0 none.
 
 ### 6.2 Inverter core (ls_fginv_core)
 
@@ -288,7 +299,41 @@ given below with the length that it stands for.
 | decision lines D_EA, DB_U025, D_U175 | about 100 um of metal2 | 8 fF |
 | main outputs into the latches | - | 5 fF |
 
-### 6.8 Sequencer (ls_seq)
+The arrays outside the LSB path carry their own estimated loads, a share of
+each input line's and an FG load to VSS (doc/wire_loads.md gives the
+geometry assumed). The LSB path carries none: it is drawn and extracted.
+
+### 6.8 LSB path layout (ls_lsb_path)
+
+layout/ls_lsb_path.py draws MAG0, U075, U125 and U175 with their arrays,
+inverter cores, reset switches and output gates into one cell of
+8637 um2 (extracted layout, `signoff run signoff/lsb_path.toml`, 2026-12-24
+16:04 UTC). Each array is three rows of 2 x 2 um units at one pitch, its
+units placed in point-symmetric pairs about the centre unit (the control
+unit), with a ring of dummy units; the floating gate runs in metal4 over the
+units, the plate buses in metal2 under them.
+
+![LSB path](ls_lsb_path.png)
+
+The table below sets the extracted capacitance on each floating gate
+(Magic, C only, nominal, summed over every wiring capacitor on the net;
+unit plates excluded) against the estimate that the schematic carried.
+
+| stage | units | extracted FG wiring | of which to VSS | to the pin lines | estimate (FG feed and straps) |
+|---|---|---|---|---|---|
+| U075 | 15 | 21.6 fF | 12.8 fF | 6.9 fF (A_L 3.4, B_H 3.5) | 5.6 fF |
+| U125 | 15 | 21.6 fF | 12.8 fF | 6.9 fF (A_H 3.4, B_L 3.5) | 5.6 fF |
+| U175 | 15 | 21.6 fF | 12.8 fF | 6.9 fF (A_H 3.4, B_H 3.5) | 5.6 fF |
+| MAG0 | 19 | 28.3 fF | 10.9 fF | 6.9 fF (A_L 3.5, B_L 3.4); 7.8 fF to D_U075 and D_U175 | 6.7 fF |
+
+The extracted load is about four times the estimate: the estimate left out
+the inverter's and switch's wiring and the unit plates' fringe to their
+neighbours. The fringe to the pin lines adds to those lines' weights (about
+0.37 unit a pin on a 9.2 fF unit), nearly equal for A and B, so it moves the
+trip of each sum little; the MAG0 margin on the extracted block is 70.7 mV
+at ss_cold (row mag0_margin).
+
+### 6.9 Sequencer (ls_seq)
 
 The sequencer runs a decode from the bench clock, one decode for each
 rising edge of START. The steps below are counted in gated clock edges from
@@ -349,7 +394,7 @@ writes it as a SPICE subcircuit in the kit's pin order, with VPWR and VPB on
 VDD and VGND and VNB on VSS, and stops on any cell, pin or construct that it
 does not know.
 
-### 6.9 Benches
+### 6.10 Benches
 
 The stability bench holds every stage in AZ (AZ closed, EN on, EV low), so
 that each floating gate sits on its own inverter output through the reset

@@ -26,18 +26,20 @@ gate by 4 mV over EV near its trip point (0.9 nA); at L = 0.5 um it leaked
 13 mV.
 Cause: drain-induced barrier lowering leaves the lvt pfet no threshold at ff,
 125 C and up to 1.98 V across it.
-Fix: the p side of the reset TG is a standard pfet_01v8 at 0.42/0.5 um (10 pA
-there). Its n side stays lvt and conducts alone in every state at ss_cold,
-since FG or OUT is always low enough (review finding R2 asks for an lvt
-switch; the n side is it).
+Fix: the p side of the reset TG is a standard pfet_01v8, first 0.42/0.5 um
+(10 pA there), 0.84/0.5 um since the injection note below. Its n side stays
+lvt and conducts alone in every state at ss_cold, since FG or OUT is always
+low enough (the design review of the plan asks for an lvt switch at ss_cold;
+the n side is it).
 
-## Charge injection when AZ opens is over its budget (improved, still open)
+## Charge injection when AZ opens over its budget
 Seen: a block run put the step of a floating gate at AZ opening at -2.2 mV
 (tt), -1.3 mV (ss_cold), -2.1 mV (ff_hot) on U075's nine units, about half
 that on MAG0; the plan budgets 1 mV (lockstrap architecture, section 6).
 Cause: the reset TG's halves no longer match (lvt n, standard p), so the
 n side's channel charge and its overlap on AZ are no longer cancelled by the
-p side's on AZB.
+p side's on AZB; the step is that charge over the FG's capacitance, and the
+smallest stages (EA with six units, U125 with nine) stepped most.
 Attempts, each one block run of benches/injection.sp (EA and the four stages
 of the LSB path, the phases from ls_phase, schematic, 2026-12-24), step on
 U075 at tt unless named:
@@ -53,26 +55,36 @@ U075 at tt unless named:
    the n side's charge back through it).
 5. The p side widened to 0.63 um: -1.8 mV (tt), -1.1 mV (ss_cold), -0.7 mV
    (ff_hot); to 0.84 um: -1.3 mV (tt), -0.9 mV (ss_cold), +0.6 mV (ff_hot).
-Fix: the p side of the reset switch is 0.84/0.5 um (attempt 5), the best
-balance over the corners: a wider one turns ff_hot positive faster than it
-brings tt to zero. With U075's two ballast units the worst steps are now
--1.74 mV on EA (six units) at tt, -1.31 mV on U125 and -1.09 mV on U075 at
-tt, -1.14 mV on EA at ss_cold, +0.66 mV at ff_hot (row az_injection). Still
-over the 1 mV budget at tt and ss_cold: listed in signoff/pending. The
-margin bench reads the trip point before AZ opens, so every margin figure
-already carries this step.
+   Worst then -1.74 mV on EA at tt.
+6. Every stage at 15 units or more (ballast to VSS), so that no floating gate
+   is small against the switch's charge: -0.79 mV (U075, U125, U175 at tt),
+   -0.73 mV on EA, -0.53 mV at ss_cold, +0.42 mV at ff_hot.
+Fix: attempts 5 and 6 together: the p side of the reset switch is 0.84/0.5 um
+and every stage carries at least 15 units. The ballast costs margin only on
+stages that had it to spare (EA 248 to 99 mV ideal, U125 151 to 91 mV); the
+lowest ideal margins stay MAG2's and MAG0's 78 mV. Row az_injection is met.
+The margin bench reads the trip point before AZ opens, so every margin figure
+carries this step.
 
 ## Floating gate below VSS - 0.2 V at the skewed and fast cold crossings
 Seen: the crossing runs (doc/crossings.md, schematic, margin bench without
 mismatch) put the lowest floating gate at -0.258 V at sf (1.62 V, -40 C) and
 -0.201 V at ff (1.98 V, -40 C), on U075 with both pins at VDD, in EV; at the
 signed-off ss_cold corner it was -0.160 V, less than 50 mV inside the bound.
-Cause: U075's pins fall by 5 of its 9 units with both pins at VDD (A on its
-L bus, B on its H bus, CN), and a skewed process lowers the trip point.
-Fix: two ballast units on U075 (Ctot 11, ideal margin 124 mV, still above
-MAG0's 78 mV). The lowest gate then moved to MAG2 with both pins at VDD
-(-0.234 V at sf_cold): its pins fall by 8 units before U175's decision lifts
-it by 8.
+Cause: a stage's gate falls by f / Ctot of VDD in EV, and U075 falls by 5 of
+its 9 units with both pins at VDD (A on its L bus, B on its H bus, CN); a
+skewed process moves the trip point it falls from.
+Attempts (margin bench at sf_cold without mismatch, schematic):
+1. Two ballast units on U075: the lowest gate moved to MAG2 with both pins at
+   VDD, -0.234 V: its pins fall by 8 units before U175's decision lifts it.
+2. Also two on MAG2: U025 at -0.208 V (7 of 13 units).
+3. Also U025 at 15 and U175 at 14 units: SGN with both pins at VDD, -0.162 V
+   (7 of 14 units).
+Fix: no stage falls or rises by more than 7 units in 15 (0.47 VDD), before
+or after its pre-stages decide: SGN 15 units, U025 16, the rest as in
+attempt 6 of the injection note. Lowest gate -0.116 V (SGN, both pins at
+VDD, EV, sf_cold), highest 0.074 V under VDD (fs_cold); doc/crossings.md has
+every crossing.
 
 ## The kit cells' flops miscount in ngspice
 Seen: the sequencer as kit cells counted its sequence one to four cycles short
