@@ -57,48 +57,58 @@ code holds until the next decode latches.
 
 ## Results
 
-The rows of the whole decoder are from the schematic (estimated wire loads
-and junction areas; the LSB path is drawn but not put back yet, so its
-schematic carries no wire loads), made by `signoff run signoff/lockstrap.toml`
-inside `.ci/run` in a fresh clone on 2026-12-24 at about 15:28 UTC (SIGNOFF
-OPEN: every row built is met but az_injection; the open items are in
-signoff/pending). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
-and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low).
+Every row of the whole decoder was run twice on the same tree (commit
+c306e32): with the LSB path's extracted layout, as signed off (`signoff run
+signoff/lockstrap.toml`, 2026-12-24 16:03 UTC, SIGNOFF OPEN: every row built
+is met; the open items are in signoff/pending), and with every block's
+schematic (`signoff sim signoff/lockstrap.toml decode margin timing current
+quiescent stability startup injection --schematic`, 16:40 UTC). Outside the
+LSB path both runs simulate the schematic, with its estimated wire loads.
+Each figure is the worst over the corners run, with its corner: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
+125 C, res and cap low). The decode and margin benches run the RTL sequencer
+by d_cosim; latch_time, avg_current and quiescent run it as kit cells.
 
-| row | limit | figure | where (worst) | over the runs | netlist | status |
-|---|---|---|---|---|---|---|
-| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 | tt | 9 | schematic, RTL sequencer by d_cosim | met |
-| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 | every corner | 9 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
-| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 74.3 mV | ss_cold | samples 74.3..77.3 mV | schematic, RTL sequencer by d_cosim | met |
-| margin_stretch (gates nothing) | >= 60 mV | 74.3 mV | ss_cold | as above | schematic | met |
-| latch_time, latch_time_codes (own): START to a correct latched code | <= 2 us | 1.850 us | ss_cold, -40 C | 1.849..1.850 us, nine codes, both temperatures | schematic, sequencer as kit cells | met |
-| avg_current, avg_current_codes (own): START to latch | <= 400 uA | 70.8 uA | tt, pin A at mid | 69.8..70.8 uA over the nine codes | schematic, sequencer as kit cells | met |
-| quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.859 uA | ff_hot, pin A at VDD | 0.846..0.859 uA over the nine codes | schematic, sequencer as kit cells | met |
-| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 88.5 deg | ss_cold | 88.5..89.1 deg | schematic | met |
-| az_startup: AZ from either rail to 1 mV | <= 300 ns | 39.6 ns | ss_cold | 12.4..39.6 ns | schematic | met |
-| model_agreement | <= 10 mV | - | - | - | model not written yet | open |
-| logic_bench, logic_reset | 0 | - | - | - | bench not written yet | open |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | - | - | - | flow script not written yet | open |
-| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.113 V | ss_cold | -0.113..-0.088 V | schematic | met |
-| fg_high (own): highest FG less VDD | <= 0.2 V | +0.021 V | ff_hot | +0.014..+0.021 V | schematic | met |
-| valid_clear (own): VALID low after each later START | >= 8 | 8 | every corner | 8 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
-| cells_decode_* (own): codes right, sequencer as kit cells | 3 a run | 3 | tt and ff_hot | 9 of 9 at tt, 9 of 9 at ff_hot | schematic, sequencer as kit cells | met |
-| az_injection (own): FG step when AZ opens | <= 1 mV | 1.74 mV | tt (EA) | 0.66..1.74 mV | schematic | missed, pending |
+| row | limit | schematic | LSB path extracted | status |
+|---|---|---|---|---|
+| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | met |
+| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | met |
+| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | met |
+| latch_time, latch_time_codes (own): START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | met |
+| avg_current, avg_current_codes (own): START to latch | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | met |
+| quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold) | 41.0 ns (ss_cold) | met |
+| model_agreement | <= 10 mV | - | - | open: model not written yet |
+| logic_bench, logic_reset | 0 | - | - | open: bench not written yet |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | - | - | open: flow script not written yet |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | met |
+| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | met |
+| cells_decode_* (own): codes right, sequencer as kit cells | 3 a run | 9 of 9 at tt and at ff_hot | 9 of 9 at tt and at ff_hot | met |
+| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | met |
 
-The LSB path alone (`signoff run signoff/lsb_path.toml`, same CI run):
-SIGNOFF PASS. Its layout is drawn by layout/ls_lsb_path.py (8637 um2). It has
-zero DRC errors in KLayout's and Magic's decks, and LVS matches. Row
+az_stability and az_startup are stage benches, one stage with its own
+array; they simulate schematics in both runs, which is why their columns
+agree. The kit-cell benches run three codes a run, pin A at one level; the
+locked rows run one level, and the rows marked own run the other two under
+the same limit.
+
+The LSB path alone (`signoff run signoff/lsb_path.toml`, 2026-12-24 16:04
+UTC): SIGNOFF PASS. Its layout is drawn by layout/ls_lsb_path.py, 8637 um2.
+It has zero DRC errors in KLayout's and Magic's decks, and LVS matches. Row
 mag0_margin, MAG0's margin on its three hardest pin states, is met on the
-extracted layout: worst 70.7 mV at ss_cold against 30 mV.
-
-The kit-cell benches run three codes a run, pin A at one level. The locked
-rows run one level; the rows marked own run the other two under the same
-limit.
+extracted layout: worst 70.7 mV at ss_cold against 30 mV. The extracted
+wiring on each floating gate is 21.6 fF (U075, U125, U175) and 28.3 fF
+(MAG0), against the 5.6 and 6.7 fF that the schematic's estimate carried
+(datasheet, section 6.8).
 
 Two planted faults are in place. tests/faults/mag1_ea_polarity.patch puts
 MAG1's array on EA's complement line, and turns decode_typ from met to
-missed. tests/faults/lsb_via2_slip.patch moves one unit's via onto the wrong
-bus, and is caught by LVS. Open items: signoff/pending.
+missed. tests/faults/lsb_via2_slip.patch lands the via of each array's
+centre unit on the neighbouring bus, and is caught by LVS. Open items:
+signoff/pending.
 
 ## Two commands
 

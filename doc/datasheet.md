@@ -2,9 +2,10 @@
 
 Configuration-pin decoder, SKY130, 1.62 to 1.98 V, -40 to 125 C. Two
 three-level strap pins in, a latched sign-magnitude code of v = 3A + B out.
-Every figure below says where it comes from; "schematic" figures include the
-estimated wire loads of doc/wire_loads.md and the junction areas of every
-device, not a drawn layout.
+Every figure below says where it comes from: "schematic" figures include
+estimated wire loads and the junction areas of every device; "extracted"
+figures simulate the drawn LSB path as Magic extracts it (capacitance only)
+and the schematic elsewhere.
 
 ## 1 Pins
 
@@ -30,48 +31,59 @@ at the most, 1.85 us.
 
 ## 3 Specification table
 
-All figures are from the schematic (estimated wire loads and junction areas,
-no drawn layout yet), made by `signoff run signoff/lockstrap.toml` on
-2026-12-24 at 05:05 UTC (SIGNOFF OPEN: every row built is met, the open items
-are the rows whose parts come later; 24 min 47 s on 8 cores). Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
-1.98 V, 125 C, res and cap low).
+Each row below was run twice on one tree (commit c306e32): with the LSB
+path's extracted layout (`signoff run signoff/lockstrap.toml`, 2026-12-24
+16:03 UTC, SIGNOFF OPEN: every row built is met, the open items are the
+rows whose parts come later) and with every block's schematic (`signoff sim
+signoff/lockstrap.toml ... --schematic`, 16:40 UTC). Blocks outside the LSB
+path are simulated from their schematics with estimated wire loads in both.
+Each figure is the worst over the corners, with its corner: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
+125 C, res and cap low).
 
-| row | limit | figure | where (worst) | over the corners run | netlist | status |
-|---|---|---|---|---|---|---|
-| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 | tt | 9 | schematic, RTL sequencer by d_cosim | met |
-| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 | every corner | 9 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
-| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 72.3 mV | ss_cold | mean 73.8 mV, sigma 0.5 mV (stage MAG0) | schematic, RTL sequencer by d_cosim | met |
-| margin_stretch (gates nothing) | >= 60 mV | 72.3 mV | ss_cold | as above | schematic | met |
-| latch_time: START to a correct latched code | <= 2 us | 1.850 us | ss_cold, -40 C | 1.849 us at 125 C | schematic, sequencer as kit cells | met |
-| avg_current: START to latch, worst of nine codes | <= 400 uA | 70.8 uA | tt | 68.9..70.8 uA over the codes | schematic, sequencer as kit cells | met |
-| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.861 uA | ff_hot (both straps at VDD) | 0.832..0.861 uA over the codes | schematic, sequencer as kit cells | met |
-| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 88.6 deg | ss_cold (EA) | 89.3 tt, 89.9 ff_hot | schematic | met |
-| az_startup: AZ from either rail to 1 mV | <= 300 ns | 40.7 ns | ss_cold (MAG0 from VSS) | 19.3 tt, 12.8 ff_hot | schematic | met |
-| model_agreement | <= 10 mV | - | - | - | model not written yet | open |
-| logic_bench, logic_reset | 0 | - | - | - | bench not written yet | open |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | - | - | - | flow script not written yet | open |
-| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.128 V | ss_cold | -0.124 tt, -0.101 ff_hot | schematic | met |
-| fg_high (own): highest FG less VDD | <= 0.2 V | -0.013 V | ss_cold | -0.026 tt, -0.034 ff_hot | schematic | met |
-| valid_clear (own): VALID low after each later START | >= 8 | 8 | every corner | 8 in all 18 runs | schematic, RTL sequencer by d_cosim | met |
+| row | limit | schematic | LSB path extracted | sequencer | status |
+|---|---|---|---|---|---|
+| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | RTL by d_cosim | met |
+| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | RTL by d_cosim | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | RTL by d_cosim | met |
+| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | RTL by d_cosim | met |
+| latch_time: START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | kit cells | met |
+| avg_current: START to latch, worst of nine codes | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | kit cells | met |
+| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | kit cells | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | - (stage bench) | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold, MAG2 from VSS) | 41.0 ns (ss_cold) | - (stage bench) | met |
+| model_agreement | <= 10 mV | - | - | - | open: model not written yet |
+| logic_bench, logic_reset | 0 | - | - | - | open: bench not written yet |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | - | - | - | open: flow script not written yet |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | RTL by d_cosim | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | RTL by d_cosim | met |
+| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | RTL by d_cosim | met |
+| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | phases from ls_phase | met |
 
-The planted fault (tests/faults/mag1_ea_polarity.patch: MAG1's array on EA's
-complement line) turns decode_typ from met to missed in signoff's faults
-check. Open items: signoff/pending.
+The stage benches (az_stability, az_startup) run one stage with its own
+array from its schematic, in both runs. The planted fault
+(tests/faults/mag1_ea_polarity.patch: MAG1's array on EA's complement line)
+turns decode_typ from met to missed in signoff's faults check. The crossing
+corners (doc/crossings.md, `make crossings`, 2026-12-24 16:25 to 16:38 UTC,
+LSB path extracted, no mismatch) meet every row run there, and keep the
+floating gates 50 mV inside their bounds: lowest -0.106 V (SGN, both pins
+at VDD, EV, sf_cold), highest 0.108 V under VDD (U175, both pins at ground,
+EV, fs_cold). Open items: signoff/pending.
 
 ## 4 Idle current budget (ff_hot: ff, 1.98 V, 125 C, CLK running, START high)
 
-From the quiescent bench of the run above (schematic, sequencer as kit
-cells), and from the sequencer alone (tests/seq/ls_seq_iq_ff.spice, kit
-cells, CLK running, START held high after one decode). The split is the
-difference of those runs, not a separate measurement of each block.
+From the quiescent benches of the extracted run above (sequencer as kit
+cells; three codes a run, pin A at ground, mid-level or VDD), and from the
+sequencer alone (tests/seq/ls_seq_iq_ff.spice, kit cells, CLK running, START
+held high after one decode). The split is the difference of those runs, not
+a separate measurement of each block.
 
 | part | current | source |
 |---|---|---|
 | sequencer: 60 kit cells, only the clock gate clocked | 0.279 uA | sequencer alone |
-| analog core: phase drivers, latches, gated inverters, samplers, clamps | 0.553 uA | quiescent bench, straps at ground, less the sequencer |
-| straps at VDD leaking through the off samplers into the buses held at VSS | 0.029 uA (both pins) | quiescent bench, straps at VDD less straps at ground |
-| total, worst code | 0.861 uA | quiescent bench (limit 2 uA) |
+| analog core: phase drivers, latches, gated inverters, samplers, clamps, and pin B's strap | 0.567 uA | quiescent run with pin A at ground (0.846 uA, worst of its three codes) less the sequencer |
+| pin A's strap at VDD leaking through its off samplers into the buses held at VSS | 0.013 uA | run with pin A at VDD less run with pin A at ground |
+| total, worst code | 0.859 uA | quiescent run with pin A at VDD (limit 2 uA) |
 
 ## 5 Curves
 

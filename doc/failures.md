@@ -83,8 +83,9 @@ Attempts (margin bench at sf_cold without mismatch, schematic):
 Fix: no stage falls or rises by more than 7 units in 15 (0.47 VDD), before
 or after its pre-stages decide: SGN 15 units, U025 16, the rest as in
 attempt 6 of the injection note. Lowest gate -0.116 V (SGN, both pins at
-VDD, EV, sf_cold), highest 0.074 V under VDD (fs_cold); doc/crossings.md has
-every crossing.
+VDD, EV, sf_cold), highest 0.074 V under VDD (fs_cold), on the schematic;
+with the LSB path extracted, -0.106 V and 0.108 V under VDD at the same
+crossings (doc/crossings.md, which has every crossing).
 
 ## The kit cells' flops miscount in ngspice
 Seen: the sequencer as kit cells counted its sequence one to four cycles short
