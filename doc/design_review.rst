@@ -8,7 +8,7 @@ from a second reading of the plan, in which nothing was simulated; each was
 then run or built here as the table says. Items F1 to F5 come from a review
 of the first circuit, made on its netlists, benches and CI run; rows X1
 onwards are the crossing corners where a figure missed or came within its
-design headroom (doc/crossings.md).
+design headroom in a crossing run (doc/crossings.md).
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run
@@ -187,3 +187,15 @@ signoff/lockstrap.toml`` (its table is in the README).
        (weight table in the datasheet, section 6.1).
      - rows fg_low and fg_high at every corner; the margin bench at every
        crossing (doc/crossings.md, 50 mV headroom marked)
+   * - X1
+     - First crossing run (schematic, 2026-12-24, before the ballast of
+       F5): lowest floating gate -0.258 V at sf_cold and -0.201 V at ff_cold
+       (U075, both pins at VDD, EV), past the -0.2 V bound; ss_cold -0.160 V,
+       inside the bound but not by 50 mV.
+     - serious
+     - The ballast of F5. The crossing run on the final tree (LSB path
+       extracted, 16:25 to 16:38 UTC) meets every row at every crossing;
+       lowest gate -0.106 V (SGN, sf_cold), highest 0.108 V under VDD
+       (U175, fs_cold).
+     - ``make crossings`` (doc/crossings.md); rows fg_low and fg_high at the
+       three sign-off corners
