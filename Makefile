@@ -6,11 +6,14 @@
 #   make test      unit tests, then signoff
 #   make cpu       CPU seconds of one decode
 #   make crossings the short benches at the crossing corners: doc/crossings.md
+#   make flow      sequencer placed and routed: slack, violations
+#   make logic     sequencer bench in the Verilog view, reset test
+#   make plots     datasheet curves from the last signoff run of lockstrap
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq gds png arrays check-arrays unit test signoff decode cpu crossings clean
+.PHONY: all seq gds png arrays check-arrays unit test signoff decode cpu crossings flow view check-view logic plots clean
 
 all: seq check-arrays gds
 
@@ -64,6 +67,26 @@ cpu: all
 # (crossings/crossings.toml), four runs at a time, into build/crossings/.
 crossings: all
 	$(PYTHON) tools/crossings.py run
+
+# The sequencer through the stock OpenROAD flow, sky130hd, slow and fast
+# Liberty, into build/flow/ on two cores (the bench flow runs the same).
+flow:
+	$(PYTHON) tools/flow.py
+
+# Verilog view: stage sums generated from the weight table, checked
+view:
+	$(PYTHON) tools/weights_vh.py
+
+check-view:
+	$(PYTHON) tools/weights_vh.py --check
+
+# Icarus: the view's bench (RTL and netlist) and the reset test, into build/logic/
+logic: check-view
+	bash benches/logic/run.sh build/logic
+
+# doc/*.png of the datasheet, from build/signoff/lockstrap (make signoff first)
+plots: png
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

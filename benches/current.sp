@@ -44,6 +44,9 @@ foreach b 0 1 2
   let m = abs(v)
   let ok = ((l_sgn gt h) eq (v lt 0)) and ((l_mag2 gt h) eq (m ge 4)) and ((l_mag1 gt h) eq ((m eq 2) or (m eq 3))) and ((l_mag0 gt h) eq ((m eq 1) or (m eq 3)))
   echo "code ia=$&a ib=$b v=$&v ok=$&ok i_ua=$&itot"
+  * ---- supply current over the decode, for the datasheet's plot -------------
+  let idd = -i(vdd)
+  wrdata supply_ib$b idd v(xdut.xcore.lat) v(start)
   let n = $nok + ok
   set nok = "$&n"
   let w = max($worst, itot)

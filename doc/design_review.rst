@@ -8,7 +8,9 @@ from a second reading of the plan, in which nothing was simulated; each was
 then run or built here as the table says. Items F1 to F5 come from a review
 of the first circuit, made on its netlists, benches and CI run; rows X1
 onwards are the crossing corners where a figure missed or came within its
-design headroom in a crossing run (doc/crossings.md).
+design headroom in a crossing run (doc/crossings.md); rows P1 onwards are
+changes to the plan made while building the model, the sequencer's checks
+and its flow.
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run
@@ -69,9 +71,12 @@ signoff/lockstrap.toml`` (its table is in the README).
      - serious
      - Budgeted; L = 0.5 um, which block runs found better than longer L at
        a fixed width (1.5 mV rising, 1.4 mV falling at ss_cold, 2.4 and
-       1.9 mV at tt on U075's array). The model that takes it from block runs
-       is not written yet.
-     - row model_agreement (pending)
+       1.9 mV at tt on U075's nine-unit array). The margin model takes the
+       pull-back from its own block runs at the corner it models, apart from
+       the EV coupling and device loading, which it counts in the FG's
+       capacitance: -1.07 mV rising and +0.70 mV falling on U075 at tt (15
+       units, extracted), and agrees with the whole decoder within 1.3 mV.
+     - row model_agreement (model bench, tt)
    * - R6
      - ss_cold at cap high: the pin's kick from a VSS-held bus settles in
        about 1.3 us; REL and SMP on one edge would drain the pin.
@@ -107,7 +112,8 @@ signoff/lockstrap.toml`` (its table is in the README).
        reads it. No synchroniser, no extra cycles.
      - tests/seq/tb_ls_seq.sv (a forced 2 ns pulse on the gated clock in
        idle changes only en, and the decode that follows is right), on the
-       RTL and on the Yosys netlist; the logic bench row is pending
+       RTL and on the Yosys netlist; row logic_bench (the Verilog view's
+       bench, a runt first gated clock at wake among its cases)
    * - 2
      - No bench checks that the code survives power-down, or that a decode
        overwrites an earlier code; a weak latch may pass from a lucky start.
@@ -199,3 +205,41 @@ signoff/lockstrap.toml`` (its table is in the README).
        (U175, fs_cold).
      - ``make crossings`` (doc/crossings.md); rows fg_low and fg_high at the
        three sign-off corners
+   * - P1
+     - The plan sets the sequencer at 8 flops for idle current; it has 13.
+       With registered phase outputs it cannot have fewer than 12: six
+       phase flops, five count bits for the 26 AZ cycles in which no phase
+       moves, and one flop clocked by START, since no clock runs in idle.
+     - minor
+     - Kept at 13 (the 13th, ack, ends the run in the clock's domain without
+       an asynchronous clear). The idle current the 8 was set for is met:
+       none is clocked in idle. Listed in signoff/pending (seq_flops) as a
+       departure from the plan, with its figures.
+     - row quiescent (0.859 uA at ff_hot against 2 uA); the sequencer alone
+       idles at 279 nA (tests/seq/ls_seq_iq_ff.spice)
+   * - P2
+     - Under USE_POWER_PINS the kit's clock gate model takes VPWR and VGND;
+       rtl/ls_seq.sv left them unconnected, and the Verilog view's bench
+       gave 539 failed checks (clock edges in idle, a decode with no START).
+     - serious
+     - ls_seq has VPWR and VGND ports under USE_POWER_PINS, passed to the
+       clock gate; without the define the module and its netlist are as
+       before.
+     - row logic_bench (the bench runs the RTL with and without power pins
+       and the Yosys netlist)
+   * - P3
+     - The flow's slow corner: at 1.60 V the ss cells are slower at -40 C
+       than at 100 C (21.94 against 22.28 ns of setup slack on one routed
+       sequencer), and the decoder runs down to -40 C.
+     - minor
+     - Slow view ss_n40C_1v60, fast view ff_n40C_1v95 (ff at -40 C also
+       gave less hold slack than at 100 C).
+     - rows flow_setup and flow_hold
+   * - P4
+     - The model's noise term: the inverter's noise at the floating gate has
+       no periodic analysis in ngspice.
+     - minor
+     - An estimate from .noise over 398 kHz to 10 GHz, added to kT/C (which
+       counts the switch twice, so it leans high): 0.22 mV of the 0.64 mV
+       sigma on MAG0 at tt.
+     - row model_agreement (the model's nominal worst against the decoder's)

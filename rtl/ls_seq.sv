@@ -6,6 +6,10 @@ module ls_seq #(
   parameter int N_EV  = 4,   // EV cycles before LAT
   parameter int N_LAT = 2    // LAT cycles (EV still on)
 ) (
+`ifdef USE_POWER_PINS
+  inout  wire  VPWR,   // supply of the clock gate
+  inout  wire  VGND,
+`endif
   input  logic clk,    // bench clock, 20 MHz
   input  logic rst_n,  // asynchronous reset, active low
   input  logic start,  // rising edge: one decode
@@ -41,7 +45,11 @@ module ls_seq #(
 
   // ---- clock gate: the only cell clocked in idle ----------------------------
   // first GCLK pulse may be a runt
-  sky130_fd_sc_hd__dlclkp_1 u_cg (.CLK(clk), .GATE(run), .GCLK(gclk));
+  sky130_fd_sc_hd__dlclkp_1 u_cg (
+`ifdef USE_POWER_PINS
+    .VPWR(VPWR), .VGND(VGND), .VPB(VPWR), .VNB(VGND),
+`endif
+    .CLK(clk), .GATE(run), .GCLK(gclk));
 
   // ---- VALID: seen and not running, glitch-free -----------------------------
   assign valid = cnt[CW-1] & ~run;

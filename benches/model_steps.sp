@@ -1,0 +1,137 @@
+* ==============================================================================
+* model_steps: trip, injection, gain and pull-back of each stage
+* ==============================================================================
+.param vdd=1.8 d1=0.1 d2=0.2
+
+* ---- supply ------------------------------------------------------------------
+vdd  vdd  0 {vdd}
+vlo  lo   0 0
+vhi  hi   0 {vdd}
+
+* ---- phases: flop-like edges into the real drivers ---------------------------
+* six decodes, 2.2 us apart
+ven  en_i 0 pwl(0 0 5n 0 5.3n {vdd})
+vaz  az_i 0 pwl(0 {vdd}
++ 1.3u {vdd}  1.3003u 0  1.75u 0  1.7503u {vdd}
++ 3.5u {vdd}  3.5003u 0  3.95u 0  3.9503u {vdd}
++ 5.7u {vdd}  5.7003u 0  6.15u 0  6.1503u {vdd}
++ 7.9u {vdd}  7.9003u 0  8.35u 0  8.3503u {vdd}
++ 10.1u {vdd} 10.1003u 0 10.55u 0 10.5503u {vdd}
++ 12.3u {vdd} 12.3003u 0 12.75u 0 12.7503u {vdd})
+* EV 100 ns after AZ opens, 400 ns long
+vev  ev_i 0 pwl(0 0
++ 1.4u 0  1.4003u {vdd}  1.8u {vdd}  1.8003u 0
++ 3.6u 0  3.6003u {vdd}  4.0u {vdd}  4.0003u 0
++ 5.8u 0  5.8003u {vdd}  6.2u {vdd}  6.2003u 0
++ 8.0u 0  8.0003u {vdd}  8.4u {vdd}  8.4003u 0
++ 10.2u 0 10.2003u {vdd} 10.6u {vdd} 10.6003u 0
++ 12.4u 0 12.4003u {vdd} 12.8u {vdd} 12.8003u 0)
+xph  en_i lo lo az_i ev_i lo en enb relb smp smpb az azb ev evb lat latb cp cn vdd 0 ls_phase
+* phase-line wiring, as in the decoder
+cw_en  en  0 35f
+cw_enb enb 0 35f
+cw_az  az  0 35f
+cw_azb azb 0 35f
+cw_ev  ev  0 35f
+cw_evb evb 0 35f
+cw_cp  cp  0 35f
+cw_cn  cn  0 35f
+
+* ---- plate drives: mid + s * VDD in EV, through 2 kOhm -----------------------
+.subckt ls_model_drive out vdd s0=0 s1=0 s2=0 s3=0 s4=0 s5=0
+vs  in 0 pwl(0 {0.5*vdd}
++ 1.4u {0.5*vdd}  1.402u {(0.5+s0)*vdd}  1.8u {(0.5+s0)*vdd}  1.802u {0.5*vdd}
++ 3.6u {0.5*vdd}  3.602u {(0.5+s1)*vdd}  4.0u {(0.5+s1)*vdd}  4.002u {0.5*vdd}
++ 5.8u {0.5*vdd}  5.802u {(0.5+s2)*vdd}  6.2u {(0.5+s2)*vdd}  6.202u {0.5*vdd}
++ 8.0u {0.5*vdd}  8.002u {(0.5+s3)*vdd}  8.4u {(0.5+s3)*vdd}  8.402u {0.5*vdd}
++ 10.2u {0.5*vdd} 10.202u {(0.5+s4)*vdd} 10.6u {(0.5+s4)*vdd} 10.602u {0.5*vdd}
++ 12.4u {0.5*vdd} 12.402u {(0.5+s5)*vdd} 12.8u {(0.5+s5)*vdd} 12.802u {0.5*vdd})
+* sampler on-resistance
+rs  in out 2k
+.ends ls_model_drive
+
+* L buses: +d1 +d2 -d1 -d2 -d1 -d2; H buses: +d1 +d2 -d1 -d2 +2d1 +2d2
+* last pair: MAG0 falls while its pre-stages rise
+xdal pa_l vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={-d1}   s5={-d2}
+xdbl pb_l vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={-d1}   s5={-d2}
+xdah pa_h vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={2*d1}  s5={2*d2}
+xdbh pb_h vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={2*d1}  s5={2*d2}
+* schematic stages: one line each, FG steps 70..170 mV
+xdea  p_ea   vdd ls_model_drive s0={2*d1}   s1={2*d2}   s2={-2*d1}   s3={-2*d2}   s4={-2*d1}   s5={-2*d2}
+xd025 p_u025 vdd ls_model_drive s0={d1}     s1={d2}     s2={-d1}     s3={-d2}     s4={-d1}     s5={-d2}
+xdsgn p_sgn  vdd ls_model_drive s0={0.6*d1} s1={0.6*d2} s2={-0.6*d1} s3={-0.6*d2} s4={-0.6*d1} s5={-0.6*d2}
+xdm2  p_mag2 vdd ls_model_drive s0={d1}     s1={d2}     s2={-d1}     s3={-d2}     s4={-d1}     s5={-d2}
+xdm1  p_mag1 vdd ls_model_drive s0={2*d1}   s1={2*d2}   s2={-2*d1}   s3={-2*d2}   s4={-2*d1}   s5={-2*d2}
+* control plates and pre-stage lines held at their reset levels
+rcp  lo  cp_r  2k
+rcn  hi  cn_r  2k
+rdl  lo  d_r   2k
+rdh  hi  db_r  2k
+
+* ---- the LSB path ------------------------------------------------------------
+xl   pa_l pa_h pb_l pb_h cp_r cn_r az azb ev evb en enb d_u175 q_mag0 vdd 0 ls_lsb_path
+* MAG2 and MAG1 units on D_U175, wiring, latch input
+co_d    d_u175 0 92f
+cw_d175 d_u175 0 16f
+cw_q0   q_mag0 0 5f
+
+* ---- schematic stages, each with its array -----------------------------------
+xea   fg_ea   d_ea    db_ea   az azb ev evb en enb vdd 0 ls_fginv_pre
+xaea  fg_ea   p_ea cp_r 0                       ls_arr_ea
+* MAG1's units and wiring
+cw_dea   d_ea    0 45f
+xu025 fg_u025 d_u025  db_u025 az azb ev evb en enb vdd 0 ls_fginv_pre
+xa025 fg_u025 p_u025 p_u025 cp_r 0              ls_arr_u025
+* MAG1's units and wiring
+cw_d025  db_u025 0 26f
+xsgn  fg_sgn  q_sgn   qb_sgn  az azb ev evb en enb vdd 0 ls_fginv_main
+xasgn fg_sgn  p_sgn p_sgn cp_r 0                ls_arr_sgn
+xmag2 fg_mag2 q_mag2  qb_mag2 az azb ev evb en enb vdd 0 ls_fginv_main
+xam2  fg_mag2 p_mag2 p_mag2 cp_r d_r 0          ls_arr_mag2
+xmag1 fg_mag1 q_mag1  qb_mag1 az azb ev evb en enb vdd 0 ls_fginv_main
+xam1  fg_mag1 p_mag1 cp_r d_r db_r d_r 0        ls_arr_mag1
+* latch inputs
+cw_qsgn  qb_sgn  0 5f
+cw_qmag2 qb_mag2 0 5f
+cw_qmag1 q_mag1  0 5f
+
+* ---- blocks ------------------------------------------------------------------
+.include ../ip/ls_phase.spice
+.include ../ip/ls_fginv_core.spice
+.include ../ip/ls_fginv_pre.spice
+.include ../ip/ls_fginv_main.spice
+.include ../ip/ls_lsb_path.spice
+.include ../ip/arrays/ls_arr_ea.spice
+.include ../ip/arrays/ls_arr_u025.spice
+.include ../ip/arrays/ls_arr_sgn.spice
+.include ../ip/arrays/ls_arr_mag2.spice
+.include ../ip/arrays/ls_arr_mag1.spice
+.include ../ip/arrays/ls_arr_u075.spice
+.include ../ip/arrays/ls_arr_u125.spice
+.include ../ip/arrays/ls_arr_u175.spice
+.include ../ip/arrays/ls_arr_mag0.spice
+
+.control
+save v(fg_ea) v(fg_u025) v(xl.fg_u075) v(xl.fg_u125) v(xl.fg_u175)
++ v(fg_sgn) v(fg_mag2) v(fg_mag1) v(xl.fg_mag0)
++ v(pa_l) v(pa_h) v(pb_l) v(pb_h) v(p_ea) v(p_u025) v(p_sgn) v(p_mag2) v(p_mag1)
+tran 0.5n 13.2u
+* ---- FG before AZ opens, 40 ns after, at the close of LAT --------------------
+foreach k 0 1 2 3 4 5
+  let tb = $k * 2.2u + 1.2995u
+  let ta = $k * 2.2u + 1.34u
+  let te = $k * 2.2u + 1.7u
+  foreach st fg_ea fg_u025 xl.fg_u075 xl.fg_u125 xl.fg_u175 fg_sgn fg_mag2 fg_mag1 xl.fg_mag0
+    meas tran vb find v($st) at=$&tb
+    meas tran va find v($st) at=$&ta
+    meas tran ve find v($st) at=$&te
+    echo "step $st $k $&vb $&va $&ve"
+  end
+  foreach ln pa_l pa_h pb_l pb_h p_ea p_u025 p_sgn p_mag2 p_mag1
+    meas tran vb find v($ln) at=$&tb
+    meas tran ve find v($ln) at=$&te
+    echo "line $ln $k $&vb $&ve"
+  end
+end
+.endc
+.end

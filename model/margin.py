@@ -1,0 +1,499 @@
+# ==============================================================================
+# margin: floating-gate margins from weights, netlist and block runs
+# ==============================================================================
+
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import weights
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+K_B         = 1.380649e-23   # J/K
+MIM_PCT_UM  = 0.47           # % sqrt(um2), one instance
+MIM_GROW_UM = 0.15           # um, the kit adds it to w and l
+UNIT_MODEL  = "sky130_fd_pr__cap_mim_m3_1"
+LSB_CELL    = "ls_lsb_path"
+LSB_STAGES  = ("U075", "U125", "U175", "MAG0")
+EVAL        = {"ev": 1.0, "evb": -1.0}   # step in EV, / VDD
+
+# ---- block run: decodes of benches/model_steps.sp -------------------------------
+RISE_PAIR  = (0, 1)
+FALL_PAIR  = {"MAG0": (4, 5)}                  # others (2, 3)
+DECODES    = 6
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgta])?[a-z]*$")
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix: '9.2f' -> 9.2e-15."""
+    m = NUMBER.match(text.strip().lower())
+    if not m:
+        raise ModelError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    origin: str                                  # comment line before it
+    caps: list = field(default_factory=list)     # (name, a, b, farads)
+    units: list = field(default_factory=list)    # (name, a, b, w, l)
+    mos: list = field(default_factory=list)      # (name, d, g, s, b, model)
+    insts: list = field(default_factory=list)    # (name, nodes, subckt)
+
+
+def parse_netlist(text):
+    """Subcircuits of a SPICE netlist by name (lower case); the first of a name wins."""
+    lines, origin = [], ""
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if ln.startswith("+") and lines:
+            lines[-1] = (lines[-1][0] + " " + ln[1:], lines[-1][1])
+        elif ln:
+            lines.append((ln, origin))
+        if ln.startswith("*"):
+            origin = ln.lstrip("* ").strip()
+    subs, cur = {}, None
+    for ln, origin in lines:
+        if ln.startswith("*"):
+            continue
+        f = ln.split()
+        key = f[0].lower()
+        if key == ".subckt":
+            if cur is not None:
+                raise ModelError(f"subckt {f[1]} opens inside {cur.name}")
+            ports = [p.lower() for p in f[2:] if "=" not in p]
+            cur = Subckt(f[1].lower(), ports, origin)
+            continue
+        if key == ".ends":
+            if cur is None:
+                raise ModelError(".ends outside a subckt")
+            subs.setdefault(cur.name, cur)
+            cur = None
+            continue
+        if cur is None or key.startswith("."):
+            continue
+        nodes = [x.lower() for x in f[1:] if "=" not in x]
+        params = dict(x.lower().split("=", 1) for x in f[1:] if "=" in x)
+        if key[0] == "c":
+            if len(nodes) < 3:
+                raise ModelError(f"{cur.name}: capacitor without a value: {ln!r}")
+            cur.caps.append((f[0].lower(), nodes[0], nodes[1], spice_value(nodes[2])))
+        elif key[0] == "x" and nodes and nodes[-1] == UNIT_MODEL:
+            if len(nodes) != 3 or "w" not in params or "l" not in params:
+                raise ModelError(f"{cur.name}: unit without two plates, w and l: {ln!r}")
+            cur.units.append((f[0].lower(), nodes[0], nodes[1],
+                              spice_value(params["w"]), spice_value(params["l"])))
+        elif key[0] == "x" and nodes and "fet" in nodes[-1]:
+            if len(nodes) != 5:
+                raise ModelError(f"{cur.name}: MOS without four terminals: {ln!r}")
+            cur.mos.append((f[0].lower(),) + tuple(nodes))
+        elif key[0] == "x":
+            cur.insts.append((f[0].lower(), nodes[:-1], nodes[-1]))
+    if cur is not None:
+        raise ModelError(f"subckt {cur.name} has no .ends")
+    return subs
+
+
+def net_of(line):
+    """A weight-table line's net in ls_core and ls_lsb_path: A_L -> pa_l, D_U075 -> d_u075."""
+    pin, _, bus = line.partition("_")
+    if pin in weights.PINS and bus in ("L", "H"):
+        return f"p{pin.lower()}_{bus.lower()}"
+    return line.lower()
+
+
+def line_of_net(net, lines):
+    for line in lines:
+        if net_of(line) == net or line.lower() == net:
+            return line
+    return None
+
+
+@dataclass
+class FgCaps:
+    stage: str
+    cell: str            # subckt the FG was read from
+    origin: str          # its netlist's note: extracted or schematic
+    fg: str              # FG net in that subckt
+    units: dict          # line -> unit count
+    unit_wl: tuple       # (w, l) um, every unit
+    wire: dict           # net -> farads between FG and that net
+    gates: list          # MOS instances whose gate is the FG
+
+    def wire_total(self):
+        return sum(self.wire.values())
+
+    def lines(self):
+        """Input lines that reach the FG through units or wiring, in LINE_ORDER.
+
+        A pre-stage line counts only as the stage's input; wiring to its own
+        output lines moves with its own decision, which the pull-back holds.
+        """
+        inputs = set(weights.stage(self.stage).units()) | set(self.units)
+        ok = lambda ln: ln in inputs or not ln.startswith("D")
+        have = set(self.units) | {line_of_net(n, weights.LINE_ORDER) for n in self.wire}
+        return [ln for ln in weights.LINE_ORDER if ln in have and ok(ln)]
+
+    def line_cap(self, line, cu):
+        """Units and wiring between the FG and one input line."""
+        return self.units.get(line, 0) * cu + self.wire.get(net_of(line), 0.0)
+
+    def extracted(self):
+        return "extracted" in self.origin.lower()
+
+
+def fg_caps(stage, subs):
+    """Units and parasitics on one stage's FG, from the extracted LSB path or its array."""
+    weights.stage(stage)
+    lsb = subs.get(LSB_CELL)
+    fg = f"fg_{stage.lower()}"
+    if lsb is not None and any(fg in (u[1], u[2]) for u in lsb.units):
+        cell, sub = LSB_CELL, lsb
+        gates = [m[0] for m in lsb.mos if m[2] == fg]
+    else:
+        cell = f"ls_arr_{stage.lower()}"
+        sub = subs.get(cell)
+        if sub is None:
+            raise ModelError(f"{stage}: neither {LSB_CELL} nor {cell} holds its FG")
+        fg = sub.ports[0]
+        core = subs.get("ls_fginv_core")
+        if core is None:
+            raise ModelError(f"{stage}: ls_fginv_core missing from the netlist")
+        gates = [m[0] for m in core.mos if m[2] == core.ports[0]]
+    units, wl, wire = {}, set(), {}
+    for name, a, b, w, l in sub.units:
+        if fg not in (a, b) or a == b:
+            continue
+        other = b if a == fg else a
+        line = line_of_net(other, weights.LINE_ORDER)
+        if line is None:
+            raise ModelError(f"{stage}: unit {name} from the FG to {other}, no input line")
+        units[line] = units.get(line, 0) + 1
+        wl.add((w, l))
+    for name, a, b, c in sub.caps:
+        if fg in (a, b) and a != b:
+            other = b if a == fg else a
+            wire[other] = wire.get(other, 0.0) + c
+    if not units:
+        raise ModelError(f"{stage}: no unit on {fg} in {cell}")
+    if len(wl) != 1:
+        raise ModelError(f"{stage}: units of more than one size: {sorted(wl)}")
+    if len(gates) != 2:
+        raise ModelError(f"{stage}: {len(gates)} MOS gates on the FG, not the inverter's two")
+    return FgCaps(stage, cell, sub.origin, fg, units, wl.pop(), wire, gates)
+
+
+def noise_paths(caps, subs):
+    """ngspice paths of the FG's two gate devices in benches/model_noise.sp."""
+    if caps.cell == LSB_CELL:
+        return [f"m.xl.{g}" for g in caps.gates]
+    s = weights.stage(caps.stage)
+    wrap = subs.get(f"ls_fginv_{s.kind}")
+    if wrap is None:
+        raise ModelError(f"{caps.stage}: ls_fginv_{s.kind} missing from the netlist")
+    core = [i[0] for i in wrap.insts if i[2] == "ls_fginv_core"]
+    if len(core) != 1:
+        raise ModelError(f"ls_fginv_{s.kind}: {len(core)} cores, not one")
+    return [f"m.x{caps.stage.lower()}.{core[0]}.{g}" for g in caps.gates]
+
+
+def unit_sigma_rel(w, l):
+    """Relative sigma of one MIM unit: 0.47 % / sqrt(area), area grown by the kit."""
+    return MIM_PCT_UM * 1e-2 / math.sqrt((w + MIM_GROW_UM) * (l + MIM_GROW_UM))
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+@dataclass
+class Block:
+    trip: float          # V, FG at the end of AZ
+    inj: float           # V, FG step when AZ opens
+    csum: dict           # "rise"/"fall" -> farads on the FG, devices included
+    pull: dict           # "rise"/"fall" -> V, FG step of the output's swing
+    cdev: dict           # "rise"/"fall" -> farads the netlist lacks (devices)
+
+
+@dataclass
+class Noise:
+    inv_v2: float        # V2 at FG from the inverter's own two devices
+    total_v2: float      # V2 at FG, every device of the loop
+
+
+STEP_LINE = re.compile(r"^step\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def fg_probe(stage):
+    """FG as the block decks name it: the LSB path is their instance xl."""
+    return ("xl." if stage in LSB_STAGES else "") + f"fg_{stage.lower()}"
+
+
+def parse_steps(text):
+    """'step FG K vb va ve' lines -> {stage: array (DECODES, 3)}; every one present, finite."""
+    by_probe = {fg_probe(s.name): s.name for s in weights.TABLE}
+    got = {}
+    for ln in text.splitlines():
+        ln = ln.strip()
+        if not ln.startswith("step "):
+            continue
+        m = STEP_LINE.match(ln)
+        if not m:
+            raise ModelError(f"garbled step line: {ln!r}")
+        probe, k = m.group(1).lower(), int(m.group(2))
+        if probe not in by_probe or not 0 <= k < DECODES:
+            raise ModelError(f"step line of no stage or decode: {ln!r}")
+        try:
+            v = [float(m.group(i)) for i in (3, 4, 5)]
+        except ValueError:
+            raise ModelError(f"step line not numeric: {ln!r}") from None
+        if not all(math.isfinite(x) for x in v):
+            raise ModelError(f"step line not finite: {ln!r}")
+        key = (by_probe[probe], k)
+        if key in got:
+            raise ModelError(f"step line repeated: {ln!r}")
+        got[key] = v
+    out = {}
+    for s in weights.TABLE:
+        missing = [k for k in range(DECODES) if (s.name, k) not in got]
+        if missing:
+            raise ModelError(f"block run: {s.name} lacks decode(s) {missing}")
+        out[s.name] = np.array([got[(s.name, k)] for k in range(DECODES)])
+    return out
+
+
+def drive_node(stage, caps, line):
+    """Bench node that drives a pin line of the stage in benches/model_steps.sp."""
+    return net_of(line) if caps.cell == LSB_CELL else f"p_{stage.lower()}"
+
+
+def block_steps(stage, caps, cu, lines):
+    """Charge moved onto the FG per decode of the block run (C V), from the lines' steps.
+
+    Control and pre-stage lines are held at their reset levels there.
+    """
+    q = np.zeros(DECODES)
+    for line in caps.lines():
+        if line.partition("_")[0] not in weights.PINS:
+            continue
+        node = drive_node(stage, caps, line)
+        if node not in lines:
+            raise ModelError(f"block run: no steps of {node}, which drives {stage}'s {line}")
+        q += caps.line_cap(line, cu) * (lines[node][:, 1] - lines[node][:, 0])
+    return q
+
+
+def ev_charge(caps, vdd):
+    """Charge onto the FG from the EV lines' own wiring."""
+    return sum(caps.wire.get(n, 0.0) * k * vdd for n, k in EVAL.items())
+
+
+#   two decodes i, j of one way, dV less its injection:
+#   C_sum = (q_j - q_i) / (dV_j - dV_i);  pull = dV_i - (q_i + q_ev) / C_sum
+def block(stage, caps, cu, vdd, steps, lines):
+    """Trip, injection, and per direction the FG's whole capacitance and pull-back."""
+    vb, va, ve = steps[:, 0], steps[:, 1], steps[:, 2]
+    inj = va - vb
+    dv = ve - vb - inj
+    q = block_steps(stage, caps, cu, lines)
+    qev = ev_charge(caps, vdd)
+    cnet = net_total(caps, cu)
+    csum, pull, cdev = {}, {}, {}
+    for d, (i, j) in (("rise", RISE_PAIR), ("fall", FALL_PAIR.get(stage, (2, 3)))):
+        want = 1.0 if d == "rise" else -1.0
+        if not (np.sign(q[i]) == want and np.sign(q[j]) == want
+                and np.sign(dv[i]) == want and np.sign(dv[j]) == want):
+            raise ModelError(f"block run: {stage} does not {d} in decodes {i}, {j}")
+        if dv[j] == dv[i]:
+            raise ModelError(f"block run: {stage} steps equal in decodes {i}, {j}")
+        c = (q[j] - q[i]) / (dv[j] - dv[i])
+        if not c > cnet:
+            raise ModelError(f"block run: {stage} {d}: {c * 1e15:.2f} fF on the FG,"
+                             f" less than the netlist's {cnet * 1e15:.2f} fF")
+        csum[d] = c
+        cdev[d] = c - cnet
+        pull[d] = dv[i] - (q[i] + qev) / c
+    return Block(float(np.mean(vb)), float(np.mean(inj)), csum, pull, cdev)
+
+
+LINE_LINE = re.compile(r"^line\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def parse_lines(text):
+    """'line NODE K vb ve' lines -> {node: array (DECODES, 2)}; each node complete, finite."""
+    got = {}
+    for ln in text.splitlines():
+        ln = ln.strip()
+        if not ln.startswith("line "):
+            continue
+        m = LINE_LINE.match(ln)
+        if not m or not 0 <= int(m.group(2)) < DECODES:
+            raise ModelError(f"garbled line step: {ln!r}")
+        try:
+            v = [float(m.group(3)), float(m.group(4))]
+        except ValueError:
+            raise ModelError(f"line step not numeric: {ln!r}") from None
+        if not all(math.isfinite(x) for x in v):
+            raise ModelError(f"line step not finite: {ln!r}")
+        key = (m.group(1).lower(), int(m.group(2)))
+        if key in got:
+            raise ModelError(f"line step repeated: {ln!r}")
+        got[key] = v
+    out = {}
+    for node in sorted({k[0] for k in got}):
+        missing = [k for k in range(DECODES) if (node, k) not in got]
+        if missing:
+            raise ModelError(f"block run: line {node} lacks decode(s) {missing}")
+        out[node] = np.array([got[(node, k)] for k in range(DECODES)])
+    if not out:
+        raise ModelError("block run: no line steps")
+    return out
+
+
+NOISE_RUN = re.compile(r"^noise_run\s+(\S+)\s*$")
+NOISE_ITEM = re.compile(r"^onoise_total(?:\.(\S+))?\s*=\s*(\S+)\s*$")
+
+
+def parse_noise(text, gates):
+    """Per stage: V2 of its inverter (gates: stage -> device paths) and of the whole loop.
+
+    ngspice prints each integrated noise as V rms; powers add.
+    """
+    runs, cur = {}, None
+    for ln in text.splitlines():
+        ln = ln.strip()
+        m = NOISE_RUN.match(ln)
+        if m:
+            cur = m.group(1).lower()
+            runs[cur] = {}
+            continue
+        m = NOISE_ITEM.match(ln.lower())
+        if m and cur is not None:
+            try:
+                v = float(m.group(2).split(",")[0])
+            except ValueError:
+                raise ModelError(f"noise line not numeric: {ln!r}") from None
+            if not math.isfinite(v) or v < 0:
+                raise ModelError(f"noise line not a finite rms: {ln!r}")
+            runs[cur][m.group(1) or ""] = v * v
+    out = {}
+    for s in weights.TABLE:
+        r = runs.get(fg_probe(s.name))
+        if not r or "" not in r:
+            raise ModelError(f"noise run: {s.name} has no onoise_total")
+        inv = 0.0
+        for path in gates[s.name]:
+            hits = [v for k, v in r.items() if k.startswith(path + ".") and k.count(".") == path.count(".") + 1]
+            if len(hits) != 1:
+                raise ModelError(f"noise run: {s.name}: device {path} found {len(hits)} times")
+            inv += hits[0]
+        out[s.name] = Noise(inv, r[""])
+    return out
+
+
+def parse_unit(text):
+    m = re.findall(r"^unit_cap_f\s*=\s*(\S+)\s*$", text, re.M)
+    if len(m) != 1:
+        raise ModelError(f"unit capacitance printed {len(m)} times, not once")
+    c = spice_value(m[0])
+    if not 1e-15 < c < 1e-13:
+        raise ModelError(f"unit capacitance {c} F out of range")
+    return c
+
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+#   q      = sum_j C_j dV_j + (C_ev - C_evb) VDD          charge onto FG in EV
+#   dV     = inj + q / C_sum(way) + pull(way)              FG, AZ open to LAT
+#   margin = -sign(f) dV                                   f > 0: FG must fall
+#   var_mm = sum_units (sigma_u (dV_j - q / C_sum) / C_sum)^2
+#   var_n  = k T / C_sum + v_inv^2
+def net_total(caps, cu):
+    """Netlist capacitance on the FG: units and every parasitic."""
+    return sum(caps.units.values()) * cu + caps.wire_total()
+
+
+@dataclass
+class Margin:
+    stage: str
+    state: tuple         # (ia, ib)
+    mean: float          # V
+    sigma: float         # V
+    sigma_mm: float      # V, unit mismatch
+    sigma_n: float       # V, reset and inverter noise
+    dv: float            # V, FG step AZ to LAT
+
+    @property
+    def low(self):
+        return self.mean - 3.0 * self.sigma
+
+
+def line_steps(caps, x, d, vdd):
+    """V step on every input line of the stage for pin levels x and decisions d."""
+    return {line: weights.step(line, x, d) * vdd for line in caps.lines()}
+
+
+def stage_margin(stage, caps, blk, noise, cu, vdd, temp_c, x, d, f_sign):
+    """One stage at one pin state: mean, sigmas, FG step."""
+    dvl = line_steps(caps, x, d, vdd)
+    q = sum(caps.line_cap(line, cu) * dvl[line] for line in dvl)
+    q += ev_charge(caps, vdd)
+    way = "fall" if q < 0 else "rise"
+    c = blk.csum[way]
+    dv = blk.inj + q / c + blk.pull[way]
+    mean = -f_sign * dv
+    lin = q / c
+    sig_u = cu * unit_sigma_rel(*caps.unit_wl)
+    var_mm = sum(n * (sig_u * (dvl[line] - lin) / c) ** 2 for line, n in caps.units.items())
+    c_reset = 0.5 * (blk.csum["rise"] + blk.csum["fall"])
+    var_n = K_B * (temp_c + 273.15) / c_reset + noise.inv_v2
+    return mean, math.sqrt(var_mm), math.sqrt(var_n), dv
+
+
+def margins(caps, blocks, noises, cu, vdd, temp_c):
+    """Every stage at every pin state; pre-stage decisions as the model predicts them."""
+    out = []
+    for ia, ib, xa, xb in weights.pin_states():
+        x = {"A": xa, "B": xb}
+        f, _ = weights.evaluate(xa, xb)
+        d, todo = {}, list(weights.TABLE)
+        while todo:
+            ready = [s for s in todo if all(weights.line_source(ln)[1] in d for ln in s.pre)]
+            if not ready:
+                raise ModelError("pre-stage inputs do not resolve")
+            for s in ready:
+                sg = 1.0 if f[s.name] > 0 else -1.0
+                mean, smm, sn, dv = stage_margin(s.name, caps[s.name], blocks[s.name],
+                                                 noises[s.name], cu, vdd, temp_c, x, d, sg)
+                d[s.name] = dv < 0                         # FG falls: decides 1
+                out.append(Margin(s.name, (ia, ib), mean, math.hypot(smm, sn), smm, sn, dv))
+                todo.remove(s)
+    return out
+
+
+def worst(items, key):
+    """The item of least key; of equal ones the first."""
+    if not items:
+        raise ModelError("no margins to pick from")
+    best = items[0]
+    for it in items[1:]:
+        if key(it) < key(best):
+            best = it
+    return best

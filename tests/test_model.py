@@ -1,0 +1,400 @@
+# ==============================================================================
+# test_model.py: the margin model on hand-worked cases
+# ==============================================================================
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import margin as mm    # noqa: E402
+from model import weights as w    # noqa: E402
+import importlib.util             # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+FF = 1e-15
+VDD = 1.8
+CU = 10 * FF
+
+# ---- a small netlist: EA's array, the core, and a two-stage extracted path ----
+NETLIST = """* The cells of bench model
+* ls_arr_ea
+.subckt ls_arr_ea FG A_L CP VSS
+xa0 FG A_L sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xa1 FG A_L sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc0 FG CP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+cw_fg FG VSS 5f
+cw_a_l A_L VSS 2.952f
+.ends ls_arr_ea
+* ls_fginv_pre
+.subckt ls_fginv_core FG OUT AZ AZB EN ENB VDD VSS
+xn OUT FG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xp OUT FG VP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
+xsn FG AZ OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends ls_fginv_core
+.subckt ls_fginv_pre FG D DB AZ AZB EV EVB EN ENB VDD VSS
+xc FG OUT AZ AZB EN ENB VDD VSS ls_fginv_core
+.ends ls_fginv_pre
+* ls_lsb_path, extracted by Magic
+.subckt ls_lsb_path PA_L PA_H PB_L PB_H CP CN AZ AZB EV EVB EN ENB D_U175 MAG0 VDD VSS
+X1 fg_mag0 PA_L sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X2 fg_mag0 d_u075 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X3 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X4 VSS fg_mag0 xmag0_out VSS sky130_fd_pr__nfet_01v8_lvt ad=0.2 pd=1.9 as=0.2 ps=1.9 w=0.42 l=0.5
+X5 xmag0_vp fg_mag0 xmag0_out VDD sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.9 as=0.2 ps=1.9 w=0.42 l=0.5
+Cw0 PA_L fg_mag0 3.5e-15
+Cw1 EV fg_mag0 1e-17
+Cw2 fg_mag0 VSS 1.1e-14
+Cw3 fg_mag0 xmag0_out
++ 1.3e-16
+.ends ls_lsb_path
+"""
+
+
+def ea_caps(units=None, wire=None):
+    """EA's FG with given units and wiring, unit 2 x 2 um."""
+    return mm.FgCaps("EA", "ls_arr_ea", "ls_arr_ea", "fg", units or {"A_L": 4, "CP": 1},
+                     (2.0, 2.0), wire if wire is not None else {"vss": 5 * FF}, ["xn", "xp"])
+
+
+def blk(c_rise=60 * FF, c_fall=60 * FF, inj=-1e-3, pull_rise=-2e-3, pull_fall=1e-3):
+    return mm.Block(0.8, inj, {"rise": c_rise, "fall": c_fall},
+                    {"rise": pull_rise, "fall": pull_fall}, {"rise": 0.0, "fall": 0.0})
+
+
+def quiet():
+    return mm.Noise(0.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# One stage worked by hand
+# ------------------------------------------------------------------------------
+class HandCase(unittest.TestCase):
+    """EA: 4 units on A_L, 1 on CP, 10 fF each; 60 fF on the FG in all."""
+
+    def test_falling_fg(self):
+        # A at 0.48 VDD: A_L falls 0.864 V, CP rises 1.8 V.
+        # q = 40 fF * -0.864 V + 10 fF * 1.8 V = -16.56 fC, FG falls:
+        # dV = -1 mV + (-16.56 fC / 60 fF) + 1 mV = -276.0 mV; f > 0, margin +276.0 mV.
+        mean, smm, sn, dv = mm.stage_margin("EA", ea_caps(), blk(), quiet(), CU, VDD, 27.0,
+                                            {"A": 0.48, "B": 0.0}, {}, +1.0)
+        self.assertAlmostEqual(dv, -0.276, places=9)
+        self.assertAlmostEqual(mean, 0.276, places=9)
+        # mismatch: sigma of a unit 10 fF * 0.47 % / 2.15 = 21.860 aF;
+        # A_L: 4 * (21.860 aF * (-0.864 + 0.276) / 60 fF)^2, CP: (21.860 aF * 2.076 / 60 fF)^2
+        su = 10e-15 * 0.0047 / 2.15
+        var = 4 * (su * (-0.864 + 0.276) / 60e-15) ** 2 + (su * (1.8 + 0.276) / 60e-15) ** 2
+        self.assertAlmostEqual(smm, math.sqrt(var), places=12)
+        self.assertAlmostEqual(smm * 1e6, 869.30, places=1)       # uV
+        # reset noise kT/C at 300.15 K on 60 fF: 262.81 uV
+        self.assertAlmostEqual(sn * 1e6, 262.81, places=1)
+
+    def test_rising_fg_takes_rise_terms(self):
+        # A at VDD: q = 40 fF * -1.8 + 10 fF * 1.8 = -54 fC: falls. Pin at 0: q = +18 fC, rises:
+        # dV = -1 mV + 18 fC / 50 fF - 2 mV = 357 mV; f = -1 < 0, margin +357 mV.
+        mean, _, _, dv = mm.stage_margin("EA", ea_caps(), blk(c_rise=50 * FF), quiet(), CU,
+                                         VDD, 27.0, {"A": 0.0, "B": 0.0}, {}, -1.0)
+        self.assertAlmostEqual(dv, 0.357, places=9)
+        self.assertAlmostEqual(mean, 0.357, places=9)
+
+    def test_wiring_to_a_line_steps_with_it(self):
+        # 5 fF of wiring from FG to A_L adds to its 40 fF: q = 45 fF * -0.864 + 18 fC = -20.88 fC
+        c = ea_caps(wire={"vss": 5 * FF, "pa_l": 5 * FF})
+        _, _, _, dv = mm.stage_margin("EA", c, blk(), quiet(), CU, VDD, 27.0,
+                                      {"A": 0.48, "B": 0.0}, {}, +1.0)
+        self.assertAlmostEqual(dv, -1e-3 - 20.88e-15 / 60e-15 + 1e-3, places=9)
+
+    def test_pre_stage_line(self):
+        # MAG0-like: a D line of 5 units; decision 1 moves it 0 -> VDD: q = +90 fC
+        c = mm.FgCaps("MAG0", "x", "x", "fg", {"D_U075": 5}, (2.0, 2.0), {}, ["a", "b"])
+        _, _, _, up = mm.stage_margin("MAG0", c, blk(), quiet(), CU, VDD, 27.0,
+                                      {"A": 0.0, "B": 0.0}, {"U075": True}, -1.0)
+        _, _, _, still = mm.stage_margin("MAG0", c, blk(), quiet(), CU, VDD, 27.0,
+                                         {"A": 0.0, "B": 0.0}, {"U075": False}, -1.0)
+        self.assertAlmostEqual(up, -1e-3 + 90e-15 / 60e-15 - 2e-3, places=9)
+        self.assertAlmostEqual(still, -1e-3 + 0.0 - 2e-3, places=9)
+
+
+class IdealTable(unittest.TestCase):
+    """No parasitics, devices, injection or pull-back: the margins are the table's."""
+
+    def test_every_stage(self):
+        caps = {s.name: mm.FgCaps(s.name, "x", "x", "fg", dict(s.units()), (2.0, 2.0), {},
+                                  ["a", "b"]) for s in w.TABLE}
+        blocks = {s.name: blk(c_rise=w.ctot(s) * CU, c_fall=w.ctot(s) * CU, inj=0.0,
+                              pull_rise=0.0, pull_fall=0.0) for s in w.TABLE}
+        noises = {s.name: quiet() for s in w.TABLE}
+        ms = mm.margins(caps, blocks, noises, CU, w.VDD_SLOW, 27.0)
+        self.assertEqual(len(ms), 9 * 16)
+        for s in w.TABLE:
+            mine = [m for m in ms if m.stage == s.name]
+            got = mm.worst(mine, lambda m: m.mean).mean
+            self.assertAlmostEqual(got, w.ideal_margin_v(s), places=9, msg=s.name)
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+# EA's drive: mid, then 0.2 0.4 -0.2 -0.4 -0.2 -0.4 VDD about it
+EA_LINES = {"p_ea": np.array([(0.9, 0.9 + k * VDD) for k in (0.2, 0.4, -0.2, -0.4, -0.2, -0.4)])}
+
+
+def synth_steps(stage, caps, c_rise, c_fall, inj, pr, pf, vb=0.79, lines=EA_LINES):
+    """Block-run readings of a stage with known capacitance and pull-back."""
+    q = mm.block_steps(stage, caps, CU, lines)
+    qev = mm.ev_charge(caps, VDD)
+    fall = mm.FALL_PAIR.get(stage, (2, 3))
+    rows = []
+    for k in range(mm.DECODES):
+        if k in mm.RISE_PAIR:
+            dv = (q[k] + qev) / c_rise + pr
+        elif k in fall:
+            dv = (q[k] + qev) / c_fall + pf
+        else:
+            dv = -0.05
+        rows.append((vb, vb + inj, vb + inj + dv))
+    return np.array(rows)
+
+
+class BlockCase(unittest.TestCase):
+    def test_recovers_capacitance_and_pull(self):
+        c = ea_caps()
+        steps = synth_steps("EA", c, 61 * FF, 63 * FF, -0.8e-3, -0.6e-3, 0.25e-3)
+        b = mm.block("EA", c, CU, VDD, steps, EA_LINES)
+        self.assertAlmostEqual(b.trip, 0.79, places=12)
+        self.assertAlmostEqual(b.inj, -0.8e-3, places=12)
+        self.assertAlmostEqual(b.csum["rise"] / FF, 61.0, places=6)
+        self.assertAlmostEqual(b.csum["fall"] / FF, 63.0, places=6)
+        self.assertAlmostEqual(b.pull["rise"], -0.6e-3, places=9)
+        self.assertAlmostEqual(b.pull["fall"], 0.25e-3, places=9)
+        # the netlist holds 50 fF + 5 fF: the devices are the rest
+        self.assertAlmostEqual(b.cdev["rise"] / FF, 6.0, places=6)
+
+    def test_charge_from_line_steps(self):
+        # EA's pin line steps 0.36 V in the first decode: 40 fF * 0.36 V = 14.4 fC;
+        # CP is held, so its unit moves nothing
+        q = mm.block_steps("EA", ea_caps(), CU, EA_LINES)
+        self.assertAlmostEqual(q[0], 14.4e-15, places=20)
+        self.assertAlmostEqual(q[3], -28.8e-15, places=20)
+
+    def test_missing_drive_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.block_steps("EA", ea_caps(), CU, {"p_u025": EA_LINES["p_ea"]})
+
+    def test_wrong_way_fails(self):
+        c = ea_caps()
+        steps = synth_steps("EA", c, 61 * FF, 63 * FF, -0.8e-3, -0.6e-3, 0.25e-3)
+        steps[2, 2] = steps[2, 0] + 0.05            # FG rises in a falling decode
+        with self.assertRaises(mm.ModelError):
+            mm.block("EA", c, CU, VDD, steps, EA_LINES)
+
+    def test_less_than_netlist_fails(self):
+        c = ea_caps()
+        steps = synth_steps("EA", c, 40 * FF, 63 * FF, -0.8e-3, -0.6e-3, 0.25e-3)
+        with self.assertRaises(mm.ModelError):
+            mm.block("EA", c, CU, VDD, steps, EA_LINES)
+
+
+# ------------------------------------------------------------------------------
+# The worst, both orders
+# ------------------------------------------------------------------------------
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        a = mm.Margin("MAG0", (1, 3), 0.070, 0.001, 0.001, 0.0, -0.07)
+        b = mm.Margin("MAG2", (1, 0), 0.080, 0.004, 0.004, 0.0, -0.08)
+        self.assertIs(mm.worst([a, b], lambda m: m.mean), a)
+        self.assertIs(mm.worst([b, a], lambda m: m.mean), a)
+        # mean - 3 sigma: 0.067 against 0.068
+        self.assertIs(mm.worst([a, b], lambda m: m.low), a)
+        c = mm.Margin("SGN", (0, 0), 0.075, 0.003, 0.003, 0.0, 0.075)   # 0.066
+        self.assertIs(mm.worst([a, c], lambda m: m.low), c)
+        self.assertIs(mm.worst([c, a], lambda m: m.low), c)
+
+    def test_empty_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.worst([], lambda m: m.mean)
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+class Netlist(unittest.TestCase):
+    def test_schematic_array(self):
+        subs = mm.parse_netlist(NETLIST)
+        c = mm.fg_caps("EA", subs)
+        self.assertEqual(c.units, {"A_L": 2, "CP": 1})
+        self.assertEqual(list(c.wire), ["vss"])
+        self.assertAlmostEqual(c.wire["vss"], 5e-15, places=20)
+        self.assertEqual(c.gates, ["xn", "xp"])
+        self.assertFalse(c.extracted())
+
+    def test_extracted_path(self):
+        subs = mm.parse_netlist(NETLIST)
+        c = mm.fg_caps("MAG0", subs)
+        self.assertEqual(c.cell, "ls_lsb_path")
+        self.assertTrue(c.extracted())
+        self.assertEqual(c.units, {"A_L": 1, "D_U075": 1})
+        self.assertAlmostEqual(c.wire["pa_l"], 3.5e-15)
+        self.assertAlmostEqual(c.wire["xmag0_out"], 1.3e-16)    # continuation line
+        self.assertAlmostEqual(c.line_cap("A_L", CU), 13.5e-15)
+        self.assertEqual(sorted(c.gates), ["x4", "x5"])
+        self.assertEqual(mm.noise_paths(c, subs), ["m.xl.x4", "m.xl.x5"])
+        self.assertEqual(mm.noise_paths(mm.fg_caps("EA", subs), subs),
+                         ["m.xea.xc.xn", "m.xea.xc.xp"])
+
+    def test_values(self):
+        self.assertAlmostEqual(mm.spice_value("9.2f"), 9.2e-15)
+        self.assertAlmostEqual(mm.spice_value("1.2e-16"), 1.2e-16)
+        self.assertAlmostEqual(mm.spice_value("2meg"), 2e6)
+        self.assertAlmostEqual(mm.spice_value("100k"), 1e5)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_netlist(NETLIST.replace("cw_fg FG VSS 5f", "cw_fg FG VSS five"))
+
+    def test_capacitor_without_value_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_netlist(NETLIST.replace("cw_fg FG VSS 5f", "cw_fg FG VSS"))
+
+    def test_unclosed_subckt_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_netlist(NETLIST.replace(".ends ls_lsb_path", ""))
+
+    def test_missing_array_fails(self):
+        subs = mm.parse_netlist(NETLIST)
+        with self.assertRaises(mm.ModelError):
+            mm.fg_caps("U025", subs)
+
+    def test_unit_to_unknown_net_fails(self):
+        subs = mm.parse_netlist(NETLIST.replace("xc0 FG CP", "xc0 FG NOWHERE"))
+        with self.assertRaises(mm.ModelError):
+            mm.fg_caps("EA", subs)
+
+    def test_unit_without_size_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_netlist(NETLIST.replace("xa0 FG A_L sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
+                                             "xa0 FG A_L sky130_fd_pr__cap_mim_m3_1"))
+
+    def test_unit_sigma(self):
+        # 0.47 % / sqrt(2.15 * 2.15 um2) = 0.21860 %; twice as large a unit halves it
+        self.assertAlmostEqual(mm.unit_sigma_rel(2, 2) * 100, 0.218605, places=5)
+        self.assertAlmostEqual(mm.unit_sigma_rel(4.15, 4.15) * 100, 0.47 / 4.3, places=9)
+
+
+# ------------------------------------------------------------------------------
+# Block-run text
+# ------------------------------------------------------------------------------
+def steps_text(skip=None, extra=""):
+    lines = []
+    for s in w.TABLE:
+        for k in range(mm.DECODES):
+            if (s.name, k) == skip:
+                continue
+            lines.append(f"step {mm.fg_probe(s.name)} {k} 7.95e-01 7.94e-01 7.50e-01")
+    return "ngspice output\n" + "\n".join(lines) + "\n" + extra
+
+
+class Text(unittest.TestCase):
+    def test_steps_read(self):
+        got = mm.parse_steps(steps_text())
+        self.assertEqual(got["MAG0"].shape, (6, 3))
+        self.assertAlmostEqual(got["U075"][3, 2], 0.75)
+
+    def test_missing_step_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_steps(steps_text(skip=("MAG0", 4)))
+
+    def test_garbled_step_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_steps(steps_text(extra="step fg_ea 0 7.95e-01 oops 7.5e-01\n"))
+
+    def test_nan_step_fails(self):
+        text = steps_text(skip=("EA", 0)) + "step fg_ea 0 7.95e-01 nan 7.5e-01\n"
+        with self.assertRaises(mm.ModelError):
+            mm.parse_steps(text)
+
+    def test_repeated_step_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_steps(steps_text(extra="step fg_ea 0 7.95e-01 7.9e-01 7.5e-01\n"))
+
+    def test_lines_read(self):
+        text = "\n".join(f"line pa_l {k} 0.9 {0.9 + 0.18 * k}" for k in range(6))
+        got = mm.parse_lines(text)
+        self.assertAlmostEqual(got["pa_l"][5, 1], 1.8)
+        with self.assertRaises(mm.ModelError):
+            mm.parse_lines(text.replace("line pa_l 3 0.9", "line pa_l 3 0.9x"))
+        with self.assertRaises(mm.ModelError):
+            mm.parse_lines("\n".join(text.splitlines()[:5]))
+        with self.assertRaises(mm.ModelError):
+            mm.parse_lines("no lines here")
+
+    def test_unit(self):
+        self.assertAlmostEqual(mm.parse_unit("x\nunit_cap_f = 9.245E-15\n"), 9.245e-15)
+        for bad in ("x\n", "unit_cap_f = 0\n", "unit_cap_f = x\n",
+                    "unit_cap_f = 9e-15\nunit_cap_f = 9e-15\n"):
+            with self.assertRaises(mm.ModelError, msg=bad):
+                mm.parse_unit(bad)
+
+    def noise_text(self, drop=None):
+        out = []
+        for s in w.TABLE:
+            if s.name == drop:
+                continue
+            p = mm.fg_probe(s.name)
+            out += [f"noise_run {p}", "onoise_total = 2.0e-04",
+                    f"onoise_total.m.a{s.name.lower()}.msky130_fd_pr__nfet_01v8_lvt = 1.5e-04",
+                    f"onoise_total.m.a{s.name.lower()}.msky130_fd_pr__nfet_01v8_lvt.id = 1.0e-04",
+                    f"onoise_total.m.b{s.name.lower()}.msky130_fd_pr__pfet_01v8_lvt = 1.0e-04"]
+        return "\n".join(out)
+
+    def test_noise_powers_add(self):
+        gates = {s.name: [f"m.a{s.name.lower()}", f"m.b{s.name.lower()}"] for s in w.TABLE}
+        got = mm.parse_noise(self.noise_text(), gates)
+        # rms values: 150 uV and 100 uV -> 180.3 uV; total 200 uV
+        self.assertAlmostEqual(math.sqrt(got["MAG0"].inv_v2) * 1e6, math.hypot(150, 100), places=6)
+        self.assertAlmostEqual(got["EA"].total_v2, 4e-8, places=15)
+
+    def test_noise_missing_fails(self):
+        gates = {s.name: [f"m.a{s.name.lower()}", f"m.b{s.name.lower()}"] for s in w.TABLE}
+        with self.assertRaises(mm.ModelError):
+            mm.parse_noise(self.noise_text(drop="U125"), gates)
+        gates["EA"] = ["m.nodevice", "m.bea"]
+        with self.assertRaises(mm.ModelError):
+            mm.parse_noise(self.noise_text(), gates)
+
+
+# ------------------------------------------------------------------------------
+# Decks of the command bench
+# ------------------------------------------------------------------------------
+class Decks(unittest.TestCase):
+    def test_drops_netlist_cells_and_reads_includes(self):
+        with tempfile.TemporaryDirectory() as d:
+            d = Path(d)
+            (d / "blk.spice").write_text(".subckt blk a b\nr1 a b 1k\n.ends blk\n"
+                                         ".subckt keep a\nc1 a 0 1f\n.ends keep\n")
+            (d / "deck.sp").write_text("* title\n.include blk.spice\nx1 n1 n2 blk\n.end\n")
+            text = bench.assemble(d / "deck.sp", "h.spice", "n.spice", {"blk"}, 1.8, d)
+            self.assertIn(".include n.spice", text)
+            self.assertNotIn("r1 a b 1k", text)
+            self.assertIn(".subckt keep a", text)
+            self.assertTrue(text.rstrip().endswith(".param vdd=1.8\n.end"))
+
+    def test_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            d = Path(d)
+            (d / "deck.sp").write_text("* title\n.include gone.spice\n.end\n")
+            with self.assertRaises(bench.BenchError):
+                bench.assemble(d / "deck.sp", "h", "n", set(), 1.8, d)
+
+
+if __name__ == "__main__":
+    unittest.main()

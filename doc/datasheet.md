@@ -21,25 +21,36 @@ and the schematic elsewhere.
 
 ## 2 Operation
 
-A decode takes 41 gated clock cycles after the wake (at most one cycle after
-START): EN (inverters powered), REL (buses released from VSS), SMP with AZ
-for 26 cycles (each floating gate sits at its own inverter's trip point while
-the pin-side plates sit on the pins), AZ off, SMP off, EV (buses to their
-rails, control plates step, pre-stages decide) for 4 cycles, LAT for 2
-cycles, AZ on, EV off, REL off, EN off, VALID. Start to latch is 37 cycles
-at the most, 1.85 us.
+A decode runs on the gated clock, from the wake edge (at most one clock
+period after the START edge that is accepted). The phases below follow one
+another in that order; the sequencer's edge table is in section 6.9.
+
+| phase | cycles | what the decoder does |
+|---|---|---|
+| EN | 1, then to the end | inverters powered; the idle clamp on each inverter's output released |
+| REL | 1, then to power-down | plate buses released from VSS |
+| SMP with AZ | 26 | pin-side plates on the pins; each floating gate held at its own inverter's trip point |
+| AZ off, then SMP off | 1 each | floating gates float; plates still on the pins |
+| EV | 4 | buses to their rails, control plates step, pre-stages decide, main stages follow |
+| LAT (EV still on) | 2 | the four main outputs written into the latches |
+| AZ on, EV off, REL off, EN off | 1 each | floating gates back to trip, buses to VSS, inverters off |
+| VALID | until the next accepted START | code held through power-down |
+
+Start to latch is 37 clock periods at the most, 1.85 us at 20 MHz. A START
+edge during a decode is ignored, and START held high gives one decode.
 
 ## 3 Specification table
 
-Each row below was run twice on one tree (commit c306e32): with the LSB
-path's extracted layout (`signoff run signoff/lockstrap.toml`, 2026-12-24
-16:03 UTC, SIGNOFF OPEN: every row built is met, the open items are the
-rows whose parts come later) and with every block's schematic (`signoff sim
-signoff/lockstrap.toml ... --schematic`, 16:40 UTC). Blocks outside the LSB
-path are simulated from their schematics with estimated wire loads in both.
-Each figure is the worst over the corners, with its corner: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
-125 C, res and cap low).
+Each analog row below was run twice on one tree: with the LSB path's
+extracted layout, as released (`signoff run signoff/lockstrap.toml
+--release`, 2026-12-24 17:37 UTC, SIGNOFF PASS, figures as in the run at
+16:03 UTC on commit c306e32), and with every block's schematic (`signoff sim
+signoff/lockstrap.toml ... --schematic`, 16:40 UTC, commit c306e32). Blocks
+outside the LSB path are simulated from their schematics with estimated
+wire loads in both. Each figure is the worst over the corners, with its
+corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
+ff_hot (ff, 1.98 V, 125 C, res and cap low). The model, logic and flow rows
+come from the release run alone.
 
 | row | limit | schematic | LSB path extracted | sequencer | status |
 |---|---|---|---|---|---|
@@ -52,18 +63,27 @@ Each figure is the worst over the corners, with its corner: tt (1.8 V,
 | quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | kit cells | met |
 | az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | - (stage bench) | met |
 | az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold, MAG2 from VSS) | 41.0 ns (ss_cold) | - (stage bench) | met |
-| model_agreement | <= 10 mV | - | - | - | open: model not written yet |
-| logic_bench, logic_reset | 0 | - | - | - | open: bench not written yet |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | - | - | - | open: flow script not written yet |
+| model_agreement: model against decoder, worst margin, tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | RTL by d_cosim | met |
+| logic_bench: failed checks, Verilog view, Icarus | 0 | - | 0 | RTL, RTL with power pins, Yosys netlist | met |
+| logic_reset: outputs unknown after reset | 0 | - | 0 | RTL and Yosys netlist | met |
+| flow_setup: worst setup slack, routed, 5 % derate | >= 0 ns | - | 21.91 ns (ss_n40C_1v60) | routed kit cells | met |
+| flow_hold: worst hold slack | >= 0 ns | - | 0.298 ns (ff_n40C_1v95) | routed kit cells | met |
+| flow_drc: detailed-route and antenna violations | 0 | - | 0 | routed kit cells | met |
 | fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | RTL by d_cosim | met |
 | fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | RTL by d_cosim | met |
 | valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | RTL by d_cosim | met |
 | az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | phases from ls_phase | met |
 
 The stage benches (az_stability, az_startup) run one stage with its own
-array from its schematic, in both runs. The planted fault
-(tests/faults/mag1_ea_polarity.patch: MAG1's array on EA's complement line)
-turns decode_typ from met to missed in signoff's faults check. The crossing
+array from its schematic, in both runs. Four planted faults are caught, each
+a patch applied to a copy: tests/faults/mag1_ea_polarity.patch (MAG1's array
+on EA's complement line) by decode_typ; tests/faults/reset_switch_wide.patch
+(the reset switch netlisted four times wider, which moves the model's
+injection figures) by az_injection; tests/faults/valid_not_cleared.patch
+(VALID not cleared by an accepted START) by logic_bench, all in the release
+run; tests/faults/lsb_via2_slip.patch (a via on the wrong bus in the LSB
+path's layout) by LVS in `signoff run signoff/lsb_path.toml --release`
+(SIGNOFF PASS, 17:36 UTC). The crossing
 corners (doc/crossings.md, `make crossings`, 2026-12-24 16:25 to 16:38 UTC,
 LSB path extracted, no mismatch) meet every row run there, and keep the
 floating gates 50 mV inside their bounds: lowest -0.106 V (SGN, both pins
@@ -87,18 +107,38 @@ a separate measurement of each block.
 
 ## 5 Curves
 
-![one decode](decode_fg.png)
-
-One decode at tt of the LSB path (pin A at VDD, pin B at 0.48 VDD: v = +3),
-from the margin bench's run (schematic; `python3 tools/plots.py`): U075 and
-U125 decide 1 (their floating gates fall), U175 decides 0 (its gate rises),
-and MAG0 decides odd.
+Every curve below is drawn by `make plots` (tools/plots.py) from the
+release run of section 3 (build/signoff/lockstrap, 2026-12-24 17:37 UTC),
+LSB path extracted, the other blocks from their schematics.
 
 ![margins](margins.png)
 
-Worst margin of each stage over the sixteen pin states at ss_cold, schematic
-without mismatch, against the ideal margin of the weight table at 1.62 V
-(model).
+The margin of every stage over the sixteen pin states at tt: bars from the
+whole decoder's margin deck without mismatch, dots from the margin model on
+the same netlist (both from the model bench's run). The dashed line is the
+30 mV limit.
+
+![one decode](decode_fg.png)
+
+One decode at tt of the LSB path (pin A at VDD, pin B at 0.48 VDD: v = +3),
+from the margin bench's run at tt: U075 and U125 decide 1 (their floating
+gates fall), U175 decides 0 (its gate rises), and MAG0 decides odd.
+
+![supply](supply.png)
+
+Supply current over one decode at tt, pin A at mid-level and pin B at
+ground, sequencer as kit cells (current bench): the spikes are the clock
+edges of the gated sequencer and the phase drivers; the average from START
+to the fall of LAT is the avg_current figure.
+
+![mismatch](mismatch.png)
+
+Worst margin of each of the 40 mismatch samples at ss_cold (margin bench,
+fixed seeds); the dashed line is mean - 3 sigma, the margin row's figure.
+
+![LSB path](ls_lsb_path.png)
+
+The drawn LSB path (section 6.8), metal stack above diffusion.
 
 ![gm/ID](gmid_ss_cold.png)
 
@@ -325,8 +365,6 @@ units placed in point-symmetric pairs about the centre unit (the control
 unit), with a ring of dummy units; the floating gate runs in metal4 over the
 units, the plate buses in metal2 under them.
 
-![LSB path](ls_lsb_path.png)
-
 The table below sets the extracted capacitance on each floating gate
 (Magic, C only, nominal, summed over every wiring capacitor on the net;
 unit plates excluded) against the estimate that the schematic carried.
@@ -406,7 +444,73 @@ writes it as a SPICE subcircuit in the kit's pin order, with VPWR and VPB on
 VDD and VGND and VNB on VSS, and stops on any cell, pin or construct that it
 does not know.
 
-### 6.10 Benches
+### 6.10 Margin model (model/margin.py)
+
+The model predicts the margin of every stage at each of the sixteen pin
+states. For one stage, with the lines' steps dV_k in EV (section 6.1, times
+VDD) and C_k the capacitance from line k to the floating gate, unit plates
+and wiring together, the charge moved onto the gate is
+
+    q = sum_k C_k dV_k + q_EV
+
+(q_EV the EV lines' own coupling), and the gate moves by
+
+    dV_FG = V_inj + q / C_sum + V_pull
+
+where C_sum is everything on the gate, V_inj the step when AZ opens and
+V_pull the output's pull-back, each taken in the direction the gate moves.
+The margin is dV_FG with the sign the stage's decision asks for. Its sigma
+adds unit mismatch (0.47 % / sqrt(area) a unit, the kit's 0.15 um added to w
+and l; each unit's share is n (sigma_u (dV_k - q / C_sum) / C_sum)^2), the
+reset's kT / C_sum and the inverter's own noise at the gate.
+
+The capacitances C_k are read from the netlist that is simulated: the
+extracted LSB path for U075, U125, U175 and MAG0, the schematic arrays with
+their estimated wire loads for the other five. V_inj, V_pull and C_sum
+(which adds the device capacitance that no netlist holds) come from block
+runs at the same corner, six decodes of each stage from
+benches/model_steps.sp: two step sizes in each direction give C_sum as
+their charge difference over their step difference, and V_pull as what is
+left over. The inverter noise is an estimate from .noise (398 kHz to
+10 GHz, both devices at the gate), since ngspice has no periodic noise; it
+leans high, as kT/C counts the switch once more.
+
+The model bench (benches/model.py) runs those block runs and then the whole
+decoder's margin deck on the same netlist without mismatch, and prints the
+difference of the two worst margins (row model_agreement). At tt
+(`signoff sim signoff/lockstrap.toml model --corner tt`, 2026-12-24, LSB
+path extracted) the model's worst is 78.24 mV and the decoder's 76.91 mV,
+both MAG0 with pin A at mid 0.48 and pin B at VDD: 1.33 mV apart. Every
+stage agrees within 1.3 mV. The model's sigma there is 0.64 mV (mismatch
+0.60 mV, noise 0.22 mV); the injection step is -0.83 mV on EA and -0.74 mV
+on U075, and U075's pull-back -1.07 mV rising and +0.70 mV falling.
+
+### 6.11 Verilog view and sequencer checks
+
+verilog/lockstrap.v wraps rtl/ls_seq.sv in a behavioural core: at AZ opening
+it reads each pin (a `real`, fraction of VDD), in EV it decides each stage
+by the weight table's sum (verilog/ls_weights.vh, written from the table by
+tools/weights_vh.py), and at LAT it latches the four bits. The logic bench
+(benches/logic/tb_lockstrap.sv, Icarus) checks in that view the order and
+count of every phase, one decode per START edge, START held high, an edge
+during a decode, a runt first gated clock at wake, VALID low from an accepted
+edge until power-down is done, reset in the middle of a decode, and all
+sixteen pin states; it runs on the RTL, on the RTL with power pins and on
+the Yosys netlist (row logic_bench). The reset test (benches/logic/tb_reset.sv)
+counts outputs that are ever unknown after reset, on the RTL and on the
+netlist (row logic_reset).
+
+tools/flow.py takes ls_seq through the kit's stock OpenROAD flow (sky130hd)
+into build/flow/ on two cores: constraints in flow/ls_seq/constraint.sdc
+(CLK 50 ns, START a clock of its own for the request flop, the handshake and
+RST_N bounded to one period, a 5 % derate early and late), slow view
+ss_n40C_1v60 and fast view ff_n40C_1v95, both at -40 C, since at 1.60 V the
+ss cells are slower cold than hot. It prints the worst setup and hold slack
+over both views and the detailed router's and antenna check's violations
+(rows flow_setup, flow_hold, flow_drc). The flow's own LVS fails as
+installed and is not run; the routed sequencer is not in the drawn layout.
+
+### 6.12 Benches
 
 The stability bench holds every stage in AZ (AZ closed, EN on, EV low), so
 that each floating gate sits on its own inverter output through the reset
@@ -432,8 +536,8 @@ frequency, and the phase margin is 180 degrees plus its phase where |T|
 falls through 1. A lumped two-node loop with a known return ratio
 (tests/cases/loopgain_known.sp) checks the formula at two values of gm.
 At tt the gain at 1 kHz is 37.8 in every stage and the worst phase margin
-89.3 degrees, EA's (`signoff sim signoff/lockstrap.toml stability --corner
-tt`, schematic, 2026-12-24).
+90.3 degrees, U125's (`signoff sim signoff/lockstrap.toml stability --corner
+tt`, schematic, 2026-12-24 16:40 UTC).
 
 The start-up bench runs two copies of the nine stages with the same plates
 and loads. One starts from idle (EN low, AZ closed, the clamp holding OUT
@@ -441,8 +545,9 @@ and FG at VSS: the operating point at t = 0), the other with every FG at
 VDD. At t = 0 EN rises with a 1 ns edge while AZ stays closed and EV low.
 The settling time is the last instant at which FG is 1 mV or more away from
 its value at the end of the 400 ns run (its trip point), counted from the
-start of the EN edge. At tt the worst is 18.7 ns, MAG0 from VSS (`signoff
-sim signoff/lockstrap.toml startup --corner tt`, schematic, 2026-12-24).
+start of the EN edge. At tt the worst is 19.5 ns, MAG2 from VSS (`signoff
+sim signoff/lockstrap.toml startup --corner tt`, schematic, 2026-12-24
+16:40 UTC).
 
 The decode bench decodes the nine pin combinations back to back in one
 transient, since d_cosim does not survive a reset of the circuit. START

@@ -155,3 +155,47 @@ Fix: taps at both ends of the n group and of the p group.
 Seen: "Expression err: sgn}" and a fatal error in the MAG0 margin bench.
 Cause: sgn is an ngspice function; a .param of that name cannot be used.
 Fix: the decision sign is the parameter dsign.
+
+## Sequencer: clock gate unpowered under USE_POWER_PINS
+Seen: the logic bench of the Verilog view, compiled with USE_POWER_PINS
+against the kit's cell models, gave 539 failed checks: gated clock edges in
+idle, a decode with no START, VALID high during a run.
+Cause: rtl/ls_seq.sv instantiated sky130_fd_sc_hd__dlclkp_1 with no power
+pins; with USE_POWER_PINS the kit's model takes VPWR and VGND, which were
+left floating, and its latch no longer gates the clock.
+Fix: ls_seq has VPWR and VGND ports under USE_POWER_PINS, passed to the clock
+gate (VPB and VNB on them); without the define the module and its netlist are
+as before.
+
+## Sequencer flow: the slow Liberty view
+Seen: on one routed sequencer, timed one view a session (tools/flow.py's
+session, 2026-12-24), worst setup slack was 22.281 ns with ss_100C_1v60 and
+21.944 ns with ss_n40C_1v60; hold was 0.304 ns with ff_n40C_1v95 and
+0.314 ns with ff_100C_1v95.
+Cause: at 1.60 V the ss cells are slower cold than hot (temperature
+inversion), and the decoder runs down to -40 C.
+Fix: the flow's slow view is ss_n40C_1v60, its fast view ff_n40C_1v95.
+
+## Sequencer flow: two corners in one session
+Seen: the flow's own final report gave 0.2980 ns worst hold; the same
+database and SPEF with the fast view alone gave 0.3043 ns (2026-12-24).
+Cause: with both corners loaded, OpenSTA mixes their slews a little (the
+launching flop's output slew 0.11 ns against 0.12 ns).
+Fix: none in the design. Each figure is the least of both reports, and the
+script fails when they part by more than 25 ps.
+
+## Sequencer flow: figure names
+Seen: signoff read no figure from the script's lines `flow.setup_slack_ns = ...`.
+Cause: a command bench prints bare names; signoff adds the bench's name.
+Fix: the script prints setup_slack_ns, hold_slack_ns and route_violations.
+
+## Margin model: 16 mV of inverter noise
+Seen: the first run of the model bench (`signoff sim signoff/lockstrap.toml
+model --corner tt`, 2026-12-24) gave each stage's inverter 15 to 16 mV rms
+of noise at its floating gate, and a sigma of 14.9 mV on MAG0's margin.
+Cause: ngspice prints each integrated noise of a .noise run, the total and
+each device's, as V rms; the model read them as V2 and took their root. The
+two gate devices of EA gave 177 and 86 uV against a total of 201 uV, which
+only rms values fit.
+Fix: the model squares each device's figure before adding them: 165 to
+197 uV rms a stage, sigma 0.64 mV on MAG0 (mismatch 0.60, noise 0.22).
