@@ -15,7 +15,7 @@ export TMPDIR := /tmp
 
 .PHONY: all seq gds png arrays check-arrays unit test signoff decode cpu crossings flow view check-view logic plots clean
 
-all: seq check-arrays gds
+all: seq check-arrays check-view gds
 
 seq: build/ls_seq.spice build/ls_seq.vvp
 
