@@ -110,10 +110,9 @@ signoff/lockstrap.toml`` (its table is in the README).
        en is set, so a runt pulse either sets en or changes nothing, and a
        metastable en has a whole clock period to resolve before any flop
        reads it. No synchroniser, no extra cycles.
-     - tests/seq/tb_ls_seq.sv (a forced 2 ns pulse on the gated clock in
-       idle changes only en, and the decode that follows is right), on the
-       RTL and on the Yosys netlist; row logic_bench (the Verilog view's
-       bench, a runt first gated clock at wake among its cases)
+     - row logic_bench: benches/logic/tb_lockstrap.sv (a forced 2 ns pulse
+       on the gated clock in idle changes only en, and the decode that
+       follows is right), on the RTL and on the Yosys netlist
    * - 2
      - No bench checks that the code survives power-down, or that a decode
        overwrites an earlier code; a weak latch may pass from a lucky start.
@@ -131,14 +130,14 @@ signoff/lockstrap.toml`` (its table is in the README).
        (D = not ack), run = req xor ack, ack := req at the end; edges during a
        decode are ignored. Stated at the port of lockstrap and ls_seq.
      - row quiescent (START held high through the idle window);
-       tests/seq/tb_ls_seq.sv
+       row logic_bench
    * - 4
      - VALID is never cleared, so a second decode shows the old code as
        valid, and then changing bits with VALID high.
      - serious
      - VALID = seen and not run: it falls as soon as a START edge is
        accepted and rises only after the new code is latched and EN is off.
-     - row valid_clear (decode bench, every corner); tests/seq/tb_ls_seq.sv
+     - row valid_clear (decode bench, every corner); row logic_bench
    * - 5
      - The quiescent figure leaves out leakage from a strap through an off
        sampler into a bus held at VSS.

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_seq: sequencer bench, netlist and seq2spice
+# test_seq: sequencer netlist and seq2spice
 # ==============================================================================
 import os
 import re
@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import seq2spice  # noqa: E402
 
-KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 
 def pdk_root():
@@ -29,25 +28,6 @@ def tool(name):
     return path
 
 
-def run_bench(netlist, tmp_path):
-    """Compile the bench with one sequencer netlist and the kit's cell models; the
-    bench must end with 'N passed, 0 failed' and exit 0."""
-    kit = pdk_root() / KIT_VERILOG
-    vvp_file = tmp_path / "tb_ls_seq.vvp"
-    subprocess.run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-                    "-o", str(vvp_file), "-s", "tb_ls_seq",
-                    str(ROOT / "tests/seq/tb_ls_seq.sv"), str(netlist),
-                    str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v")],
-                   check=True, capture_output=True, text=True, timeout=300)
-    r = subprocess.run([tool("vvp"), "-n", str(vvp_file)], capture_output=True, text=True,
-                       timeout=300)
-    lines = r.stdout.strip().splitlines()
-    m = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1] if lines else "")
-    assert m, f"no summary line from the bench:\n{r.stdout}\n{r.stderr}"
-    assert int(m[2]) == 0 and r.returncode == 0, r.stdout
-    assert int(m[1]) > 200, r.stdout  # the bench makes about 260 checks
-
-
 @pytest.fixture(scope="module")
 def netlist():
     """Synthesise as the Makefile does: build/ls_seq.v from tools/ls_seq.ys."""
@@ -56,14 +36,6 @@ def netlist():
                        capture_output=True, text=True, timeout=600)
     assert r.returncode == 0, r.stdout + r.stderr
     return ROOT / "build/ls_seq.v"
-
-
-def test_bench_rtl(tmp_path):
-    run_bench(ROOT / "rtl/ls_seq.sv", tmp_path)
-
-
-def test_bench_netlist(netlist, tmp_path):
-    run_bench(netlist, tmp_path)
 
 
 def test_netlist_spice(netlist):

@@ -32,6 +32,8 @@ module tb_lockstrap;
 `ifdef USE_POWER_PINS
   logic vdd_on = 1'b1;
   wire  vdd = vdd_on, vss = 1'b0;
+`else
+  wire  vdd_on = 1'b1;
 `endif
 
   lockstrap dut (
@@ -46,6 +48,12 @@ module tb_lockstrap;
   wire gclk = dut.u_seq.gclk;
 
   always #(TCLK / 2) clk = ~clk;
+
+  // ---- unknown phase or VALID after reset, supply on ---------------------------
+  int n_unknown = 0;
+  always @(en, rel, smp, az, ev, lat, valid)
+    if (rst_n === 1'b1 && vdd_on === 1'b1 && (^{en, rel, smp, az, ev, lat, valid}) === 1'bx)
+      n_unknown++;
 
   int passed = 0, failed = 0;
   task automatic check(input bit ok, input string what);
@@ -386,6 +394,7 @@ module tb_lockstrap;
     #1 check(!$isunknown(code) && valid === 1'b1, "VDD back: outputs held");
 `endif
 
+    check(n_unknown == 0, $sformatf("%0d phase or VALID changes to an unknown value", n_unknown));
     $display("checks = %0d", passed + failed);
     $display("failures = %0d", failed);
     $finish(0);
