@@ -168,12 +168,14 @@ the same transistor phase drivers, 5.0 s a decode at ss_cold. The timing,
 current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
-The whole of CI (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took
-1302 s (22 min) on 2026-12-24 on the tree as committed. The figures are the
-ones in the table above. Each kit-cell bench now runs three codes a run, so
-the nine codes run in parallel; before that, one clean-clone run took 3116 s.
-The wall time varies from machine to machine. On a machine with 2 cores,
-expect about four times as long.
+The whole of CI (`.ci/run` in a fresh clone of commit 0c20c38 with an empty
+HOME, ../shared beside it, 8 cores, nothing else running) took 1208 s
+(20 min) on 2026-12-24 from 18:52 UTC: unit tests, then `signoff run` of
+lockstrap.toml (SIGNOFF PASS, the figures of the table above to the last
+digit) and of lsb_path.toml (SIGNOFF PASS). Each kit-cell bench runs three
+codes a run, so the nine codes run in parallel; before that, one
+clean-clone run took 3116 s. The wall time varies from machine to machine;
+on a machine with 2 cores, expect about four times as long.
 
 ## Documents
 
