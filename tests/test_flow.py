@@ -21,6 +21,13 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def each_fails(test, parse, bad):
+    """Every text of bad (what -> text) must make parse raise FlowError."""
+    for what, text in bad.items():
+        with test.subTest(what), test.assertRaises(flow.FlowError):
+            parse(text)
+
+
 class Sta(unittest.TestCase):
 
     def test_known_corners(self):
@@ -60,9 +67,7 @@ class Sta(unittest.TestCase):
             "no lone count":    good.replace("nets with one pin 5\n", ""),
             "empty":            "",
         }
-        for what, text in bad.items():
-            with self.subTest(what), self.assertRaises(flow.FlowError):
-                flow.parse_sta(text)
+        each_fails(self, flow.parse_sta, bad)
 
 
 class Worst(unittest.TestCase):
@@ -137,9 +142,7 @@ class Derate(unittest.TestCase):
             "swapped":   good.replace("-early 0.9500", "-early 1.0500")
                              .replace("-late 1.0500", "-late 0.9500"),
         }
-        for what, text in bad.items():
-            with self.subTest(what), self.assertRaises(flow.FlowError):
-                flow.parse_derate(text)
+        each_fails(self, flow.parse_derate, bad)
 
 
 class MissingRun(unittest.TestCase):

@@ -125,20 +125,22 @@ def test_unknown_valid_counts_one(tmp_path):
     assert figures(r.stdout)["unknown_outputs"] == [1, 1]
 
 
-def test_compile_error_fails(tmp_path):
+def run_without_endmodule(tmp_path, rel):
+    """The runner on a copy whose file rel has lost its endmodule."""
     tree = copy_tree(tmp_path)
-    view = tree / "verilog/lockstrap.v"
-    view.write_text(view.read_text().replace("endmodule", ""))
-    r = run(tree, tmp_path)
+    src = tree / rel
+    src.write_text(src.read_text().replace("endmodule", ""))
+    return run(tree, tmp_path)
+
+
+def test_compile_error_fails(tmp_path):
+    r = run_without_endmodule(tmp_path, "verilog/lockstrap.v")
     assert r.returncode == 1
     assert "failures" not in r.stdout and "compile error" in r.stderr
 
 
 def test_synthesis_error_fails(tmp_path):
-    tree = copy_tree(tmp_path)
-    rtl = tree / "rtl/ls_seq.sv"
-    rtl.write_text(rtl.read_text().replace("endmodule", ""))
-    r = run(tree, tmp_path)
+    r = run_without_endmodule(tmp_path, "rtl/ls_seq.sv")
     assert r.returncode == 1 and r.stdout == ""
     assert "synthesis failed" in r.stderr
 
