@@ -13,19 +13,46 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq gds png arrays check-arrays unit test signoff decode cpu crossings flow view check-view logic plots clean
+.PHONY: all seq gds lef views png arrays check-arrays unit test signoff decode cpu crossings flow view check-view logic plots clean
 
-all: seq check-arrays check-view gds
+all: seq check-arrays check-view gds lef
 
 seq: build/ls_seq.spice build/ls_seq.vvp
 
-# drawn LSB path: GDS from its script (never committed); png renders it
-gds: build/gds/ls_lsb_path.gds
-build/gds/ls_lsb_path.gds: layout/ls_lsb_path.py model/weights.py ip/ls_lsb_path.spice ip/ls_fginv_*.spice ip/arrays/*.spice
-	$(PYTHON) layout/ls_lsb_path.py
+# ---- drawn blocks: GDS from their scripts (never committed) ---------------------
+# paths: layout/ls_path.py CELL; other leaves: layout/CELL.py
+PATHS  := $(notdir $(basename $(wildcard ip/ls_*_path.spice)))
+LEAVES := $(filter-out ls_path plot_gds,$(notdir $(basename $(wildcard layout/ls_*.py))))
+GDS    := $(PATHS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
 
-png: build/gds/ls_lsb_path.gds layout/plot_gds.py
-	$(PYTHON_EXE) layout/plot_gds.py build/gds/ls_lsb_path.gds doc/ls_lsb_path.png
+gds: $(GDS)
+$(PATHS:%=build/gds/%.gds): build/gds/%.gds: layout/ls_path.py model/weights.py ip/%.spice ip/ls_fginv_*.spice ip/arrays/*.spice
+	$(PYTHON) layout/ls_path.py $*
+$(LEAVES:%=build/gds/%.gds): build/gds/%.gds: layout/%.py ip/%.spice
+	$(PYTHON) layout/$*.py
+
+# ---- views for an integrator: GDS, LEF (Magic), extracted netlist (signoff) ----
+# a drawn block CELL is judged alone by signoff/CELL-less-ls_.toml
+VIEWS   := build/views
+LEF     := $(GDS:build/gds/%.gds=$(VIEWS)/%.lef)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: $(LEF)
+$(VIEWS)/%.lef: build/gds/%.gds
+	@mkdir -p $(VIEWS)
+	cp $< $(VIEWS)/$*.gds
+	cd $(VIEWS) && printf 'gds read %s.gds\nload %s\nlef write %s.lef -hide\nquit -noprompt\n' $* $* $* \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > $*.magic.log 2>&1
+	@test -s $@ || { echo "views: Magic wrote no $@ (see $(VIEWS)/$*.magic.log)" >&2; exit 1; }
+
+views: $(LEF)
+	@for c in $(PATHS) $(LEAVES); do \
+	  signoff extract signoff/$${c#ls_}.toml $$c || exit 1; \
+	  cp build/extracted/$$c.spice $(VIEWS)/$$c.spice || exit 1; done
+	@ls -l $(VIEWS)
+
+png: $(GDS) layout/plot_gds.py
+	@for c in $(PATHS) $(LEAVES); do $(PYTHON_EXE) layout/plot_gds.py build/gds/$$c.gds doc/$$c.png || exit 1; done
 
 # RTL for d_cosim; kit models give the timescale
 KIT_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

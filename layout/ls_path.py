@@ -1,5 +1,5 @@
 # ==============================================================================
-# ls_lsb_path.py: layout of the LSB path, common-centroid arrays
+# ls_path.py: layout of a floating-gate path, common-centroid arrays
 # ==============================================================================
 import math
 import re
@@ -12,8 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import weights  # noqa: E402
 
-OUT = ROOT / "build" / "gds" / "ls_lsb_path.gds"
-TOP = "ls_lsb_path"
+PATHS = ("ls_lsb_path", "ls_msb_path")
+if len(sys.argv) != 2 or sys.argv[1] not in PATHS:
+    sys.exit(f"usage: ls_path.py {{{'|'.join(PATHS)}}}")
+TOP = sys.argv[1]
+OUT = ROOT / "build" / "gds" / f"{TOP}.gds"
 
 # ---- kit layers (GDS layer, datatype) ----------------------------------------
 L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
@@ -97,7 +100,7 @@ def subckts(path):
 
 
 LIB = {}
-for f in ["ls_lsb_path", "ls_fginv_core", "ls_fginv_pre", "ls_fginv_main"]:
+for f in [TOP, "ls_fginv_core", "ls_fginv_pre", "ls_fginv_main"]:
     LIB.update(subckts(ROOT / "ip" / f"{f}.spice"))
 for f in (ROOT / "ip" / "arrays").glob("ls_arr_*.spice"):
     LIB.update(subckts(f))
