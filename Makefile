@@ -60,12 +60,13 @@ build/ls_seq.vvp: rtl/ls_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ls_seq -o $@ $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v rtl/ls_seq.sv
 
-build/ls_seq.v: rtl/ls_seq.sv tools/ls_seq.ys
+# one Yosys run writes both: the netlist for Icarus and the JSON for SPICE
+build/ls_seq.v build/ls_seq.json &: rtl/ls_seq.sv tools/ls_seq.ys
 	@mkdir -p build
 	yosys -q -s tools/ls_seq.ys
 
-build/ls_seq.spice: build/ls_seq.v tools/seq2spice.py
-	$(PYTHON) tools/seq2spice.py build/ls_seq.v > build/ls_seq.spice.tmp
+build/ls_seq.spice: build/ls_seq.json tools/seq2spice.py
+	$(PYTHON) tools/seq2spice.py build/ls_seq.json > build/ls_seq.spice.tmp
 	mv build/ls_seq.spice.tmp build/ls_seq.spice
 
 # arrays: generated, committed, checked
@@ -90,10 +91,16 @@ decode: all
 cpu: all
 	$(PYTHON) tools/cpu_decode.py
 
-# Outside CI: each short bench once at each crossing corner
-# (crossings/crossings.toml), four runs at a time, into build/crossings/.
+# Outside CI: the short benches over the whole range, judged by signoff
+# (crossings/crossings.toml); its table into doc/crossings.md, failures too.
+CROSS_JOBS ?= 8
+CROSS_RUN  := signoff run crossings/crossings.toml -j $(CROSS_JOBS)
 crossings: all
-	$(PYTHON) tools/crossings.py run
+	@mkdir -p build/crossings
+	@t0=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	  $(CROSS_RUN) 2>&1 | tee build/crossings/run.log; rc=$${PIPESTATUS[0]}; \
+	  bash tools/crossings_doc.sh "$(CROSS_RUN)" $$rc "$$t0" build/crossings/run.log > build/crossings/crossings.md \
+	  && mv build/crossings/crossings.md doc/crossings.md && exit $$rc
 
 # The sequencer through the stock OpenROAD flow, sky130hd, slow and fast
 # Liberty, into build/flow/ on two cores (the bench flow runs the same).

@@ -26,13 +26,14 @@ cw_evb evb 0 35f
 cw_cp  cp  0 35f
 cw_cn  cn  0 35f
 
-* ---- the LSB path and EA, plates at their AZ levels --------------------------
+* ---- both paths, plates at their AZ levels -----------------------------------
 xl   pa pa pb pb cp cn az azb ev evb en enb d_u175 q_mag0 vdd 0 ls_lsb_path
-cw_d175 d_u175 0 16f
-cw_q0   q_mag0 0 5f
-xea  fg_ea d_ea db_ea az azb ev evb en enb vdd 0 ls_fginv_pre
-xaea fg_ea pa cp 0 ls_arr_ea
-cw_dea  d_ea   0 10f
+xm   pa pb pb cp az azb ev evb en enb d_u175 qb_sgn qb_mag2 q_mag1 vdd 0 ls_msb_path
+cw_d175  d_u175  0 16f
+cw_q0    q_mag0  0 5f
+cw_qsgn  qb_sgn  0 5f
+cw_qmag2 qb_mag2 0 5f
+cw_qmag1 q_mag1  0 5f
 
 * ---- blocks ------------------------------------------------------------------
 .include ../ip/ls_phase.spice
@@ -40,20 +41,25 @@ cw_dea  d_ea   0 10f
 .include ../ip/ls_fginv_pre.spice
 .include ../ip/ls_fginv_main.spice
 .include ../ip/ls_lsb_path.spice
+.include ../ip/ls_msb_path.spice
 .include ../ip/arrays/ls_arr_ea.spice
+.include ../ip/arrays/ls_arr_u025.spice
+.include ../ip/arrays/ls_arr_sgn.spice
+.include ../ip/arrays/ls_arr_mag2.spice
+.include ../ip/arrays/ls_arr_mag1.spice
 .include ../ip/arrays/ls_arr_u075.spice
 .include ../ip/arrays/ls_arr_u125.spice
 .include ../ip/arrays/ls_arr_u175.spice
 .include ../ip/arrays/ls_arr_mag0.spice
 
 .control
-save v(az) v(fg_ea) v(xl.fg_u075) v(xl.fg_u125) v(xl.fg_u175) v(xl.fg_mag0)
+save v(az) v(xm.fg_ea) v(xl.fg_u075) v(xl.fg_u125) v(xl.fg_u175) v(xl.fg_mag0)
 tran 0.1n 1.05u
 * ---- FG before AZ opens and 40 ns after --------------------------------------
 let tb = 0.995u
 let ta = 1.04u
 set worst = 0
-foreach st fg_ea xl.fg_u075 xl.fg_u125 xl.fg_u175 xl.fg_mag0
+foreach st xm.fg_ea xl.fg_u075 xl.fg_u125 xl.fg_u175 xl.fg_mag0
   meas tran vb find v($st) at=$&tb
   meas tran va find v($st) at=$&ta
   let dv = (va - vb) * 1e3

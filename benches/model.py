@@ -163,8 +163,9 @@ def bench():
     dfold = folder / "decoder"
     run("margin", DECODER, dfold, header, netlist, cells, vdd)
     dropped = cells & defined(DECODER)
-    if mm.LSB_CELL not in dropped:
-        raise BenchError(f"benches/margin.sp defines no {mm.LSB_CELL} to take from the netlist")
+    missing = [c for c in mm.PATHS if c not in dropped]
+    if missing:
+        raise BenchError(f"benches/margin.sp defines no {', '.join(missing)} to take from the netlist")
     penv = dict(os.environ, SIGNOFF_DIR=str(dfold))
     p = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=penv,
                        capture_output=True, text=True)

@@ -20,23 +20,16 @@ vhi  hi  0 {vdd}
 
 * ---- the LSB path, plates at their AZ levels ---------------------------------
 xl   mid mid mid mid lo hi az azb ev evb en enb d_u175 q_mag0 vdd 0 ls_lsb_path
-co_d    d_u175 0 92f
 cw_d175 d_u175 0 16f
 cw_q0   q_mag0 0 5f
 
-* ---- schematic stages --------------------------------------------------------
-xea   fg_ea   d_ea    db_ea   az azb ev evb en enb vdd 0 ls_fginv_pre
-xaea  fg_ea   mid lo 0                    ls_arr_ea
-xu025 fg_u025 d_u025  db_u025 az azb ev evb en enb vdd 0 ls_fginv_pre
-xa025 fg_u025 mid mid lo 0                ls_arr_u025
-xsgn  fg_sgn  q_sgn   qb_sgn  az azb ev evb en enb vdd 0 ls_fginv_main
-xasgn fg_sgn  mid mid lo 0                ls_arr_sgn
-xmag2 fg_mag2 q_mag2  qb_mag2 az azb ev evb en enb vdd 0 ls_fginv_main
-xam2  fg_mag2 mid mid lo lo 0             ls_arr_mag2
-xmag1 fg_mag1 q_mag1  qb_mag1 az azb ev evb en enb vdd 0 ls_fginv_main
-xam1  fg_mag1 mid lo lo hi lo 0           ls_arr_mag1
+* ---- the MSB path, plates at their AZ levels ---------------------------------
+xm   mid mid mid lo az azb ev evb en enb d_u175 qb_sgn qb_mag2 q_mag1 vdd 0 ls_msb_path
+cw_qsgn  qb_sgn  0 5f
+cw_qmag2 qb_mag2 0 5f
+cw_qmag1 q_mag1  0 5f
 
-* ---- one unit, 1 V ac across ---------------------------------------------------
+* ---- one unit, 1 V ac across -------------------------------------------------
 vcu  cu 0 dc 0 ac 1
 xcu  cu 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
@@ -45,6 +38,7 @@ xcu  cu 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .include ../ip/ls_fginv_pre.spice
 .include ../ip/ls_fginv_main.spice
 .include ../ip/ls_lsb_path.spice
+.include ../ip/ls_msb_path.spice
 .include ../ip/arrays/ls_arr_ea.spice
 .include ../ip/arrays/ls_arr_u025.spice
 .include ../ip/arrays/ls_arr_sgn.spice
@@ -60,8 +54,8 @@ xcu  cu 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 ac lin 1 1meg 1meg
 let cu = mag(i(vcu)) / (2 * pi * 1meg)
 echo "unit_cap_f = $&cu"
-* ---- FG noise of each stage, 398 kHz to 10 GHz ------------------------------
-foreach st fg_ea fg_u025 xl.fg_u075 xl.fg_u125 xl.fg_u175 fg_sgn fg_mag2 fg_mag1 xl.fg_mag0
+* ---- FG noise of each stage, 398 kHz to 10 GHz -------------------------------
+foreach st xm.fg_ea xm.fg_u025 xl.fg_u075 xl.fg_u125 xl.fg_u175 xm.fg_sgn xm.fg_mag2 xm.fg_mag1 xl.fg_mag0
   noise v($st) vmid dec 20 398k 10g 1000
   echo "noise_run $st"
   print all

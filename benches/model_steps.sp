@@ -56,17 +56,9 @@ xdal pa_l vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={-d1}   s5={-d
 xdbl pb_l vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={-d1}   s5={-d2}
 xdah pa_h vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={2*d1}  s5={2*d2}
 xdbh pb_h vdd ls_model_drive s0={d1} s1={d2} s2={-d1} s3={-d2} s4={2*d1}  s5={2*d2}
-* schematic stages: one line each, FG steps 70..170 mV
-xdea  p_ea   vdd ls_model_drive s0={2*d1}   s1={2*d2}   s2={-2*d1}   s3={-2*d2}   s4={-2*d1}   s5={-2*d2}
-xd025 p_u025 vdd ls_model_drive s0={d1}     s1={d2}     s2={-d1}     s3={-d2}     s4={-d1}     s5={-d2}
-xdsgn p_sgn  vdd ls_model_drive s0={0.6*d1} s1={0.6*d2} s2={-0.6*d1} s3={-0.6*d2} s4={-0.6*d1} s5={-0.6*d2}
-xdm2  p_mag2 vdd ls_model_drive s0={d1}     s1={d2}     s2={-d1}     s3={-d2}     s4={-d1}     s5={-d2}
-xdm1  p_mag1 vdd ls_model_drive s0={2*d1}   s1={2*d2}   s2={-2*d1}   s3={-2*d2}   s4={-2*d1}   s5={-2*d2}
-* control plates and pre-stage lines held at their reset levels
+* control plates held at their reset levels
 rcp  lo  cp_r  2k
 rcn  hi  cn_r  2k
-rdl  lo  d_r   2k
-rdh  hi  db_r  2k
 
 * ---- the LSB path ------------------------------------------------------------
 xl   pa_l pa_h pb_l pb_h cp_r cn_r az azb ev evb en enb d_u175 q_mag0 vdd 0 ls_lsb_path
@@ -75,21 +67,14 @@ co_d    d_u175 0 92f
 cw_d175 d_u175 0 16f
 cw_q0   q_mag0 0 5f
 
-* ---- schematic stages, each with its array -----------------------------------
-xea   fg_ea   d_ea    db_ea   az azb ev evb en enb vdd 0 ls_fginv_pre
-xaea  fg_ea   p_ea cp_r 0                       ls_arr_ea
-* MAG1's units and wiring
-cw_dea   d_ea    0 45f
-xu025 fg_u025 d_u025  db_u025 az azb ev evb en enb vdd 0 ls_fginv_pre
-xa025 fg_u025 p_u025 p_u025 cp_r 0              ls_arr_u025
-* MAG1's units and wiring
-cw_d025  db_u025 0 26f
-xsgn  fg_sgn  q_sgn   qb_sgn  az azb ev evb en enb vdd 0 ls_fginv_main
-xasgn fg_sgn  p_sgn p_sgn cp_r 0                ls_arr_sgn
-xmag2 fg_mag2 q_mag2  qb_mag2 az azb ev evb en enb vdd 0 ls_fginv_main
-xam2  fg_mag2 p_mag2 p_mag2 cp_r d_r 0          ls_arr_mag2
-xmag1 fg_mag1 q_mag1  qb_mag1 az azb ev evb en enb vdd 0 ls_fginv_main
-xam1  fg_mag1 p_mag1 cp_r d_r db_r d_r 0        ls_arr_mag1
+* ---- the MSB path, on buses of its own ---------------------------------------
+* A_L +-2d, B_H -+2d, B_L held: FG steps 75..200 mV; last pair: A_L +d,
+* D_U175 -4d, so MAG1 falls while EA and U025 rise
+xdmal mpa_l   vdd ls_model_drive s0={2*d1}  s1={2*d2}  s2={-2*d1} s3={-2*d2} s4={d1}    s5={d2}
+xdmbl mpb_l   vdd ls_model_drive
+xdmbh mpb_h   vdd ls_model_drive s0={-2*d1} s1={-2*d2} s2={2*d1}  s3={2*d2}  s4={-2*d1} s5={-2*d2}
+xdmd  md_u175 vdd ls_model_drive s4={-4*d1} s5={-4*d2}
+xm   mpa_l mpb_l mpb_h cp_r az azb ev evb en enb md_u175 qb_sgn qb_mag2 q_mag1 vdd 0 ls_msb_path
 * latch inputs
 cw_qsgn  qb_sgn  0 5f
 cw_qmag2 qb_mag2 0 5f
@@ -101,6 +86,7 @@ cw_qmag1 q_mag1  0 5f
 .include ../ip/ls_fginv_pre.spice
 .include ../ip/ls_fginv_main.spice
 .include ../ip/ls_lsb_path.spice
+.include ../ip/ls_msb_path.spice
 .include ../ip/arrays/ls_arr_ea.spice
 .include ../ip/arrays/ls_arr_u025.spice
 .include ../ip/arrays/ls_arr_sgn.spice
@@ -112,22 +98,22 @@ cw_qmag1 q_mag1  0 5f
 .include ../ip/arrays/ls_arr_mag0.spice
 
 .control
-save v(fg_ea) v(fg_u025) v(xl.fg_u075) v(xl.fg_u125) v(xl.fg_u175)
-+ v(fg_sgn) v(fg_mag2) v(fg_mag1) v(xl.fg_mag0)
-+ v(pa_l) v(pa_h) v(pb_l) v(pb_h) v(p_ea) v(p_u025) v(p_sgn) v(p_mag2) v(p_mag1)
+save v(xm.fg_ea) v(xm.fg_u025) v(xl.fg_u075) v(xl.fg_u125) v(xl.fg_u175)
++ v(xm.fg_sgn) v(xm.fg_mag2) v(xm.fg_mag1) v(xl.fg_mag0)
++ v(pa_l) v(pa_h) v(pb_l) v(pb_h) v(mpa_l) v(mpb_l) v(mpb_h) v(md_u175)
 tran 0.5n 13.2u
 * ---- FG before AZ opens, 40 ns after, at the close of LAT --------------------
 foreach k 0 1 2 3 4 5
   let tb = $k * 2.2u + 1.2995u
   let ta = $k * 2.2u + 1.34u
   let te = $k * 2.2u + 1.7u
-  foreach st fg_ea fg_u025 xl.fg_u075 xl.fg_u125 xl.fg_u175 fg_sgn fg_mag2 fg_mag1 xl.fg_mag0
+  foreach st xm.fg_ea xm.fg_u025 xl.fg_u075 xl.fg_u125 xl.fg_u175 xm.fg_sgn xm.fg_mag2 xm.fg_mag1 xl.fg_mag0
     meas tran vb find v($st) at=$&tb
     meas tran va find v($st) at=$&ta
     meas tran ve find v($st) at=$&te
     echo "step $st $k $&vb $&va $&ve"
   end
-  foreach ln pa_l pa_h pb_l pb_h p_ea p_u025 p_sgn p_mag2 p_mag1
+  foreach ln pa_l pa_h pb_l pb_h mpa_l mpb_l mpb_h md_u175
     meas tran vb find v($ln) at=$&tb
     meas tran ve find v($ln) at=$&te
     echo "line $ln $k $&vb $&ve"

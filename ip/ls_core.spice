@@ -10,6 +10,7 @@
 .include ls_fginv_pre.spice
 .include ls_fginv_main.spice
 .include ls_lsb_path.spice
+.include ls_msb_path.spice
 .include arrays/ls_arr_ea.spice
 .include arrays/ls_arr_u025.spice
 .include arrays/ls_arr_sgn.spice
@@ -32,26 +33,11 @@ xsah PA pa_h smp smpb ev evb relb VDD VDD VSS ls_sampler
 xsbl PB pb_l smp smpb ev evb relb VSS VDD VSS ls_sampler
 xsbh PB pb_h smp smpb ev evb relb VDD VDD VSS ls_sampler
 
-* ---- pre-input stages --------------------------------------------------------
-* EA: A >= 0
-xea   fg_ea   d_ea   db_ea   az azb ev evb en enb VDD VSS ls_fginv_pre
-xaea fg_ea pa_l cp VSS ls_arr_ea
-* U025: A+B >= -1
-xu025 fg_u025 d_u025 db_u025 az azb ev evb en enb VDD VSS ls_fginv_pre
-xau025 fg_u025 pa_l pb_l cp VSS ls_arr_u025
+* ---- floating-gate paths -----------------------------------------------------
+* MSB path: EA U025 SGN MAG2 MAG1
+xmsb pa_l pb_l pb_h cp az azb ev evb en enb d_u175 qb_sgn qb_mag2 q_mag1 VDD VSS ls_msb_path
 * LSB path: U075 U125 U175 MAG0
 xlsb pa_l pa_h pb_l pb_h cp cn az azb ev evb en enb d_u175 q_mag0 VDD VSS ls_lsb_path
-
-* ---- main stages -------------------------------------------------------------
-* SGN: v < 0, latched from QB
-xsgn  fg_sgn  q_sgn  qb_sgn  az azb ev evb en enb VDD VSS ls_fginv_main
-xasgn fg_sgn pa_l pb_h cp VSS ls_arr_sgn
-* MAG2: |v| = 4, latched from QB
-xmag2 fg_mag2 q_mag2 qb_mag2 az azb ev evb en enb VDD VSS ls_fginv_main
-xamag2 fg_mag2 pa_l pb_l cp d_u175 VSS ls_arr_mag2
-* MAG1: |v| in {2, 3}
-xmag1 fg_mag1 q_mag1 qb_mag1 az azb ev evb en enb VDD VSS ls_fginv_main
-xamag1 fg_mag1 pa_l cp d_ea db_u025 d_u175 VSS ls_arr_mag1
 
 * ---- output latches ----------------------------------------------------------
 xlsgn  qb_sgn  lat latb SGN  sgn_b  VDD VSS ls_latch
@@ -79,9 +65,7 @@ cw_lat  lat  VSS 35f
 cw_latb latb VSS 35f
 cw_cp   cp   VSS 35f
 cw_cn   cn   VSS 35f
-* decision lines, 100 um metal2
-cw_dea   d_ea    VSS 8f
-cw_db025 db_u025 VSS 8f
+* D_U175 between the paths, 100 um metal2
 cw_d175  d_u175  VSS 8f
 cw_qsgn  qb_sgn  VSS 5f
 cw_qmag2 qb_mag2 VSS 5f

@@ -1,7 +1,7 @@
 * ==============================================================================
 * ls_lsb_path: MAG0 with pre-stages U075, U125, U175 (hand-written)
 * ==============================================================================
-* Drawn by layout/ls_lsb_path.py; wiring loads come from its extraction.
+* Drawn by layout/ls_path.py; wiring loads come from its extraction.
 .subckt ls_lsb_path PA_L PA_H PB_L PB_H CP CN AZ AZB EV EVB EN ENB D_U175 MAG0 VDD VSS
 
 * ---- U075: A+B >= 0, D to MAG0 (-5) -----------------------------------------

@@ -38,7 +38,8 @@ TRUNK_P = 0.9          # met3 trunk pitch
 COL     = 0.6          # MOS pin column pitch
 DEV_GAP = 1.4          # pin column gap between devices
 FG_Y    = 2.3          # FG met1 line over the device row
-ARR_Y   = 8.2          # bottom ring row origin over the device row
+ARR_Y   = 5.4          # bottom ring row origin over the device row
+RISER_X = 2.65         # FG riser in a column gap, from the unit's left edge
 
 cell = gdstk.Cell(TOP)
 
@@ -146,6 +147,12 @@ for s in STAGES:
 GLOBAL = [p for p in PORTS if p not in TOPCH and (count.get(p, 0) > 1 or p not in count)]
 if "VSS" not in GLOBAL:
     GLOBAL.append("VSS")
+SPLIT = {"AZB": "EV"}                          # opposite edges apart: a quiet line between
+SPLIT_WIDE = ("AZ", "AZB")                     # the reset switches' edges: least load
+for n, quiet in SPLIT.items():
+    if n in GLOBAL and quiet in GLOBAL:
+        GLOBAL.remove(quiet)
+        GLOBAL.insert(GLOBAL.index(n), quiet)
 
 
 # ---- common-centroid assignment ------------------------------------------------
@@ -181,6 +188,12 @@ def assign(units, rows=3):
     keep = sum(v // 2 for v in left.values())
     for p, q in pairs[keep:]:                  # farthest pairs stay dummies
         grid[p] = grid[q] = None
+    if keep < len(pairs):                      # ballast beside them: VSS meets VSS
+        while left.get("VSS", 0) >= 2:
+            p, q = pairs.pop(keep - 1)
+            keep -= 1
+            grid[p] = grid[q] = "VSS"
+            left["VSS"] -= 2
     pairs = pairs[:keep]
     while any(left.values()):                  # round robin, nearest first
         for k in units:
@@ -199,18 +212,55 @@ def unit(x, y, active):
     for vx in (0.6, 1.4):
         for vy in (0.6, 1.4):
             sq("via3", x + vx, y + vy, 0.2)
-    if active:                                 # top plate and spur to the row strap
+    if active:                                 # top plate; stubs to its plate's edges:
+                                               # the same own-line fringe on every unit
         rect("m4", x, y, x + CAP, y + CAP)
-        rect("m4", x + 0.8, y - 1.9, x + 1.2, y)
+        rect("m4", x - STRIP, y + 0.8, x + CAP + 0.14, y + 1.2)
+        rect("m4", x + 0.8, y + PLATE_B, x + 1.2, y + CAP + 0.14)
     else:                                      # dummy: top plate tied to its plate
         sq("via3", x + 1.0, y - 0.6, 0.2)
         rect("m4", x, y - 0.77, x + CAP, y + CAP)
 
 
-def array(s, xa, ya, trunk_x):
-    """Array of stage s, unit (0, 0) at (xa, ya); returns the FG strap x."""
-    grid, rows, cols = assign(s["units"])
-    s["grid"] = grid
+def grid_of(s):
+    """Common-centroid grid of stage s, assigned once."""
+    if "grid" not in s:
+        s["grid"], s["rows"], s["cols"] = assign(s["units"])
+    return s["grid"], s["rows"], s["cols"]
+
+
+def exit_gap(s, xa, x_fg):
+    """Column gap (right of column c, -1 for the ring's) whose riser lands nearest x_fg."""
+    grid, rows, cols = grid_of(s)
+    ok = [c for c in range(-1, cols) if grid.get((0, c)) or grid.get((0, c + 1))]
+    return min(ok, key=lambda c: (abs(xa + c * PX + RISER_X + 0.2 - x_fg), c))
+
+
+def fg_ties(grid, rows, cols):
+    """Unit pairs whose top plates join: along rows, then across near the centre column."""
+    act = [p for p in grid if grid[p]]
+    root = {p: p for p in act}
+
+    def find(p):
+        while root[p] != p:
+            p = root[p]
+        return p
+    ties = []
+    cands = [((r, c), (r, c + 1)) for r in range(rows) for c in range(cols - 1)]
+    mid = (cols - 1) / 2
+    cands += sorted((((r, c), (r + 1, c)) for r in range(rows - 1) for c in range(cols)),
+                    key=lambda e: (abs(e[0][1] - mid), e))
+    for a, b in cands:
+        if grid.get(a) and grid.get(b) and find(a) != find(b):
+            root[find(a)] = find(b)
+            ties.append((a, b))
+    assert len({find(p) for p in act}) == 1, "active units not joined"
+    return ties
+
+
+def array(s, xa, ya, trunk_x, gap):
+    """Array of stage s, unit (0, 0) at (xa, ya); FG riser in column gap `gap`."""
+    grid, rows, cols = grid_of(s)
     ux = lambda c: xa + c * PX
     uy = lambda r: ya + r * PY
     for r in range(-1, rows + 1):              # ring and interior
@@ -220,7 +270,7 @@ def array(s, xa, ya, trunk_x):
     ring = [(r, c) for r in range(-1, rows + 1) for c in range(-1, cols + 1)
             if r in (-1, rows) or c in (-1, cols)]
     for r, c in ring:
-        if (r, c + 1) in ring and r in (-1, rows) and not (r == -1 and c == cols - 1):
+        if (r, c + 1) in ring and r in (-1, rows) and not (r == -1 and c == gap):
             rect("m4", ux(c) + CAP - 0.1, uy(r) + 0.8, ux(c + 1) + 0.1, uy(r) + 1.2)
         if (r + 1, c) in ring and c in (-1, cols):
             rect("m4", ux(c) + 0.8, uy(r) + CAP - 0.1, ux(c) + 1.2, uy(r + 1) - 0.67)
@@ -242,18 +292,24 @@ def array(s, xa, ya, trunk_x):
                 via2(ux(c) - STRIP / 2 - 0.07, yb)
             via2(tx[n], yb)
             low[n] = min(low.get(n, yb), yb)
-    # FG: strap under each row, one riser right of the last column
-    xs = ux(cols - 1) + 2.45
-    for r in range(rows):
-        cs = [c for c in range(cols) if grid[(r, c)]]
-        rect("m4", ux(min(cs)) + 0.8, uy(r) - 1.9, xs + 0.4, uy(r) - 1.5)
-    rect("m4", xs, uy(-1) - 0.9, xs + 0.4, uy(rows - 1) - 1.5)
+    # FG: top plates joined plate to plate, one riser down a column gap
+    for (r, c), (r2, c2) in fg_ties(grid, rows, cols):
+        if r == r2:
+            rect("m4", ux(c) + CAP - 0.1, uy(r) + 0.8, ux(c2) + 0.1, uy(r) + 1.2)
+        else:
+            rect("m4", ux(c) + 0.8, uy(r) + CAP - 0.1, ux(c) + 1.2, uy(r2) + 0.1)
+    xs = ux(gap) + RISER_X
+    if grid.get((0, gap)):
+        rect("m4", ux(gap) + CAP - 0.1, uy(0) + 0.8, xs + 0.4, uy(0) + 1.2)
+    else:
+        rect("m4", xs, uy(0) + 0.8, ux(gap + 1) + 0.1, uy(0) + 1.2)
+    rect("m4", xs, FG_Y - 0.2, xs + 0.4, uy(0) + 1.2)
     # ring to the VSS trunk
     rect("m4", tx["VSS"] - 0.2, uy(0) + 0.8, ux(-1) + 0.1, uy(0) + 1.2)
     via3(tx["VSS"], uy(0) + 1.0)
     low["VSS"] = min(low.get("VSS", uy(0)), uy(0))
     s["trunks"] = {n: (x, low[n]) for n, x in tx.items()}
-    s["fgx"], s["fgy"] = xs, uy(-1) - 0.9
+    s["fgx"] = xs
     return xs
 
 
@@ -337,7 +393,11 @@ def devices(s, x, ych):
 # ---- floor plan ----------------------------------------------------------------
 def build():
     n_loc = max(len({d[k] for d in s["devs"] for k in "dgs"} - set(GLOBAL) - {s["fg"]}) for s in STAGES)
-    ych = {n: -1.3 - TRK_P * (n_loc + i) for i, n in enumerate(GLOBAL)}
+    ych, y = {}, -1.3 - TRK_P * n_loc
+    for n in GLOBAL:                                     # AZ, AZB: a free track each side
+        y -= TRK_P if n in SPLIT_WIDE else 0
+        ych[n] = y
+        y -= TRK_P * (2 if n in SPLIT_WIDE else 1)
     y_top = ARR_Y + 5 * PY + 2.5
     ytop = {n: y_top + i * TRK_P for i, n in enumerate(TOPCH)}
     x, links = 0.0, []
@@ -348,11 +408,10 @@ def build():
         xl = x + 0.5                                     # D trunk, VSS link
         x_tr = xl + 2 * TRUNK_P + (len(s["units"]) + 1) * TRUNK_P
         xa = x_tr + 1.5 + 0.64 + 1.4 + PX                # column 0 of the array
-        array(s, xa, ARR_Y + PY, x_tr)
         xend, pins, fgx = devices(s, xl + 2 * TRUNK_P + 0.6, {**ych, **yl})
-        xs = s["fgx"]
-        # FG: riser down to the met1 line over the device row
-        rect("m4", xs, FG_Y - 0.2, xs + 0.4, s["fgy"])
+        gap = exit_gap(s, xa, (min(fgx) + max(fgx)) / 2)
+        xs = array(s, xa, ARR_Y + PY, x_tr, gap)
+        # FG: riser foot down to the met1 line over the device row
         via3(xs + 0.2, FG_Y + 0.1)
         rect("m3", xs + 0.2, FG_Y - 0.1, xs + 0.9, FG_Y + 0.3)
         via2(xs + 0.7, FG_Y + 0.1)

@@ -19,11 +19,16 @@ MIM_GROW_UM = 0.15           # um, the kit adds it to w and l
 UNIT_MODEL  = "sky130_fd_pr__cap_mim_m3_1"
 LSB_CELL    = "ls_lsb_path"
 LSB_STAGES  = ("U075", "U125", "U175", "MAG0")
+MSB_CELL    = "ls_msb_path"
+MSB_STAGES  = ("EA", "U025", "SGN", "MAG2", "MAG1")
+# path -> (its stages, its instance in the block decks, prefix of its drives there)
+PATHS       = {LSB_CELL: (LSB_STAGES, "xl", ""),
+               MSB_CELL: (MSB_STAGES, "xm", "m")}
 EVAL        = {"ev": 1.0, "evb": -1.0}   # step in EV, / VDD
 
 # ---- block run: decodes of benches/model_steps.sp -------------------------------
 RISE_PAIR  = (0, 1)
-FALL_PAIR  = {"MAG0": (4, 5)}                  # others (2, 3)
+FALL_PAIR  = {"MAG0": (4, 5), "MAG1": (4, 5)}   # others (2, 3)
 DECODES    = 6
 
 
@@ -158,20 +163,25 @@ class FgCaps:
     def extracted(self):
         return "extracted" in self.origin.lower()
 
+    def path(self):
+        """The path cell that holds the stage, or None for a stage on its own."""
+        return next((c for c, (st, _, _) in PATHS.items() if self.stage in st), None)
+
 
 def fg_caps(stage, subs):
-    """Units and parasitics on one stage's FG, from the extracted LSB path or its array."""
+    """Units and parasitics on one stage's FG, from an extracted path or its array."""
     weights.stage(stage)
-    lsb = subs.get(LSB_CELL)
     fg = f"fg_{stage.lower()}"
-    if lsb is not None and any(fg in (u[1], u[2]) for u in lsb.units):
-        cell, sub = LSB_CELL, lsb
-        gates = [m[0] for m in lsb.mos if m[2] == fg]
+    drawn = [c for c in PATHS if c in subs and any(fg in (u[1], u[2]) for u in subs[c].units)]
+    if drawn:
+        cell = drawn[0]
+        sub = subs[cell]
+        gates = [m[0] for m in sub.mos if m[2] == fg]
     else:
         cell = f"ls_arr_{stage.lower()}"
         sub = subs.get(cell)
         if sub is None:
-            raise ModelError(f"{stage}: neither {LSB_CELL} nor {cell} holds its FG")
+            raise ModelError(f"{stage}: neither a drawn path nor {cell} holds its FG")
         fg = sub.ports[0]
         core = subs.get("ls_fginv_core")
         if core is None:
@@ -200,10 +210,19 @@ def fg_caps(stage, subs):
     return FgCaps(stage, cell, sub.origin, fg, units, wl.pop(), wire, gates)
 
 
+def deck_prefix(stage):
+    """Path instance of the stage in the block decks, with its dot ('xl.'), or ''."""
+    for stages, inst, _ in PATHS.values():
+        if stage in stages:
+            return inst + "."
+    return ""
+
+
 def noise_paths(caps, subs):
     """ngspice paths of the FG's two gate devices in benches/model_noise.sp."""
-    if caps.cell == LSB_CELL:
-        return [f"m.xl.{g}" for g in caps.gates]
+    top = deck_prefix(caps.stage)
+    if caps.cell in PATHS:
+        return [f"m.{top}{g}" for g in caps.gates]
     s = weights.stage(caps.stage)
     wrap = subs.get(f"ls_fginv_{s.kind}")
     if wrap is None:
@@ -211,7 +230,7 @@ def noise_paths(caps, subs):
     core = [i[0] for i in wrap.insts if i[2] == "ls_fginv_core"]
     if len(core) != 1:
         raise ModelError(f"ls_fginv_{s.kind}: {len(core)} cores, not one")
-    return [f"m.x{caps.stage.lower()}.{core[0]}.{g}" for g in caps.gates]
+    return [f"m.{top}x{caps.stage.lower()}.{core[0]}.{g}" for g in caps.gates]
 
 
 def unit_sigma_rel(w, l):
@@ -241,8 +260,8 @@ STEP_LINE = re.compile(r"^step\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 def fg_probe(stage):
-    """FG as the block decks name it: the LSB path is their instance xl."""
-    return ("xl." if stage in LSB_STAGES else "") + f"fg_{stage.lower()}"
+    """FG as the block decks name it: the LSB path is their instance xl, the MSB path xm."""
+    return deck_prefix(stage) + f"fg_{stage.lower()}"
 
 
 def parse_steps(text):
@@ -279,22 +298,26 @@ def parse_steps(text):
 
 
 def drive_node(stage, caps, line):
-    """Bench node that drives a pin line of the stage in benches/model_steps.sp."""
-    return net_of(line) if caps.cell == LSB_CELL else f"p_{stage.lower()}"
+    """Bench node that drives an input line of the stage in benches/model_steps.sp."""
+    path = caps.path()
+    if path is None:
+        return f"p_{stage.lower()}"
+    return PATHS[path][2] + net_of(line)
 
 
 def block_steps(stage, caps, cu, lines):
     """Charge moved onto the FG per decode of the block run (C V), from the lines' steps.
 
-    Control and pre-stage lines are held at their reset levels there.
+    Every pin line has a drive there; a control or pre-stage line counts where the
+    run drives it, and is otherwise held at its reset level.
     """
     q = np.zeros(DECODES)
     for line in caps.lines():
-        if line.partition("_")[0] not in weights.PINS:
-            continue
         node = drive_node(stage, caps, line)
         if node not in lines:
-            raise ModelError(f"block run: no steps of {node}, which drives {stage}'s {line}")
+            if line.partition("_")[0] in weights.PINS:
+                raise ModelError(f"block run: no steps of {node}, which drives {stage}'s {line}")
+            continue
         q += caps.line_cap(line, cu) * (lines[node][:, 1] - lines[node][:, 0])
     return q
 

@@ -57,6 +57,15 @@ Cw2 fg_mag0 VSS 1.1e-14
 Cw3 fg_mag0 xmag0_out
 + 1.3e-16
 .ends ls_lsb_path
+* ls_msb_path, extracted by Magic
+.subckt ls_msb_path PA_L PB_L PB_H CP AZ AZB EV EVB EN ENB D_U175 SGN MAG2 MAG1 VDD VSS
+X1 fg_sgn PA_L sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X2 fg_sgn PB_H sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X3 VSS fg_sgn xsgn_out VSS sky130_fd_pr__nfet_01v8_lvt ad=0.2 pd=1.9 as=0.2 ps=1.9 w=0.42 l=0.5
+X4 xsgn_vp fg_sgn xsgn_out VDD sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.9 as=0.2 ps=1.9 w=0.42 l=0.5
+Cw0 PB_L fg_sgn 2e-16
+Cw1 fg_sgn VSS 6.5e-15
+.ends ls_msb_path
 """
 
 
@@ -145,7 +154,7 @@ class IdealTable(unittest.TestCase):
 # Block runs
 # ------------------------------------------------------------------------------
 # EA's drive: mid, then 0.2 0.4 -0.2 -0.4 -0.2 -0.4 VDD about it
-EA_LINES = {"p_ea": np.array([(0.9, 0.9 + k * VDD) for k in (0.2, 0.4, -0.2, -0.4, -0.2, -0.4)])}
+EA_LINES = {"mpa_l": np.array([(0.9, 0.9 + k * VDD) for k in (0.2, 0.4, -0.2, -0.4, -0.2, -0.4)])}
 
 
 def synth_steps(stage, caps, c_rise, c_fall, inj, pr, pf, vb=0.79, lines=EA_LINES):
@@ -188,7 +197,20 @@ class BlockCase(unittest.TestCase):
 
     def test_missing_drive_fails(self):
         with self.assertRaises(mm.ModelError):
-            mm.block_steps("EA", ea_caps(), CU, {"p_u025": EA_LINES["p_ea"]})
+            mm.block_steps("EA", ea_caps(), CU, {"mpb_l": EA_LINES["mpa_l"]})
+
+    def test_driven_pre_stage_line_counts(self):
+        # MAG1: 4 units on A_L, 2 on D_U175. A_L +0.18 V, D_U175 -0.72 V (its own drive):
+        # q = 40 fF * 0.18 - 20 fF * 0.72 = -7.2 fC; D_EA has no drive and is held
+        c = mm.FgCaps("MAG1", "ls_arr_mag1", "ls_arr_mag1", "fg",
+                      {"A_L": 4, "D_EA": 4, "D_U175": 2}, (2.0, 2.0), {}, ["a", "b"])
+        run = {"mpa_l": np.array([(0.9, 1.08)] * mm.DECODES),
+               "md_u175": np.array([(0.9, 0.18)] * mm.DECODES)}
+        q = mm.block_steps("MAG1", c, CU, run)
+        self.assertAlmostEqual(q[4], -7.2e-15, places=20)
+        # without its drive, D_U175 is held: only A_L moves the FG
+        del run["md_u175"]
+        self.assertAlmostEqual(mm.block_steps("MAG1", c, CU, run)[4], 7.2e-15, places=20)
 
     def test_wrong_way_fails(self):
         c = ea_caps()
@@ -249,7 +271,26 @@ class Netlist(unittest.TestCase):
         self.assertEqual(sorted(c.gates), ["x4", "x5"])
         self.assertEqual(mm.noise_paths(c, subs), ["m.xl.x4", "m.xl.x5"])
         self.assertEqual(mm.noise_paths(mm.fg_caps("EA", subs), subs),
-                         ["m.xea.xc.xn", "m.xea.xc.xp"])
+                         ["m.xm.xea.xc.xn", "m.xm.xea.xc.xp"])
+
+    def test_extracted_msb_path(self):
+        subs = mm.parse_netlist(NETLIST)
+        c = mm.fg_caps("SGN", subs)
+        self.assertEqual(c.cell, "ls_msb_path")
+        self.assertEqual(c.path(), "ls_msb_path")
+        self.assertEqual(c.units, {"A_L": 1, "B_H": 1})
+        self.assertAlmostEqual(c.wire["pb_l"], 2e-16)
+        self.assertEqual(mm.noise_paths(c, subs), ["m.xm.x3", "m.xm.x4"])
+        self.assertEqual(mm.drive_node("SGN", c, "B_H"), "mpb_h")
+        self.assertEqual(mm.drive_node("MAG0", mm.fg_caps("MAG0", subs), "A_L"), "pa_l")
+        # SGN's wiring to B_L, a line it has no unit on, still steps with B_L
+        self.assertEqual(c.lines(), ["A_L", "B_L", "B_H", "VSS"])
+
+    def test_probes_follow_the_paths(self):
+        self.assertEqual(mm.fg_probe("EA"), "xm.fg_ea")
+        self.assertEqual(mm.fg_probe("MAG1"), "xm.fg_mag1")
+        self.assertEqual(mm.fg_probe("U175"), "xl.fg_u175")
+        self.assertEqual(mm.fg_probe("MAG0"), "xl.fg_mag0")
 
     def test_values(self):
         self.assertAlmostEqual(mm.spice_value("9.2f"), 9.2e-15)

@@ -36,8 +36,8 @@ M3_STRAP_W_UM = 0.3    # metal3 strap, one pitch long, from a plate to its line
 M4_STRAP_W_UM = 0.5    # metal4 FG strap over each unit, one pitch long
 FG_FEED_UM = 20.0      # metal4 from the array to the inverter gate and reset switch
 
-# Stages of the drawn LSB path (layout/ls_lsb_path.py): no estimated wire loads.
-DRAWN = ("U075", "U125", "U175", "MAG0")
+# Stages of the drawn paths (layout/ls_path.py): no estimated wire loads.
+DRAWN = ("EA", "U025", "U075", "U125", "U175", "SGN", "MAG2", "MAG1", "MAG0")
 
 
 def wire_af(w, length, area, perim):
@@ -100,7 +100,7 @@ def netlist(s):
         for i in range(n):
             out.append(f"{prefix}{i} FG {line} {UNIT} w=2 l=2")
     if s.name in DRAWN:
-        out.append("* drawn in layout/ls_lsb_path.py: wiring from the extracted layout")
+        out.append("* drawn in layout/ls_path.py: wiring from the extracted layout")
         out.append(f".ends {name}")
         return name, "\n".join(out) + "\n"
     out.append("* ---- estimated wire loads, until drawn " + "-" * 39)

@@ -1,11 +1,25 @@
-# Estimated wire loads of the capacitor arrays
+# Estimated wire loads
 
 The kit's `sky130_fd_pr__cap_mim_m3_1` model is the plate capacitance and its
-series resistance only; it has no capacitance to substrate. Until an array is
-drawn and extracted, each generated array (`ip/arrays/ls_arr_<stage>.spice`,
-written by `tools/arrays.py`) carries estimated wire loads as plain capacitors
-named `cw_*`. This note is the one place where they are explained; the
-figures are computed in `tools/arrays.py` from the constants named here.
+series resistance only; it has no capacitance to substrate. A capacitor array
+that is not drawn yet carries estimated wire loads, plain capacitors named
+`cw_*` that `tools/arrays.py` writes into `ip/arrays/ls_arr_<stage>.spice`;
+the routes between the blocks carry them in `ip/ls_core.spice`. This note is
+the one place where they are explained.
+
+## Which estimates remain
+
+Every stage is now drawn: the LSB path (U075, U125, U175, MAG0) and the MSB
+path (EA, U025, SGN, MAG2, MAG1) are laid out by `layout/ls_path.py`, so no
+generated array carries an estimate (`tools/arrays.py`, set `DRAWN`), and the
+two paths carry none of their own. Where a path is simulated from its
+schematic, its floating gates and decision lines therefore hold only the
+units and the devices; where it is simulated extracted, Magic's capacitance
+stands in their place. The estimates that remain are the top-level wiring
+between the blocks in `ip/ls_core.spice` (last section).
+
+The sections below give the array estimate as `tools/arrays.py` still
+computes it for a stage taken out of `DRAWN`.
 
 ## Figures used
 
@@ -22,7 +36,7 @@ and 36.05 / 47.38 aF/um, metal4 7.28 / 10.7 aF/um2 and 32.39 / 42.40 aF/um. The
 estimate uses the nominal figures at every corner; the geometry below is a
 larger uncertainty than the corner spread.
 
-## Assumed geometry (not drawn yet)
+## Assumed geometry of an undrawn array
 
 - Unit: capm drawn 2 x 2 um. Its bottom plate is metal3 enclosing the capm by
   0.14 um (the tech file's capm.3): 2.28 x 2.28 um, 5.20 um2, 9.12 um of edge.
@@ -50,29 +64,33 @@ larger uncertainty than the corner spread.
   B: 28 units, 20.7 fF). Ballast bottom plates sit on VSS, so their load is
   not written.
 - FG, per array: 271.5 aF a unit (0.5 x 3.5 x 8.42 + 7.0 x 36.68) plus 1551 aF
-  of feed (0.5 x 20 x 8.42 + 40 x 36.68), to VSS (`cw_fg`): 3.18 fF for EA
-  (6 units) up to 6.71 fF for MAG0 (19 units), 3.1 % to 5.8 % of the unit sum
-  at 9.2 fF a unit. Over the array the metal4 faces the metal3 plates rather
+  of feed (0.5 x 20 x 8.42 + 40 x 36.68), to VSS (`cw_fg`): 5.62 fF for a stage
+  of 15 units up to 6.71 fF for MAG2 and MAG0 (19 units), 4.1 % and 3.8 % of
+  the unit sum at 9.2 fF a unit. Over the array the metal4 faces the metal3 plates rather
   than the substrate; that coupling is lumped to VSS here, where it only
   attenuates the FG step (a load to an input line would add a weight).
 
 These loads leave a block once it is drawn: its extracted netlist replaces
-them (lockstrap architecture, section 8, for the LSB path).
+them (lockstrap architecture, section 8). Drawn, the top plates are joined
+plate to plate and reach the inverter by one riser, and the extracted wiring
+on a floating gate splits into the fringe to the stage's own input lines,
+which scales every weight alike, and the rest, which attenuates the step
+(`tools/fg_wiring.py`).
 
-## Loads between the blocks (ls_core, ls_lsb_path)
+## Loads between the blocks (ls_core)
 
-Capacitors named `cw_` to VSS in ip/ls_core.spice and ip/ls_lsb_path.spice,
-from the same tech-file figures, for routes whose lengths are assumed from a
-floorplan of nine stages side by side, about 300 um wide:
+Capacitors named `cw_` to VSS in ip/ls_core.spice, from the same tech-file
+figures, for routes whose lengths are assumed from a floorplan of the two
+paths side by side, about 300 um wide:
 
 - Plate buses A_L A_H B_L B_H (`cw_pal` ...): about 300 um of metal2, 0.3 um
   wide, from the samplers across the arrays: 0.3 x 300 x 17.5 aF + 600 x
-  37.76 aF = 24 fF, taken as 30 fF a bus. The bottom plates on each bus are in
-  the arrays' own loads above.
+  37.76 aF = 24 fF, taken as 30 fF a bus. The bottom plates on each bus are
+  in the paths.
 - Phase lines EN ENB RELB SMP SMPB AZ AZB EV EVB LAT LATB CP CN (`cw_en` ...):
   about 400 um of metal1, 0.17 um wide, across the nine stages: 0.17 x 400 x
   25.78 aF + 800 x 40.57 aF = 34 fF, taken as 35 fF a line.
-- Pre-stage decision lines D_EA DB_U025 D_U075 DB_U125 D_U175 (`cw_dea` ...):
-  about 100 um of metal2 each, 8 fF; D_U175 runs both inside the LSB path and
-  out to MAG2 and MAG1, so it carries 8 fF in each.
+- D_U175 (`cw_d175`), the one decision line between the paths: about 100 um
+  of metal2, 8 fF. The other decision lines (D_EA, DB_U025 in the MSB path;
+  D_U075, DB_U125 in the LSB path) lie inside a drawn path.
 - Main-stage outputs to the latches (`cw_qsgn` ...): 5 fF each.
