@@ -20,15 +20,19 @@ all: seq check-arrays check-view gds lef
 seq: build/ls_seq.spice build/ls_seq.vvp
 
 # ---- drawn blocks: GDS from their scripts (never committed) ---------------------
-# paths: layout/ls_path.py CELL; other leaves: layout/CELL.py
+# paths: layout/ls_path.py CELL; row leaves: layout/ls_leaf.py CELL; others: layout/CELL.py
 PATHS  := $(notdir $(basename $(wildcard ip/ls_*_path.spice)))
-LEAVES := $(filter-out ls_path plot_gds,$(notdir $(basename $(wildcard layout/ls_*.py))))
+ROWS   := ls_sampler ls_latch
+OWN    := $(filter-out ls_path ls_leaf,$(notdir $(basename $(wildcard layout/ls_*.py))))
+LEAVES := $(ROWS) $(OWN)
 GDS    := $(PATHS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
 
 gds: $(GDS)
-$(PATHS:%=build/gds/%.gds): build/gds/%.gds: layout/ls_path.py model/weights.py ip/%.spice ip/ls_fginv_*.spice ip/arrays/*.spice
+$(PATHS:%=build/gds/%.gds): build/gds/%.gds: layout/ls_path.py layout/kit.py model/weights.py ip/%.spice ip/ls_fginv_*.spice ip/arrays/*.spice
 	$(PYTHON) layout/ls_path.py $*
-$(LEAVES:%=build/gds/%.gds): build/gds/%.gds: layout/%.py ip/%.spice
+$(ROWS:%=build/gds/%.gds): build/gds/%.gds: layout/ls_leaf.py layout/kit.py ip/%.spice
+	$(PYTHON) layout/ls_leaf.py $*
+$(OWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/kit.py ip/%.spice
 	$(PYTHON) layout/$*.py
 
 # ---- views for an integrator: GDS, LEF (Magic), extracted netlist (signoff) ----

@@ -2,11 +2,11 @@
 # ls_path.py: layout of a floating-gate path, common-centroid arrays
 # ==============================================================================
 import math
-import re
 import sys
 from pathlib import Path
 
-import gdstk
+from kit import device, label, mos, rect, sq, subckts, tap, via1, via2, via3
+import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -18,15 +18,6 @@ if len(sys.argv) != 2 or sys.argv[1] not in PATHS:
 TOP = sys.argv[1]
 OUT = ROOT / "build" / "gds" / f"{TOP}.gds"
 
-# ---- kit layers (GDS layer, datatype) ----------------------------------------
-L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
-         licon=(66, 44), npc=(95, 20), nsdm=(93, 44), psdm=(94, 20),
-         lvtn=(125, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20),
-         via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
-         via3=(70, 44), m4=(71, 20), capm=(89, 44))
-LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
-PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16)}
-
 # ---- pitches (um) ------------------------------------------------------------
 PX, PY  = 4.2, 4.6     # unit pitch, every array
 CAP     = 2.0          # capm side, w = l = 2
@@ -35,71 +26,15 @@ STRIP   = 0.64         # plate's left strip, via2 landing
 BUS_P   = 0.45         # band bus pitch under a row
 TRK_P   = 0.6          # channel track pitch
 TRUNK_P = 0.9          # met3 trunk pitch
-COL     = 0.6          # MOS pin column pitch
 DEV_GAP = 1.4          # pin column gap between devices
 FG_Y    = 2.3          # FG met1 line over the device row
 ARR_Y   = 5.4          # bottom ring row origin over the device row
 RISER_X = 2.65         # FG riser in a column gap, from the unit's left edge
 
-cell = gdstk.Cell(TOP)
-
-
-def rect(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=L[layer][0], datatype=L[layer][1]))
-
-
-def sq(layer, x, y, a):
-    rect(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
-
-
-def label(layer, text, x, y):
-    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-    cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1),
-                             layer=PIN[layer][0], datatype=PIN[layer][1]))
-
-
-def via1(x, y):          # met1 -> met2, pads both sides
-    sq("via1", x, y, 0.15)
-    rect("m1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    rect("m2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
-
-
-def via2(x, y):          # met2 -> met3
-    sq("via2", x, y, 0.2)
-    rect("m2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
-    rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def via3(x, y):          # met3 -> met4, outside capm
-    sq("via3", x, y, 0.2)
-    rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+kit.start(TOP)
 
 
 # ---- netlists ----------------------------------------------------------------
-def subckts(path):
-    """name -> (ports, [(inst, nets, model, params)]) of one SPICE file."""
-    out, cur, lines = {}, None, []
-    for raw in Path(path).read_text().splitlines():
-        s = raw.split("*")[0].strip() if not raw.lstrip().startswith("*") else ""
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        elif s:
-            lines.append(s)
-    for s in lines:
-        tok = s.split()
-        if tok[0].lower() == ".subckt":
-            cur = out[tok[1]] = (tok[2:], [])
-        elif tok[0].lower().startswith(".ends"):
-            cur = None
-        elif cur is not None and tok[0][0] in "xX":
-            par = dict(t.split("=") for t in tok[1:] if "=" in t)
-            pos = [t for t in tok[1:] if "=" not in t]
-            cur[1].append((tok[0], pos[:-1], pos[-1], par))
-    return out
-
-
 LIB = {}
 for f in [TOP, "ls_fginv_core", "ls_fginv_pre", "ls_fginv_main"]:
     LIB.update(subckts(ROOT / "ip" / f"{f}.spice"))
@@ -117,9 +52,7 @@ def flatten(name, nets, prefix):
         if model in LIB:
             devs += flatten(model, mapped, f"{prefix}{inst}.")
         else:
-            d, g, s, b = mapped
-            devs.append(dict(name=prefix + inst, d=d, g=g, s=s, b=b, model=model,
-                             w=float(par["w"]), l=float(par["l"])))
+            devs.append(device(prefix + inst, mapped, model, par))
     return devs
 
 
@@ -313,49 +246,7 @@ def array(s, xa, ya, trunk_x, gap):
     return xs
 
 
-# ---- MOS devices -------------------------------------------------------------
-def contact(x, y):       # licon, li, mcon, met1 pad
-    sq("licon", x, y, 0.17)
-    sq("li", x, y, 0.33)
-    sq("mcon", x, y, 0.17)
-    rect("m1", x - 0.15, y - 0.175, x + 0.15, y + 0.175)
-
-
-def mos(x0, d, pins, fg):
-    """Device d with drain column x0, gate x0+COL, source x0+2 COL; diff from y 0."""
-    w, l = d["w"], d["l"]
-    p = "pfet" in d["model"]
-    xg, xs = x0 + COL, x0 + 2 * COL
-    rect("diff", x0 - 0.2, 0, xs + 0.2, w)
-    rect("psdm" if p else "nsdm", x0 - 0.325, -0.125, xs + 0.325, w + 0.125)
-    if "lvt" in d["model"]:
-        rect("lvtn", x0 - 0.45, -0.25, xs + 0.45, w + 0.25)
-    up = d["g"] == fg
-    yp = w + 0.365 if up else -0.365
-    rect("poly", xg - l / 2, -0.13, xg + l / 2, w + 0.13)
-    rect("poly", xg - max(l, 0.27) / 2, yp - 0.165, xg + max(l, 0.27) / 2, yp + 0.165)
-    rect("poly", xg - l / 2, min(yp, 0), xg + l / 2, max(yp, w))
-    rect("npc", xg - 0.185, yp - 0.185, xg + 0.185, yp + 0.185)
-    contact(xg, yp)
-    pins.append((xg, yp, d["g"]))
-    for x, net in ((x0, d["d"]), (xs, d["s"])):
-        n = max(1, int((w - 0.14 + 0.17) / 0.34))
-        for i in range(n):
-            sq("licon", x, w / 2 + (i - (n - 1) / 2) * 0.34, 0.17)
-        rect("li", x - 0.165, w / 2 - (n - 1) * 0.17 - 0.165, x + 0.165, w / 2 + (n - 1) * 0.17 + 0.165)
-        sq("mcon", x, w / 2, 0.17)
-        rect("m1", x - 0.15, w / 2 - 0.175, x + 0.15, w / 2 + 0.175)
-        pins.append((x, w / 2, net))
-    return xs + 0.2
-
-
-def tap(x, well, pins, net):
-    rect("tap", x - 0.205, 0, x + 0.205, 0.41)
-    rect("nsdm" if well else "psdm", x - 0.33, -0.125, x + 0.33, 0.535)
-    contact(x, 0.205)
-    pins.append((x, 0.205, net))
-
-
+# ---- device row --------------------------------------------------------------
 def devices(s, x, ych):
     """Device row of stage s from x; pins to the channel below, FG pins up."""
     fg = s["fg"]
@@ -365,18 +256,18 @@ def devices(s, x, ych):
                 key=lambda d: (not fgk(d), "lvt" not in d["model"], d["name"]))
     assert all(d["b"] == "VSS" for d in nd) and all(d["b"] == "VDD" for d in pd)
     pins = []
-    tap(x, False, pins, "VSS")
+    tap(x, 0, False, pins, "VSS")
     x += 1.2
     for d in nd:
-        x = mos(x + 0.2, d, pins, fg) + DEV_GAP - 0.4
-    tap(x + 0.2, False, pins, "VSS")                  # taps at both ends: latch-up
+        x = mos(x + 0.2, 0, d, pins, up=d["g"] == fg) + DEV_GAP - 0.4
+    tap(x + 0.2, 0, False, pins, "VSS")               # taps at both ends: latch-up
     x += 2.8
     xw = x - 0.4
-    tap(x + 0.2, True, pins, "VDD")
+    tap(x + 0.2, 0, True, pins, "VDD")
     x += 1.2
     for d in pd:
-        x = mos(x + 0.2, d, pins, fg) + DEV_GAP - 0.4
-    tap(x + 0.2, True, pins, "VDD")
+        x = mos(x + 0.2, 0, d, pins, up=d["g"] == fg) + DEV_GAP - 0.4
+    tap(x + 0.2, 0, True, pins, "VDD")
     rect("nwell", xw, -0.6, x + 0.8, max(d["w"] for d in pd) + 0.6)
     # pins: FG up to its line, the rest down to their tracks
     fgx = [px for px, _, n in pins if n == fg]
@@ -450,7 +341,4 @@ def build():
 
 
 build()
-OUT.parent.mkdir(parents=True, exist_ok=True)
-lib = gdstk.Library(unit=1e-6, precision=5e-9)
-lib.add(cell)
-lib.write_gds(OUT)
+kit.save(OUT)

@@ -1,7 +1,7 @@
 # ==============================================================================
 # test_leaf_layout: drawn sampler and latch against their netlists
 # ==============================================================================
-import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,14 +10,20 @@ import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import kit  # noqa: E402
+
 LEAVES = ("ls_sampler", "ls_latch")
 
 
-def script(cell):
-    spec = importlib.util.spec_from_file_location(cell, ROOT / "layout" / f"{cell}.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+def draw(tree, *args):
+    """ls_leaf.py run in a copy: layout and netlists only, GDS under tree."""
+    (tree / "layout").mkdir(exist_ok=True)
+    for f in ("kit.py", "ls_leaf.py"):
+        shutil.copy(ROOT / "layout" / f, tree / "layout" / f)
+    shutil.copytree(ROOT / "ip", tree / "ip", dirs_exist_ok=True)
+    return subprocess.run([sys.executable, str(tree / "layout" / "ls_leaf.py"), *args],
+                          capture_output=True, text=True)
 
 
 # ---- netlist reader --------------------------------------------------------------
@@ -29,7 +35,7 @@ def test_reader_known_cell(tmp_path):
                  "xp Y A VDD VDD sky130_fd_pr__pfet_01v8\n+ w=1 l=0.25\n"
                  ".ends inv\n"
                  ".subckt other B VSS\nxq B B VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=9\n.ends other\n")
-    ports, devs = script("ls_sampler").devices_of(f, "inv")
+    ports, devs = kit.devices_of(f, "inv")
     assert ports == ["A", "Y", "VDD", "VSS"]
     assert [(d["name"], d["d"], d["g"], d["s"], d["w"], d["l"]) for d in devs] == [
         ("xn", "Y", "A", "VSS", 0.5, 0.15), ("xp", "Y", "A", "VDD", 1.0, 0.25)]
@@ -41,15 +47,23 @@ def test_reader_garbled_line_fails(tmp_path, line):
     f = tmp_path / "bad.spice"
     f.write_text(f".subckt bad A VSS\n{line}\n.ends bad\n")
     with pytest.raises((KeyError, ValueError)):
-        script("ls_sampler").devices_of(f, "bad")
+        kit.devices_of(f, "bad")
+
+
+def test_reader_missing_cell_fails(tmp_path):
+    f = tmp_path / "inv.spice"
+    f.write_text(".subckt inv A Y VDD VSS\nxn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends inv\n")
+    with pytest.raises(ValueError):
+        kit.devices_of(f, "ls_latch")
 
 
 # ---- drawn cells -------------------------------------------------------------------
 @pytest.mark.parametrize("cell", LEAVES)
-def test_every_port_labelled_and_every_device_drawn(cell):
-    subprocess.run([sys.executable, str(ROOT / "layout" / f"{cell}.py")], check=True)
-    ports, devs = script(cell).devices_of(ROOT / "ip" / f"{cell}.spice", cell)
-    lib = gdstk.read_gds(ROOT / "build" / "gds" / f"{cell}.gds")
+def test_every_port_labelled_and_every_device_drawn(tmp_path, cell):
+    r = draw(tmp_path, cell)
+    assert r.returncode == 0, r.stderr
+    ports, devs = kit.devices_of(ROOT / "ip" / f"{cell}.spice", cell)
+    lib = gdstk.read_gds(tmp_path / "build" / "gds" / f"{cell}.gds")
     top = lib.top_level()[0]
     assert top.name == cell
     labels = sorted(lb.text for lb in top.labels)
@@ -60,8 +74,8 @@ def test_every_port_labelled_and_every_device_drawn(cell):
     assert len(lvt) == sum("lvt" in d["model"] for d in devs)
 
 
-def test_reader_missing_cell_fails(tmp_path):
-    f = tmp_path / "inv.spice"
-    f.write_text(".subckt inv A Y VDD VSS\nxn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends inv\n")
-    with pytest.raises(ValueError):
-        script("ls_latch").devices_of(f, "ls_latch")
+@pytest.mark.parametrize("args", [(), ("ls_phase",), ("ls_sampler", "ls_latch")])
+def test_wrong_cell_fails_and_draws_nothing(tmp_path, args):
+    r = draw(tmp_path, *args)
+    assert r.returncode != 0 and "usage" in r.stderr
+    assert not (tmp_path / "build").exists()

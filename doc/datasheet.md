@@ -152,7 +152,9 @@ named "block run" comes from a run of that block's schematic with its own
 array and loads, made while sizing and not repeated by CI; "gm/ID table" is
 `python3 tools/gmid/gmid.py` on the kit's device models at ss_cold
 (doc/gmid_ss_cold.csv); "model" is `python3 model/weights.py`. Every MOS has
-ad = as = 0.29 w and pd = ps = 2 (w + 0.29), one contacted diffusion a side.
+ad = as = 0.29 w and pd = ps = 2 (w + 0.29), one contacted diffusion a side,
+in its schematic; drawn, the diffusions are larger (the reset nfet, for one,
+0.30 against 0.12 um2), and the extracted netlists carry the drawn areas.
 
 ### 6.1 Weight table
 
@@ -298,8 +300,8 @@ bus that returns to VDD. The sampling gate must pass a mid level (0.48 to
 0.52 VDD), where both lvt devices are near threshold at ss_cold. With the
 nfet at 4/0.5 um and the pfet at 2/2 um it gives about 5 kOhm at 0.52 VDD
 and 2.6 kOhm at 0.48 VDD at ss_cold (operating-point runs), so Ron Cbus is
-at most about 3 ns for a bus of at most 0.55 pF, against a budget of 30 ns;
-the pin's own 100 kOhm and 2 pF dominate the settling.
+about 4 ns for the heaviest bus, pin A's L bus (about 0.6 pF drawn), against
+a budget of 30 ns; the pin's own 100 kOhm and 2 pF dominate the settling.
 
 In idle a strap may sit at VDD with its bus held at VSS. At ff_hot with
 1.98 V across it, pfet_01v8_lvt leaks about 1 uA/um at L = 0.35 um,
@@ -313,6 +315,25 @@ where at L = 0.15 um it would leak about 0.4 uA at ff_hot, so it is 0.25 um
 long. The buses are released from VSS one cycle before SMP, so that the
 sampler never drains a pin through the bus's VSS switch.
 
+In that cycle each sampler pre-charges its bus toward the pin. An lvt nfet
+(4/1 um) with its gate on the pin follows it from VDD, in series with three
+pfet_01v8 (2/0.25 um) on RELB, SMP and RET, so the path conducts only while
+REL is on and both SMP and EV are off: off in idle (buses at VSS), while
+sampling (no current into the pin) and in EV (no fight with the return
+switch). The bus rises to about the pin level less a threshold, so the kick
+that SMP then draws from the strap's 2 pF through 100 kOhm is about a
+threshold rather than the whole pin level, and the pin drives only a gate.
+Without it, the kick VDD Cp / (2 pF + Cp) of buses resting at VSS decays
+with 100 kOhm (2 pF + Cp) over the 1.30 us of AZ; drawn, pin A's two buses
+carry about 0.8 pF (0.45 pF of units at cap high, 0.28 pF of the paths'
+extracted wiring, 0.06 pF of top-level wiring), which left 5.55 mV at AZ
+opening (ss_cold, pin at VDD) against the 3 mV budget. The attempts are in
+doc/failures.md; the table below gives the residual of the pre-charged
+sampler.
+
+SAMPLER_TABLE
+
+The sampler is drawn by layout/ls_leaf.py SAMPLER_AREA.
 ### 6.5 Phase drivers (ls_phase)
 
 Every phase line comes as a true and complement pair from one cell,
@@ -322,11 +343,18 @@ delay stands in for the first inverter and the two edges cross together.
 This matters most on AZ and AZB: the n and p halves of each reset switch
 then inject opposite charges into the floating gate at the same moment.
 The loads are 50 to 250 fF of gates and wiring; the last stages (n 1/0.15,
-p 2/0.25 um) give edges of a few ns at ss_cold, short against the 50 ns
-clock. The cells stay powered in idle, where their leakage counts against
+p 2/0.25 um) give 10-90 % edges of 0.2 to 1.8 ns at ss_cold (AZ falls in
+0.19 ns, AZB rises in 0.82 ns, SMPB in 1.7 ns, CP in 1.8 ns; schematic,
+2026-12-24), short against the 50 ns clock. The cells stay powered in idle, where their leakage counts against
 2 uA at ff_hot, so every pfet is 0.25 um long. CP steps from VSS to VDD in
 EV and CN from VDD to VSS; each has one unit a stage, and its own driver
 keeps it a clean rail. The true output of the REL pair is not used.
+
+The drivers are drawn by layout/ls_phase.py PHASE_AREA. The true and complement
+edges of a pair part most on SMP and SMPB, whose drivers are alike but whose
+loads are not (SMPB drives 16 um2 of lvt pfet gate, SMP 8 um2).
+
+PHASE_TABLE
 
 ### 6.6 Output latch (ls_latch)
 
@@ -339,49 +367,80 @@ feedback gate, and the forward inverter stronger than the feedback inverter
 (whose devices are 0.42/1 um), so a new D overwrites the held state at ss_cold from either
 state. Q and QB each drive a setting input of the regulator.
 
+The latch is drawn by layout/ls_leaf.py LATCH_AREA.
+
+LATCH_TABLE
+
 ### 6.7 Wire loads (ls_core)
 
-The core carries estimated wire loads until a layout is drawn. Each is
-given below with the length that it stands for.
+Every leaf is drawn and simulated from its extraction, so the estimated wire
+loads that remain are those of the routes between the blocks, in ls_core
+(doc/wire_loads.md gives the geometry assumed). The table below lists them.
 
 | nets | wire | load a net |
 |---|---|---|
-| plate buses PA_L, PA_H, PB_L, PB_H | about 300 um of metal2 across the arrays | 30 fF |
-| phase lines EN..CN, both polarities | about 400 um of metal1 across nine stages | 35 fF |
-| decision lines D_EA, DB_U025, D_U175 | about 100 um of metal2 | 8 fF |
+| plate buses PA_L, PA_H, PB_L, PB_H | about 300 um of metal2 from the samplers to the paths | 30 fF |
+| phase lines EN..CN, both polarities | about 400 um of metal1 across the two paths | 35 fF |
+| decision line D_U175, LSB path to MSB path | about 100 um of metal2 | 8 fF |
 | main outputs into the latches | - | 5 fF |
 
-The arrays outside the LSB path carry their own estimated loads, a share of
-each input line's and an FG load to VSS (doc/wire_loads.md gives the
-geometry assumed). The LSB path carries none: it is drawn and extracted.
+No array carries an estimate any more: the floating gates' wiring and the
+bottom plates' wiring come from the paths' extraction. A path simulated from
+its schematic (`signoff sim ... --schematic`) therefore holds only its units
+and devices on each floating gate, which is why this datasheet keeps the
+schematic figures of the earlier run (section 3), made while the arrays still
+carried their estimates.
 
-### 6.8 LSB path layout (ls_lsb_path)
+### 6.8 Path layouts (ls_lsb_path, ls_msb_path)
 
-layout/ls_lsb_path.py draws MAG0, U075, U125 and U175 with their arrays,
-inverter cores, reset switches and output gates into one cell of
-8637 um2 (extracted layout, `signoff run signoff/lsb_path.toml`, 2026-12-24
-16:04 UTC). Each array is three rows of 2 x 2 um units at one pitch, its
-units placed in point-symmetric pairs about the centre unit (the control
-unit), with a ring of dummy units; the floating gate runs in metal4 over the
-units, the plate buses in metal2 under them.
+layout/ls_path.py draws each path from its netlist and the weight table:
+ls_lsb_path (MAG0 with U075, U125, U175) in LSB_AREA and ls_msb_path (EA,
+U025, SGN, MAG2, MAG1) in MSB_AREA. Each array is three rows of 2 x 2 um
+units at one pitch, its units placed in point-symmetric pairs about the
+centre unit (the control unit), with a ring of dummy units whose top plates
+are tied to VSS; ballast units take the places beside interior dummies. The
+top plates are joined plate to plate in metal4, every active unit carrying
+the same metal4 stubs over its own plate's margins, and one riser runs down
+the column gap nearest the inverter's gate pins, so the metal1 line over
+the devices is about 11 um. The plate buses run in metal2 under the units.
+On the phase channels EV lies between AZ and AZB, and each of AZ and AZB has
+a free track on both sides: their coupling into the floating gates and
+reset switches sets the step at AZ opening (section 6.2, doc/failures.md).
 
-The table below sets the extracted capacitance on each floating gate
-(Magic, C only, nominal, summed over every wiring capacitor on the net;
-unit plates excluded) against the estimate that the schematic carried.
+The extracted capacitance on each floating gate (Magic, C only, nominal;
+unit plates excluded) splits in two. (a) The fringe to the stage's own input
+lines, ballast included, scales each weight with its units and costs no
+margin as long as each line's share of it equals its share of the units.
+(b) Everything else (to VSS outside the ballast, to other stages' lines, the
+route to the inverter) attenuates every step; with the devices' own
+capacitance (about 2.8 fF) it is held to 12 % of the unit sum, and aimed at
+8 fF. The table below gives both parts, in fF, before the routing above
+(the LSB path as released and the MSB path as first drawn by the same
+script, 2026-12-24 23:10 UTC) and after it (FG_RUN), from `python3
+tools/fg_wiring.py` on the netlists that `signoff extract` writes.
 
-| stage | units | extracted FG wiring | of which to VSS | to the pin lines | estimate (FG feed and straps) |
-|---|---|---|---|---|---|
-| U075 | 15 | 21.6 fF | 12.8 fF | 6.9 fF (A_L 3.4, B_H 3.5) | 5.6 fF |
-| U125 | 15 | 21.6 fF | 12.8 fF | 6.9 fF (A_H 3.4, B_L 3.5) | 5.6 fF |
-| U175 | 15 | 21.6 fF | 12.8 fF | 6.9 fF (A_H 3.4, B_H 3.5) | 5.6 fF |
-| MAG0 | 19 | 28.3 fF | 10.9 fF | 6.9 fF (A_L 3.5, B_L 3.4); 7.8 fF to D_U075 and D_U175 | 6.7 fF |
+| stage | units | (a) before | (b) before | (a) after | (b) after | of which to VSS | (b) + devices, of unit sum | worst line share, fringe against units |
+|---|---|---|---|---|---|---|---|---|
+| U075 | 15 | 12.96 | 8.60 | 12.94 | 6.50 | 5.80 | 6.7 % | B_H 43.49 against 44.44 % |
+| U125 | 15 | 12.96 | 8.60 | 12.94 | 6.50 | 5.80 | 6.7 % | B_L 43.49 against 44.44 % |
+| U175 | 15 | 12.96 | 8.60 | 12.94 | 6.50 | 5.80 | 6.7 % | B_H 43.49 against 44.44 % |
+| MAG0 | 19 | 16.36 | 11.96 | 16.43 | 7.46 | 6.77 | 5.9 % | B_L 20.53 against 21.05 % |
+| EA | 15 | 12.85 | 8.63 | 13.28 | 6.16 | 5.47 | 6.5 % | A_L 79.65 against 80.00 % |
+| U025 | 16 | 13.51 | 10.72 | 13.98 | 6.70 | 5.99 | 6.5 % | B_L 44.02 against 44.44 % |
+| SGN | 15 | 12.72 | 8.83 | 12.72 | 6.71 | 6.01 | 6.9 % | CP 8.17 against 7.69 % |
+| MAG2 | 19 | 16.35 | 11.84 | 16.32 | 7.50 | 6.77 | 5.9 % | CP 6.13 against 5.88 % |
+| MAG1 | 15 | 12.86 | 8.97 | 12.92 | 6.56 | 5.87 | 6.8 % | DB_U025 15.86 against 15.38 % |
 
-The extracted load is about four times the estimate: the estimate left out
-the inverter's and switch's wiring and the unit plates' fringe to their
-neighbours. The fringe to the pin lines adds to those lines' weights (about
-0.37 unit a pin on a 9.2 fF unit), nearly equal for A and B, so it moves the
-trip of each sum little; the MAG0 margin on the extracted block is 70.7 mV
-at ss_cold (row mag0_margin).
+Part (b) is at most 7.50 fF (MAG2), inside the 8 fF aim on every floating
+gate, and at most 6.9 % of the unit sum with the devices. Every line's
+share of the fringe lies within one point of its share of the units (the
+check that tools/fg_wiring.py makes; before, up to 1.28 points on SGN).
+Read as a ratio of the two shares, the lines of two or more units lie
+within 3.1 % (MAG1's DB_U025) and the one-unit control lines within 6.2 %
+(SGN's CP), so by that reading the 1 % is missed. In capacitance the largest
+weight error is MAG0's B_L, 0.085 fF under its share (0.009 unit), at most
+about 0.7 mV of margin on a full-supply step; the extracted runs of
+section 3 carry these errors, and they are not trimmed.
 
 ### 6.9 Sequencer (ls_seq)
 

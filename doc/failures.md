@@ -199,3 +199,85 @@ two gate devices of EA gave 177 and 86 uV against a total of 201 uV, which
 only rms values fit.
 Fix: the model squares each device's figure before adding them: 165 to
 197 uV rms a stage, sigma 0.64 mV on MAG0 (mismatch 0.60, noise 0.22).
+
+## MSB path: LVS against arrays with estimated loads
+Seen: the first LVS of the drawn MSB path (`signoff run signoff/msb_path.toml`,
+2026-12-24) refused the schematic: ideal elements.
+Cause: the five MSB arrays still carried their estimated cw_* wire loads,
+plain capacitors that no layout holds.
+Fix: the MSB stages joined the drawn set of tools/arrays.py and the arrays
+were written again without estimates; their wiring now comes from the
+extraction.
+
+## Path layout: fringe of the plate ties on the wrong line
+Seen: after the first plate-to-plate ties of the top plates, a line's share
+of its stage's own-line fringe differed from its unit share by up to 3.7
+points (tools/fg_wiring.py on the extracted paths); 1 point is a weight error
+of a hundredth of a unit a unit.
+Cause: a metal4 tie crossing the next unit's bottom-plate strip added fringe
+to that unit's line only.
+Fix: every active unit carries the same metal4 stubs over its own plate's
+margins, and ties run over those; worst share error now 0.96 points (U075,
+B_H).
+
+## Path layout: pin units beside VSS-tied dummies
+Seen: U025's B_L share of the fringe 1.15 points under its unit share.
+Cause: B_L units sat beside interior dummies, whose top plates are tied to
+VSS: part of their edge faced VSS instead of a unit of the stage.
+Fix: ballast units (to VSS themselves) take the places beside interior
+dummies; the error is now 0.43 points.
+
+## MSB path bench: a driver drawn nowhere
+Seen: the first msb_margin run reported its row "met on the schematic".
+Cause: the bench drove D_U175 from the LSB path's schematic, whose inverter
+cells are listed for LVS and have no layout of their own, so signoff could
+not call the run extracted.
+Fix: the bench carries the LSB side as the capacitance of its units on
+D_U175 and a transistor copy of U175's D driver (pfet 1/0.25, nfet
+0.5/0.15 um).
+
+## Charge injection past 1 mV with the MSB path extracted
+Seen: row az_injection at 1.24 mV (ff_hot) and 1.007 mV (tt) once the MSB
+path was extracted, against 1 mV.
+Cause: the step when AZ opens grows with the capacitance that couples the
+AZ and AZB lines to each floating gate and its switch. The first routing
+ran AZ and AZB beside other phase lines and the floating-gate line: the same
+loads as capacitors on the schematic took U075 from 0.76 to 1.15 mV at
+ff_hot.
+Fix: on the phase channels EV lies between AZ and AZB, each with a free
+track on both sides: AZ and AZB wiring 25 and 28 fF in the LSB path, 31 and
+35 fF in the MSB path; az_injection 0.64 mV at ff_hot, 0.92 mV at tt, both
+paths extracted.
+
+## Sampler: residual on the plate buses over budget
+Seen: with both paths' extracted bus wiring, the residual between a strap's
+source and its buses when AZ opens was 5.55 mV at ss_cold with the pin at
+VDD (sampler schematic, 100 kOhm and 2 pF), against 3 mV.
+Cause: the kick VDD Cp / (2 pF + Cp) from buses that rest at VSS, decaying
+with 100 kOhm (2 pF + Cp) over the fixed 1.30 us of AZ. Drawn, pin A's
+buses carry about 0.8 pF (0.45 pF of units at cap high, 0.28 pF of the
+paths' extracted wiring, mostly metal2 buses under other lines' metal3
+plates, and 0.06 pF of top-level wiring), against the 0.55 pF that the plan
+budgeted. Smaller sampler junctions gave 5.51 mV (the sampler holds about
+10 fF of the 0.8 pF); the H bus pre-charged to VDD before SMP gave
+4.26 mV (a rail takes the kick off one bus at best). Four more cycles of AZ
+would have met it and put the latch at 2.05 us, over 2 us.
+Fix: each sampler pre-charges its bus in the REL cycle through a follower
+of the pin (lvt nfet 4/1 um, gate on the pin) in series with pfets on RELB,
+SMP and RET: 2.15 mV (schematic), 2.21 mV (extracted).
+
+## Sampler: residual read on the AZ edge
+Seen: the residual of the design review's measurement (4.9 mV at ss_cold on
+the release) did not fit a single pole (2.5 mV expected for its buses).
+Cause: it was read as AZ crossed mid-rail, when the reset switches' step
+reaches the buses through the plates (1.0 to 1.4 mV) and is gone within a
+few ns through the samplers.
+Fix: the bench reads the residual as AZ starts to fall; the switches' step
+keeps its own row (az_injection).
+
+## Phase bench: one lumped load device
+Seen: "could not find a valid modelname" in the first skew bench.
+Cause: its load devices were one lumped 13.5 um wide device with an m
+prefix; the kit's devices are subcircuits, and no model bin holds that
+width.
+Fix: one x instance a driven gate, as in the decoder.
