@@ -10,7 +10,10 @@ of the first circuit, made on its netlists, benches and CI run; rows X1
 onwards are the crossing corners where a figure missed or came within its
 design headroom in a crossing run (doc/crossings.md); rows P1 onwards are
 changes to the plan made while building the model, the sequencer's checks
-and its flow.
+and its flow. Rows C1 to C4 are the repairs that a review of the signed-off
+release asked for; rows D3 to D5 are the findings of the review of the plan
+for the drawn decoder that bear on drawing it (D1 and D2 bear on the
+three-pin mode); rows L1 onwards were met while drawing the blocks.
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run
@@ -212,8 +215,9 @@ signoff/lockstrap.toml`` (its table is in the README).
      - minor
      - Kept at 13 (the 13th, ack, ends the run in the clock's domain without
        an asynchronous clear). The idle current the 8 was set for is met:
-       none is clocked in idle. Listed in signoff/pending (seq_flops) as a
-       departure from the plan, with its figures.
+       none is clocked in idle. The plan now gives the sequencer its 13
+       flops, none clocked in idle (lockstrap architecture, sections 4 and
+       6), so it is no longer an open item.
      - row quiescent (0.859 uA at ff_hot against 2 uA); the sequencer alone
        idles at 279 nA (tests/seq/ls_seq_iq_ff.spice)
    * - P2
@@ -242,3 +246,102 @@ signoff/lockstrap.toml`` (its table is in the README).
        counts the switch twice, so it leans high): 0.22 mV of the 0.64 mV
        sigma on MAG0 at tt.
      - row model_agreement (the model's nominal worst against the decoder's)
+   * - C1
+     - The crossings were judged by the project: tools/crossings.py (567
+       lines, 331 more in tests) read the configurations, decided which rows
+       were met and wrote the verdicts, a judge of what signoff checks.
+     - serious
+     - crossings/crossings.toml is a configuration that signoff judges
+       whole: 24 corners (tt, ss, ff, sf and fs at 1.62 and 1.98 V and at
+       -40 and 125 C, and four corners of passives against transistors),
+       rows of its own at the sign-off limits without mismatch (decode,
+       valid_clear, the nominal margin, fg_low, fg_high, az_stability,
+       az_startup) and the 50 mV floating-gate headroom as stretch rows.
+       ``make crossings`` runs it and copies signoff's table into
+       doc/crossings.md (tools/crossings_doc.sh). The judging code and its
+       tests are gone.
+     - ``make crossings`` (doc/crossings.md names its run)
+   * - C2
+     - tools/seq2spice.py tokenised and parsed Verilog by hand (303 lines).
+     - minor
+     - Yosys writes the netlist as JSON in the same run as the Verilog,
+       with its internal nets numbered; seq2spice reads it with Python's
+       json module and keeps the kit pin order and the checks for an
+       unknown cell or pin (147 lines). Its SPICE holds the same 60
+       instances, cells and ports as before, with the 65 nets mapped one to
+       one.
+     - tests/test_seq.py (known-answer JSON, garbled and unknown inputs);
+       every kit-cell bench of lockstrap.toml
+   * - C3
+     - signoff/pending held the project's own row seq_flops though the
+       plan had been changed to 13 flops.
+     - minor
+     - Row removed (P1).
+     - row quiescent
+   * - C4
+     - benches/margin.sp opened with twelve lines of steps and timing in
+       place of the ruled banner.
+     - minor
+     - Banner and labelled sections; the description is in the
+       datasheet's bench section.
+     - reading
+   * - D3
+     - The planned sampler row read about a third of the worst residual
+       (0.52 VDD on one bus, read when SMP opens). Read as the review asks,
+       pin at VDD on both buses from one source, at AZ opening: 4.9 mV at
+       ss_cold on the release. Run again here, that figure was read while
+       AZ fell, when the reset switches' step reaches the buses (1.0 to
+       1.4 mV, gone in a few ns); before the edge the release gave
+       3.65 mV. Drawn, pin A's buses carry about 0.8 pF against the plan's
+       0.55 pF, and the residual rose to 5.55 mV.
+     - serious
+     - The sampler pre-charges its bus in the REL cycle through a follower
+       of the pin, so that SMP's kick is about a threshold. Smaller
+       sampler junctions (5.51 mV) and an H bus pre-charged to VDD
+       (4.26 mV) fell short; four more AZ cycles would have put the latch
+       at 2.05 us. Now 2.184 mV at ss_cold, pin at VDD, extracted.
+     - row residual of signoff/sampler.toml (``signoff run
+       signoff/sampler.toml``, 2026-12-24 00:42 UTC)
+   * - D4
+     - The 12 fF aim for floating-gate wiring lay under a floor: the fringe
+       to a stage's own input lines, about 0.86 fF a unit, scales every
+       weight alike and costs no margin; what attenuates is the rest.
+     - minor
+     - tools/fg_wiring.py splits each gate's extracted wiring. The paths'
+       routing was changed (plate-to-plate ties with equal stubs, one
+       riser by the inverter, ballast beside interior dummies): the rest is
+       at most 7.50 fF (MAG2; 11.96 fF on MAG0 before), at most 6.9 % of
+       the unit sum with the devices. Each line's share of the fringe lies
+       within one point of its unit share; as a ratio of shares the
+       one-unit control lines differ by up to 6.2 %, a weight error of at
+       most 0.009 unit (about 0.7 mV), carried by the extracted runs.
+     - datasheet section 6.8, from the extraction of ``signoff run
+       signoff/lsb_path.toml`` and ``signoff/msb_path.toml`` (2026-12-24
+       00:48 UTC)
+   * - D5
+     - A leaf given its layout in lockstrap.toml while it still failed DRC,
+       LVS or its row would make lockstrap OPEN on a bad extraction.
+     - serious
+     - A leaf takes its layout in ip/cells.toml (shared by lockstrap.toml
+       and the crossings) only after its own configuration passes; all
+       five did (msb_path, lsb_path, sampler, latch, phase) before they
+       were put back.
+     - ``signoff run`` of each configuration in signoff/
+   * - L1
+     - With the MSB path extracted, the step when AZ opens reached 1.007 mV
+       at tt and 1.24 mV at ff_hot (row az_injection, 1 mV): the first
+       routing ran AZ and AZB beside other phase lines and the gate line.
+     - serious
+     - EV between AZ and AZB on the phase channels, each with a free track
+       on both sides: 0.92 mV at tt, 0.64 mV at ff_hot. Little room is
+       left at tt.
+     - row az_injection
+   * - L2
+     - The circuit faults patch netlists; with every path drawn, the
+       simulated netlists are extractions, which a patched schematic no
+       longer reaches.
+     - serious
+     - The two circuit faults build the layouts again (``make gds``), since
+       the path script draws from the netlists: mag1_ea_polarity gives 5
+       codes of 9 at tt, reset_switch_wide 4.27 mV of injection at tt.
+     - the faults check of ``signoff run signoff/lockstrap.toml``

@@ -138,7 +138,16 @@ fixed seeds); the dashed line is mean - 3 sigma, the margin row's figure.
 
 ![LSB path](ls_lsb_path.png)
 
-The drawn LSB path (section 6.8), metal stack above diffusion.
+![MSB path](ls_msb_path.png)
+
+The drawn paths (section 6.8), LSB above, MSB below, metal stack above
+diffusion: each stage's array over its inverter and switches, the plate
+buses and decision lines in the channel above, the phase lines below.
+
+![sampler](ls_sampler.png) ![latch](ls_latch.png) ![phase drivers](ls_phase.png)
+
+The drawn sampler, latch and phase drivers (sections 6.4 to 6.6), each `make
+png` from its GDS.
 
 ![gm/ID](gmid_ss_cold.png)
 
@@ -331,9 +340,20 @@ opening (ss_cold, pin at VDD) against the 3 mV budget. The attempts are in
 doc/failures.md; the table below gives the residual of the pre-charged
 sampler.
 
-SAMPLER_TABLE
+The residual of row residual (signoff/sampler.toml, extracted sampler,
+`signoff run signoff/sampler.toml`, 2026-12-24 00:42 UTC) is the strap's
+source less the bus as AZ starts to fall, in mV, at most 3:
 
-The sampler is drawn by layout/ls_leaf.py SAMPLER_AREA.
+| pin level | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VDD | 1.620 | 2.184 | 1.330 |
+| 0.52 VDD | 1.171 | 1.589 | 0.881 |
+| 0.48 VDD | 1.118 | 1.540 | 0.840 |
+
+The same bench on the sampler's schematic gave 2.147 mV at ss_cold with the
+pin at VDD (2026-12-24 23:45 UTC, bus wiring of an earlier extraction).
+
+The sampler is drawn by `layout/ls_leaf.py ls_sampler` in 407.05 um2: one row of nfets and one of pfets in its well, taps at both ends of each, one metal2 track a net, every port labelled; zero DRC errors and an LVS match in the same run.
 ### 6.5 Phase drivers (ls_phase)
 
 Every phase line comes as a true and complement pair from one cell,
@@ -350,11 +370,18 @@ p 2/0.25 um) give 10-90 % edges of 0.2 to 1.8 ns at ss_cold (AZ falls in
 EV and CN from VDD to VSS; each has one unit a stage, and its own driver
 keeps it a clean rail. The true output of the REL pair is not used.
 
-The drivers are drawn by layout/ls_phase.py PHASE_AREA. The true and complement
+The drivers are drawn by layout/ls_phase.py in 1730.2 um2, a row a pair with taps at both ends of each row, one n-well, metal3 trunks for the supplies, every port labelled; zero DRC errors and an LVS match (`signoff run signoff/phase.toml`, 2026-12-24 00:47 UTC). The true and complement
 edges of a pair part most on SMP and SMPB, whose drivers are alike but whose
 loads are not (SMPB drives 16 um2 of lvt pfet gate, SMP 8 um2).
 
-PHASE_TABLE
+Row phase_skew of that run, the worst time between a true line's and its
+complement's crossings of VDD/2 over six pairs and both edges, each line
+loaded by the gates it drives in the decoder and 35 fF of wiring, held to
+1 ns (under it the two halves of every switch release together, short
+against the AZ loop's 41 ns settling at ss_cold and the 50 ns between phase
+edges): 441 ps at tt, 780 ps at ss_cold and 291 ps at ff_hot, extracted
+(SMP and SMPB each time); 517, 925 and 336 ps on the schematic (2026-12-24
+23:24 UTC).
 
 ### 6.6 Output latch (ls_latch)
 
@@ -367,9 +394,12 @@ feedback gate, and the forward inverter stronger than the feedback inverter
 (whose devices are 0.42/1 um), so a new D overwrites the held state at ss_cold from either
 state. Q and QB each drive a setting input of the regulator.
 
-The latch is drawn by layout/ls_leaf.py LATCH_AREA.
+The latch is drawn by `layout/ls_leaf.py ls_latch` in 362.6 um2, as the sampler is; zero DRC errors and an LVS match (`signoff run signoff/latch.toml`, 2026-12-24 00:42 UTC).
 
-LATCH_TABLE
+Row hold of that run writes 1, 0, 1, 0 from a main stage's Q driver in
+the 100 ns LAT window and reads each bit 0.8 us after power-down, 20 fF on
+the output: 4 bits of 4 right at tt, ss_cold and ff_hot (extracted), and on
+the schematic.
 
 ### 6.7 Wire loads (ls_core)
 
@@ -394,8 +424,8 @@ carried their estimates.
 ### 6.8 Path layouts (ls_lsb_path, ls_msb_path)
 
 layout/ls_path.py draws each path from its netlist and the weight table:
-ls_lsb_path (MAG0 with U075, U125, U175) in LSB_AREA and ls_msb_path (EA,
-U025, SGN, MAG2, MAG1) in MSB_AREA. Each array is three rows of 2 x 2 um
+ls_lsb_path (MAG0 with U075, U125, U175) in 8565.1 um2 and ls_msb_path (EA,
+U025, SGN, MAG2, MAG1) in 10487 um2 (`signoff run signoff/lsb_path.toml` and `signoff run signoff/msb_path.toml`, 2026-12-24 00:48 UTC: zero DRC errors in KLayout's and Magic's decks, LVS match). Each array is three rows of 2 x 2 um
 units at one pitch, its units placed in point-symmetric pairs about the
 centre unit (the control unit), with a ring of dummy units whose top plates
 are tied to VSS; ballast units take the places beside interior dummies. The
@@ -416,7 +446,7 @@ route to the inverter) attenuates every step; with the devices' own
 capacitance (about 2.8 fF) it is held to 12 % of the unit sum, and aimed at
 8 fF. The table below gives both parts, in fF, before the routing above
 (the LSB path as released and the MSB path as first drawn by the same
-script, 2026-12-24 23:10 UTC) and after it (FG_RUN), from `python3
+script, 2026-12-24 23:10 UTC) and after it (2026-12-24 00:48 UTC, the extraction of those runs), from `python3
 tools/fg_wiring.py` on the netlists that `signoff extract` writes.
 
 | stage | units | (a) before | (b) before | (a) after | (b) after | of which to VSS | (b) + devices, of unit sum | worst line share, fringe against units |
@@ -498,10 +528,12 @@ closed) and holds VALID low until the first decode completes.
 
 Yosys (read_slang, the kit's tt Liberty) maps the RTL to kit cells, keeps
 the clock gate as the kit cell, and maps constants to tie cells and assigns
-to buffers, so that the netlist holds kit cells only; tools/seq2spice.py
-writes it as a SPICE subcircuit in the kit's pin order, with VPWR and VPB on
-VDD and VGND and VNB on VSS, and stops on any cell, pin or construct that it
-does not know.
+to buffers, so that the netlist holds kit cells only. The same Yosys run
+numbers its internal nets (rename -enumerate) and writes the netlist both as
+Verilog and as JSON (write_json); tools/seq2spice.py reads the JSON and
+writes a SPICE subcircuit in the kit's pin order (read from the kit's SPICE
+library), with VPWR and VPB on VDD and VGND and VNB on VSS, and stops on an
+unknown cell or pin, an unconnected pin, a constant or an alias.
 
 ### 6.10 Margin model (model/margin.py)
 
@@ -524,8 +556,8 @@ and l; each unit's share is n (sigma_u (dV_k - q / C_sum) / C_sum)^2), the
 reset's kT / C_sum and the inverter's own noise at the gate.
 
 The capacitances C_k are read from the netlist that is simulated: the
-extracted LSB path for U075, U125, U175 and MAG0, the schematic arrays with
-their estimated wire loads for the other five. V_inj, V_pull and C_sum
+extracted LSB path for U075, U125, U175 and MAG0 and the extracted MSB path
+for EA, U025, SGN, MAG2 and MAG1 (on a schematic run, the arrays alone). V_inj, V_pull and C_sum
 (which adds the device capacitance that no netlist holds) come from block
 runs at the same corner, six decodes of each stage from
 benches/model_steps.sp: two step sizes in each direction give C_sum as
@@ -570,6 +602,38 @@ over both views and the detailed router's and antenna check's violations
 installed and is not run; the routed sequencer is not in the drawn layout.
 
 ### 6.12 Benches
+
+The margin bench (benches/margin.sp) runs sixteen decodes in one transient,
+3 us apart: START at 137 ns plus 3k us, held 1 us; pin A steps every four
+decodes (0, 0.48, 0.52, 1 VDD) and pin B cycles its four levels within them,
+each pin through 100 kOhm and 2 pF. The straps change 1.9 us after each
+START, once the code is latched, and settle for ten time constants before
+the next auto-zero ends. The sequencer is the RTL by d_cosim. The run writes
+fg.data: time, the phase lines en, az, ev and lat, and the nine floating
+gates (five in the MSB path, four in the LSB path). benches/margin.py cuts
+it at each rise of en, reads every gate just before AZ opens (its trip
+point) and at the fall of LAT, and prints worst_mv (negative where a stage
+decides wrong), worst_STAGE_mv, fg_min_v and fg_max_v over EV and
+power-down, and fg_over_vdd_v = fg_max_v - VDD.
+
+Each drawn block has a bench of its own, run on its extraction by its own
+configuration. lsb_margin and msb_margin run one decode of a path through
+the samplers and the phase drivers, the pins through 100 kOhm and 2 pF, at
+each stage's hardest pin states (least |f| by the weight table), and print
+the worst margin; the MSB path's D_U175 comes from a transistor copy of
+U175's output driver, with the LSB path's units on the line. The sampler's
+bench (sampler_residual) feeds both samplers of a pin from one source, loads
+every bus with the array units it drives (each stage's array on its own
+inverter core, AZ closed), 30 fF of top-level wiring and both paths'
+extracted bus wiring, drives the phases through ls_phase with the
+sequencer's edges (EN, REL one cycle later, SMP one more, AZ opening 26
+cycles after SMP), and prints the source less the bus as AZ starts to fall.
+The latch's bench (latch_hold) writes 1, 0, 1, 0 from a main stage's Q
+driver in the 100 ns LAT window and reads each bit 0.8 us after power-down,
+20 fF on the output. The phase drivers' bench (phase_skew) drives each input
+through a real edge, loads every line with the gates it drives in the
+decoder and its 35 fF of wiring, and prints the worst time between a true line's and its complement's
+crossings of VDD/2, over six pairs and both edges.
 
 The stability bench holds every stage in AZ (AZ closed, EN on, EV low), so
 that each floating gate sits on its own inverter output through the reset
