@@ -33,11 +33,13 @@ xhi vdd az azb ev evb en enb mid hi stages
 .subckt stages vdd az azb ev evb en enb mid hi
 
 * ---- pre-stages --------------------------------------------------------------
+* cw_fg: FG wiring of the drawn paths, extracted, lumped to VSS
 * EA: D_EA into MAG1
 rea_pa mid ea_pa 100k
 cea_pa  ea_pa 0 2p
 xea_arr fg_ea ea_pa 0 0 ls_arr_ea
 xea fg_ea d_ea ea_db az azb ev evb en enb vdd 0 ls_fginv_pre
+cw_fg_ea fg_ea 0 19.4f
 cw_d_ea d_ea  0 10f
 
 * U025: DB_U025 into MAG1
@@ -47,6 +49,7 @@ ru025_pb mid u025_pb 100k
 cu025_pb   u025_pb 0 2p
 xu025_arr fg_u025 u025_pa u025_pb 0 0 ls_arr_u025
 xu025 fg_u025 u025_d db_u025 az azb ev evb en enb vdd 0 ls_fginv_pre
+cw_fg_u025 fg_u025 0 20.7f
 cw_db_u025 db_u025 0 10f
 
 * U075: D_U075 into MAG0
@@ -56,6 +59,7 @@ ru075_pb mid u075_pb 100k
 cu075_pb  u075_pb 0 2p
 xu075_arr fg_u075 u075_pa u075_pb hi 0 ls_arr_u075
 xu075 fg_u075 d_u075 u075_db az azb ev evb en enb vdd 0 ls_fginv_pre
+cw_fg_u075 fg_u075 0 19.4f
 cw_d_u075 d_u075  0 10f
 
 * U125: DB_U125 into MAG0
@@ -65,6 +69,7 @@ ru125_pb mid u125_pb 100k
 cu125_pb   u125_pb 0 2p
 xu125_arr fg_u125 u125_pa u125_pb 0 0 ls_arr_u125
 xu125 fg_u125 u125_d db_u125 az azb ev evb en enb vdd 0 ls_fginv_pre
+cw_fg_u125 fg_u125 0 19.4f
 cw_db_u125 db_u125 0 10f
 
 * U175: D_U175 into MAG2, MAG1, MAG0
@@ -74,6 +79,7 @@ ru175_pb mid u175_pb 100k
 cu175_pb  u175_pb 0 2p
 xu175_arr fg_u175 u175_pa u175_pb hi 0 ls_arr_u175
 xu175 fg_u175 d_u175 u175_db az azb ev evb en enb vdd 0 ls_fginv_pre
+cw_fg_u175 fg_u175 0 19.4f
 cw_d_u175 d_u175  0 10f
 
 * ---- main stages, Q and QB as latch inputs -----------------------------------
@@ -84,6 +90,7 @@ rsgn_pb mid sgn_pb 100k
 csgn_pb sgn_pb 0 2p
 xsgn_arr fg_sgn sgn_pa sgn_pb 0 0 ls_arr_sgn
 xsgn fg_sgn sgn_q sgn_qb az azb ev evb en enb vdd 0 ls_fginv_main
+cw_fg_sgn fg_sgn 0 19.4f
 xsgn_lq  sgn_q  0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xsgn_lqb sgn_qb 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
@@ -94,6 +101,7 @@ rmag2_pb mid mag2_pb 100k
 cmag2_pb mag2_pb 0 2p
 xmag2_arr fg_mag2 mag2_pa mag2_pb 0 d_u175 0 ls_arr_mag2
 xmag2 fg_mag2 mag2_q mag2_qb az azb ev evb en enb vdd 0 ls_fginv_main
+cw_fg_mag2 fg_mag2 0 23.8f
 xmag2_lq  mag2_q  0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xmag2_lqb mag2_qb 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
@@ -102,6 +110,7 @@ rmag1_pa mid mag1_pa 100k
 cmag1_pa mag1_pa 0 2p
 xmag1_arr fg_mag1 mag1_pa 0 d_ea db_u025 d_u175 0 ls_arr_mag1
 xmag1 fg_mag1 mag1_q mag1_qb az azb ev evb en enb vdd 0 ls_fginv_main
+cw_fg_mag1 fg_mag1 0 19.5f
 xmag1_lq  mag1_q  0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xmag1_lqb mag1_qb 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
@@ -112,6 +121,7 @@ rmag0_pb mid mag0_pb 100k
 cmag0_pb mag0_pb 0 2p
 xmag0_arr fg_mag0 mag0_pa mag0_pb 0 d_u075 db_u125 d_u175 0 ls_arr_mag0
 xmag0 fg_mag0 mag0_q mag0_qb az azb ev evb en enb vdd 0 ls_fginv_main
+cw_fg_mag0 fg_mag0 0 23.9f
 xmag0_lq  mag0_q  0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xmag0_lqb mag0_qb 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .ends stages
