@@ -1,14 +1,6 @@
 # ==============================================================================
 # Makefile: build, tests and sign-off of lockstrap
 # ==============================================================================
-#   make           sequencer netlist of kit cells
-#   make decode    nine codes at typical, a table
-#   make test      unit tests, then signoff
-#   make cpu       CPU seconds of one decode
-#   make crossings the short benches at the crossing corners: doc/crossings.md
-#   make flow      sequencer placed and routed: slack, violations
-#   make logic     sequencer bench in the Verilog view, reset test
-#   make plots     datasheet curves from the last signoff run of lockstrap
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -36,7 +28,7 @@ $(OWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/kit.py ip/%.spice
 	$(PYTHON) layout/$*.py
 
 # ---- views for an integrator: GDS, LEF (Magic), extracted netlist (signoff) ----
-# a drawn block CELL is judged alone by signoff/CELL-less-ls_.toml
+# CELL's own configuration: signoff/<CELL without ls_>.toml
 VIEWS   := build/views
 LEF     := $(GDS:build/gds/%.gds=$(VIEWS)/%.lef)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -301,7 +301,7 @@ signoff/lockstrap.toml`` (its table is in the README).
        (4.26 mV) fell short; four more AZ cycles would have put the latch
        at 2.05 us. Now 2.184 mV at ss_cold, pin at VDD, extracted.
      - row residual of signoff/sampler.toml (``signoff run
-       signoff/sampler.toml``, 2026-12-24 00:42 UTC)
+       signoff/sampler.toml``, 2026-12-25 00:42 UTC)
    * - D4
      - The 12 fF aim for floating-gate wiring lay under a floor: the fringe
        to a stage's own input lines, about 0.86 fF a unit, scales every
@@ -316,7 +316,7 @@ signoff/lockstrap.toml`` (its table is in the README).
        one-unit control lines differ by up to 6.2 %, a weight error of at
        most 0.009 unit (about 0.7 mV), carried by the extracted runs.
      - datasheet section 6.8, from the extraction of ``signoff run
-       signoff/lsb_path.toml`` and ``signoff/msb_path.toml`` (2026-12-24
+       signoff/lsb_path.toml`` and ``signoff/msb_path.toml`` (2026-12-25
        00:48 UTC)
    * - D5
      - A leaf given its layout in lockstrap.toml while it still failed DRC,

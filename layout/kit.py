@@ -112,6 +112,31 @@ def mos(x0, y0, d, pins, up=False):
     return xs + 0.2
 
 
+# ---- device row --------------------------------------------------------------
+DEV_GAP = 1.4          # source column to next drain column
+
+
+def row(x, y0, nd, pd, pins, up=lambda d: False):
+    """VSS tap, n devices, VSS tap, then VDD tap, p devices, VDD tap.
+
+    Taps at both ends of each group (latch-up). Returns the n-well's left
+    edge and the x of the last VDD tap less 0.2.
+    """
+    tap(x, y0, False, pins, "VSS")
+    x += 1.2
+    for d in nd:
+        x = mos(x + 0.2, y0, d, pins, up=up(d)) + DEV_GAP - 0.4
+    tap(x + 0.2, y0, False, pins, "VSS")
+    x += 2.8
+    xw = x - 0.4
+    tap(x + 0.2, y0, True, pins, "VDD")
+    x += 1.2
+    for d in pd:
+        x = mos(x + 0.2, y0, d, pins, up=up(d)) + DEV_GAP - 0.4
+    tap(x + 0.2, y0, True, pins, "VDD")
+    return xw, x
+
+
 # ---- netlists ----------------------------------------------------------------
 def subckts(path):
     """name -> (ports, [(inst, nets, model, params)]) of one SPICE file."""

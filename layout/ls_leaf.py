@@ -4,14 +4,13 @@
 import sys
 from pathlib import Path
 
-from kit import label, mos, rect, tap, via1
+from kit import label, rect, row, via1
 import kit
 
 ROOT   = Path(__file__).resolve().parent.parent
 LEAVES = ("ls_sampler", "ls_latch")
 
 # ---- pitches (um) ------------------------------------------------------------
-DEV_GAP = 1.4          # source column to next drain column
 TRK_Y   = -1.3         # first m2 track under the row
 TRK_P   = 0.6          # m2 track pitch
 
@@ -21,19 +20,8 @@ def build(ports, devs):
     nd = [d for d in devs if "nfet" in d["model"]]
     pd = [d for d in devs if "pfet" in d["model"]]
     assert all(d["b"] == "VSS" for d in nd) and all(d["b"] == "VDD" for d in pd)
-    pins, x = [], 0.0
-    tap(x, 0, False, pins, "VSS")
-    x += 1.2
-    for d in nd:
-        x = mos(x + 0.2, 0, d, pins) + DEV_GAP - 0.4
-    tap(x + 0.2, 0, False, pins, "VSS")        # taps at both ends: latch-up
-    x += 2.8
-    xw = x - 0.4
-    tap(x + 0.2, 0, True, pins, "VDD")
-    x += 1.2
-    for d in pd:
-        x = mos(x + 0.2, 0, d, pins) + DEV_GAP - 0.4
-    tap(x + 0.2, 0, True, pins, "VDD")
+    pins = []
+    xw, x = row(0.0, 0, nd, pd, pins)
     rect("nwell", xw, -0.9, x + 0.8, max(d["w"] for d in pd) + 0.6)
     # one m2 track a net: ports in their order, inner nets after
     nets = ports + sorted({n for _, _, n in pins} - set(ports))

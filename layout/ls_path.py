@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from kit import device, label, mos, rect, sq, subckts, tap, via1, via2, via3
+from kit import device, label, rect, row, sq, subckts, via1, via2, via3
 import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +26,6 @@ STRIP   = 0.64         # plate's left strip, via2 landing
 BUS_P   = 0.45         # band bus pitch under a row
 TRK_P   = 0.6          # channel track pitch
 TRUNK_P = 0.9          # met3 trunk pitch
-DEV_GAP = 1.4          # pin column gap between devices
 FG_Y    = 2.3          # FG met1 line over the device row
 ARR_Y   = 5.4          # bottom ring row origin over the device row
 RISER_X = 2.65         # FG riser in a column gap, from the unit's left edge
@@ -256,18 +255,7 @@ def devices(s, x, ych):
                 key=lambda d: (not fgk(d), "lvt" not in d["model"], d["name"]))
     assert all(d["b"] == "VSS" for d in nd) and all(d["b"] == "VDD" for d in pd)
     pins = []
-    tap(x, 0, False, pins, "VSS")
-    x += 1.2
-    for d in nd:
-        x = mos(x + 0.2, 0, d, pins, up=d["g"] == fg) + DEV_GAP - 0.4
-    tap(x + 0.2, 0, False, pins, "VSS")               # taps at both ends: latch-up
-    x += 2.8
-    xw = x - 0.4
-    tap(x + 0.2, 0, True, pins, "VDD")
-    x += 1.2
-    for d in pd:
-        x = mos(x + 0.2, 0, d, pins, up=d["g"] == fg) + DEV_GAP - 0.4
-    tap(x + 0.2, 0, True, pins, "VDD")
+    xw, x = row(x, 0, nd, pd, pins, up=lambda d: d["g"] == fg)
     rect("nwell", xw, -0.6, x + 0.8, max(d["w"] for d in pd) + 0.6)
     # pins: FG up to its line, the rest down to their tracks
     fgx = [px for px, _, n in pins if n == fg]

@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from kit import device, label, mos, rect, subckts, tap, via1, via2
+from kit import device, label, rect, subckts, via1, via2
 import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,12 +14,10 @@ if len(sys.argv) != 1:
     sys.exit("usage: ls_phase.py")
 
 # ---- pitches (um) ------------------------------------------------------------
-DEV_GAP = 1.4          # pin column gap between devices
 TRK_P   = 0.6          # track pitch under a row
 TRK_Y   = -1.3         # first track under the diffusion
 ROW_P   = 8.4          # row pitch: a pair a row
 TRUNK_P = 0.9          # met3 trunk pitch, left of the rows
-NW_X    = 1.4          # VSS tap to VDD tap, beyond the taps' own pitch
 
 # ---- netlist -----------------------------------------------------------------
 LIB = subckts(ROOT / "ip" / f"{TOP}.spice")
@@ -41,19 +39,8 @@ def pair_devices(nets, prefix):
 # ---- one pair a row ----------------------------------------------------------
 def row(nd, pd, y0):
     """One pair: VSS tap, n devices, VSS tap | VDD tap, p devices, VDD tap."""
-    pins, x = [], 0.0
-    tap(x, y0, False, pins, "VSS")
-    x += 1.2
-    for d in nd:
-        x = mos(x + 0.2, y0, d, pins) + DEV_GAP - 0.4
-    tap(x + 0.2, y0, False, pins, "VSS")
-    x += NW_X + 1.4
-    xw = x - 0.4
-    tap(x + 0.2, y0, True, pins, "VDD")
-    x += 1.2
-    for d in pd:
-        x = mos(x + 0.2, y0, d, pins) + DEV_GAP - 0.4
-    tap(x + 0.2, y0, True, pins, "VDD")
+    pins = []
+    xw, x = kit.row(0.0, y0, nd, pd, pins)
     return pins, xw, x + 0.8
 
 

@@ -86,7 +86,12 @@ def test_source_named(tmp_path):
     (tmp_path / "netlists" / "ls_phase.schematic.spice").write_text("")
     assert plots.source(tmp_path) == "schematic"
     (tmp_path / "netlists" / "ls_lsb_path.spice").write_text("")
-    assert plots.source(tmp_path) == "LSB path extracted"
+    assert plots.source(tmp_path) == "ls_lsb_path extracted"
+    for cell in ("ls_msb_path", "ls_sampler", "ls_latch"):
+        (tmp_path / "netlists" / f"{cell}.spice").write_text("")
+    assert plots.source(tmp_path) == "ls_lsb_path, ls_msb_path, ls_sampler, ls_latch extracted"
+    (tmp_path / "netlists" / "ls_phase.spice").write_text("")
+    assert plots.source(tmp_path) == "every leaf extracted"
 
 
 def test_source_without_netlists(tmp_path):

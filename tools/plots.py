@@ -40,13 +40,20 @@ def need(path):
     return path
 
 
+LEAVES = ("ls_lsb_path", "ls_msb_path", "ls_sampler", "ls_latch", "ls_phase")
+
+
 def source(run):
-    """'LSB path extracted' or 'schematic', from the netlists the run simulated."""
+    """Which drawn leaves the run simulated extracted, from its netlists."""
     nets = sorted((run / "netlists").glob("*.spice"))
     if not nets:
         raise PlotError(f"{run}/netlists: no netlist, so the source cannot be named")
-    drawn = [p.name for p in nets if not p.name.endswith(".schematic.spice")]
-    return "LSB path extracted" if "ls_lsb_path.spice" in drawn else "schematic"
+    drawn = [c for c in LEAVES if any(p.name == f"{c}.spice" for p in nets)]
+    if not drawn:
+        return "schematic"
+    if len(drawn) == len(LEAVES):
+        return "every leaf extracted"
+    return ", ".join(drawn) + " extracted"
 
 
 # ---- one decode: phases and the LSB path's floating gates ----------------------
@@ -175,7 +182,7 @@ def mismatch_plot(run, src):
     ax.axvline(mu - 3 * sd, color="r", ls="--", lw=0.8)
     ax.set_xlabel("worst margin of the sample (mV)")
     ax.set_ylabel("samples")
-    ax.set_title(f"{len(w)} mismatch samples at ss_cold, {src}: mean {mu:.1f} mV,"
+    ax.set_title(f"{len(w)} mismatch samples at ss_cold, {src}:\nmean {mu:.1f} mV,"
                  f" sigma {sd:.2f} mV, mean - 3 sigma {mu - 3 * sd:.1f} mV", fontsize=8)
     fig.tight_layout()
     fig.savefig(DOC / "mismatch.png", dpi=90)

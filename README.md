@@ -62,69 +62,101 @@ code holds until the next decode latches.
 
 ## Results
 
-Every analog row of the whole decoder was run twice: with the LSB path's
-extracted layout, as released (`signoff run signoff/lockstrap.toml
---release`, 2026-12-24 17:37 UTC: SIGNOFF PASS, nothing open; the same
-figures as a run on commit c306e32 at 16:03 UTC and as the clean-clone CI run
-of 84af58d), and with every block's schematic (`signoff sim
-signoff/lockstrap.toml decode margin timing current quiescent stability
-startup injection --schematic`, 16:40 UTC, commit c306e32). Outside the LSB
-path both runs simulate the schematic, with its estimated wire loads. Each
-figure is the worst over the corners run, with its corner: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
-125 C, res and cap low). The decode and margin benches run the RTL sequencer
-by d_cosim; latch_time, avg_current and quiescent run it as kit cells. The
-model, logic and flow rows come from the release run.
+Every analog row of the whole decoder has been run three times, each column
+below naming its run. Each figure is the worst over the corners run, with its
+corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
+ff_hot (ff, 1.98 V, 125 C, res and cap low).
 
-| row | limit | schematic | LSB path extracted | status |
-|---|---|---|---|---|
-| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | met |
-| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | met |
-| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | met |
-| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | met |
-| latch_time, latch_time_codes (own): START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | met |
-| avg_current, avg_current_codes (own): START to latch | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | met |
-| quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | met |
-| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | met |
-| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold) | 41.0 ns (ss_cold) | met |
-| model_agreement: numpy model against the decoder, worst margin at tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | met |
-| logic_bench: failed checks of the Verilog view's bench, Icarus | 0 | - | 0 (RTL, RTL with power pins, Yosys netlist) | met |
-| logic_reset: outputs unknown after reset | 0 | - | 0 (RTL and Yosys netlist) | met |
-| flow_setup, flow_hold: routed sequencer, stock OpenROAD flow, 5 % derate | >= 0 ns | - | setup 21.91 ns (ss_n40C_1v60), hold 0.298 ns (ff_n40C_1v95) | met |
-| flow_drc: detailed-route and antenna violations | 0 | - | 0 | met |
-| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | met |
-| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | met |
-| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | met |
-| cells_decode_* (own): codes right, sequencer as kit cells | 3 a run | 9 of 9 at tt and at ff_hot | 9 of 9 at tt and at ff_hot | met |
-| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | met |
+- schematic: every block's schematic, with the estimated wire loads that the
+  arrays then carried (`signoff sim signoff/lockstrap.toml decode margin
+  timing current quiescent stability startup injection --schematic`,
+  2026-12-24 16:40 UTC, commit c306e32). The arrays carry no estimates any
+  more (every stage is drawn), so this column is not run again.
+- LSB path extracted: the release of that day (`signoff run
+  signoff/lockstrap.toml --release`, 2026-12-24 17:37 UTC, SIGNOFF PASS),
+  the other blocks from their schematics with estimated wire loads.
+- all drawn: every analog leaf from its extracted layout (both paths,
+  samplers, latches, phase drivers), only the wiring between the blocks
+  estimated (`signoff run signoff/lockstrap.toml -j 6`, 2026-12-25 00:33 to
+  01:03 UTC, commit 5b64f72 with ip/cells.toml putting every leaf back).
+  That run missed one item, model_agreement, by a unit check: its figure,
+  0.123 mV, was read as lacking a prefix until the model bench listed it
+  in as_printed; the row is met in `signoff sim signoff/lockstrap.toml model --corner tt` (2026-12-25 01:06 UTC, same tree). The stage benches az_stability and
+  az_startup now carry the paths' extracted floating-gate wiring (19 to
+  24 fF a gate); their figures are from `signoff sim signoff/lockstrap.toml
+  stability startup --corner tt,ss_cold,ff_hot`, 2026-12-25 01:04 UTC.
 
-az_stability and az_startup are stage benches, one stage with its own
-array; they simulate schematics in both runs, which is why their columns
-agree. The kit-cell benches run three codes a run, pin A at one level; the
-locked rows run one level, and the rows marked own run the other two under
-the same limit.
+The decode and margin benches run the RTL sequencer by d_cosim; latch_time,
+avg_current and quiescent run it as kit cells. signoff prints the rows that
+name no cell "met on the schematic"; in the all-drawn run every leaf with a
+layout was simulated from its extraction.
 
-The LSB path alone (`signoff run signoff/lsb_path.toml`, 2026-12-24 16:04
-UTC): SIGNOFF PASS. Its layout is drawn by layout/ls_lsb_path.py, 8637 um2.
-It has zero DRC errors in KLayout's and Magic's decks, and LVS matches. Row
-mag0_margin, MAG0's margin on its three hardest pin states, is met on the
-extracted layout: worst 70.7 mV at ss_cold against 30 mV. The extracted
-wiring on each floating gate is 21.6 fF (U075, U125, U175) and 28.3 fF
-(MAG0), against the 5.6 and 6.7 fF that the schematic's estimate carried
-(datasheet, section 6.8).
+| row | limit | schematic | LSB path extracted | all drawn | status |
+|---|---|---|---|---|---|
+| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | 9 (tt) | met |
+| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | 9 in all 18 runs | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | 72.1 mV (ss_cold, MAG0) | met |
+| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | 72.1 mV | met |
+| latch_time, latch_time_codes (own): START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold) | met |
+| avg_current, avg_current_codes (own): START to latch | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | 73.8 uA (tt) | met |
+| quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | 0.888 uA (ff_hot) | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold) | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2) | met |
+| model_agreement: numpy model against the decoder, worst margin at tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | 0.12 mV (model 80.55, decoder 80.43 mV, MAG0) | met |
+| logic_bench: failed checks of the Verilog view's bench, Icarus | 0 | - | 0 (RTL, RTL with power pins, Yosys netlist) | 0 | met |
+| logic_reset: outputs unknown after reset | 0 | - | 0 (RTL and Yosys netlist) | 0 | met |
+| flow_setup, flow_hold: routed sequencer, stock OpenROAD flow, 5 % derate | >= 0 ns | - | setup 21.91 ns, hold 0.298 ns | setup 21.91 ns (ss_n40C_1v60), hold 0.298 ns (ff_n40C_1v95) | met |
+| flow_drc: detailed-route and antenna violations | 0 | - | 0 | 0 | met |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | -0.004 V (ss_cold, SGN) | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | -0.191 V (ss_cold, U175) | met |
+| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | 8 in all 18 runs | met |
+| cells_decode_* (own): codes right, sequencer as kit cells | 3 a run | 9 of 9 at tt and at ff_hot | 9 of 9 at tt and at ff_hot | 9 of 9 at tt and at ff_hot | met |
+| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | 0.75 mV (tt) | met |
+
+Rows that moved by more than 2 mV or 5 % from the LSB-path-extracted run:
+margin rose 3.5 mV, since the floating-gate wiring that attenuates each step
+fell with the paths' new routing (MAG0 from 11.96 to 7.46 fF; datasheet,
+section 6.8), and MAG0 still sets it. model_agreement fell from 1.33 to
+0.12 mV; the worst pin state moved (pin A at 0.48 VDD and B at VDD before,
+A at ground and B at 0.48 VDD now), and every stage agrees within 0.34 mV.
+az_injection fell by 10 %: AZ and AZB now run with EV between them and free
+tracks beside them, and the phase drivers are drawn. az_startup rose by 7 %,
+since the stage benches now carry 19 to 24 fF of extracted wiring on each
+gate against 5.6 to 6.7 fF estimated before. The kit-cell benches run three
+codes a run, pin A at one level; the locked rows run one level, and the rows
+marked own run the other two under the same limit.
+
+Each drawn leaf is judged alone by its own configuration, on its extracted
+layout, with zero DRC errors in KLayout's and Magic's decks, an LVS match
+and its LEF checked; each passed before it took its layout in ip/cells.toml,
+the cell list that lockstrap.toml and the crossings include. The table below
+gives the runs of 2026-12-25 (`signoff run signoff/NAME.toml -j 2`, 00:42 to
+00:49 UTC, all SIGNOFF PASS).
+
+| block | configuration | drawn by | area | row | worst, extracted | limit |
+|---|---|---|---|---|---|---|
+| ls_lsb_path | lsb_path.toml | layout/ls_path.py ls_lsb_path | 8565.1 um2 | mag0_margin: MAG0 on its three hardest pin states | 73.28 mV (ss_cold) | >= 30 mV |
+| ls_msb_path | msb_path.toml | layout/ls_path.py ls_msb_path | 10487 um2 | msb_margin: EA, U025, SGN, MAG2, MAG1 on their hardest pin states | 73.99 mV (ss_cold, MAG2) | >= 30 mV |
+| ls_sampler | sampler.toml | layout/ls_leaf.py ls_sampler | 407.05 um2 | residual: source less bus at AZ opening, pin at VDD, 0.48 and 0.52 VDD | 2.184 mV (ss_cold, pin at VDD) | <= 3 mV |
+| ls_latch | latch.toml | layout/ls_leaf.py ls_latch | 362.6 um2 | hold: bits written in LAT and held through power-down | 4 of 4 (every corner) | >= 4 |
+| ls_phase | phase.toml | layout/ls_phase.py | 1730.2 um2 | phase_skew: true against complement at VDD/2 | 780 ps (ss_cold) | <= 1000 ps |
+
+The floating-gate wiring of both paths, split into the fringe to each
+stage's own lines and the rest that attenuates its steps, is in the
+datasheet, section 6.8: the rest is at most 7.50 fF on any gate (MAG2),
+against 12 fF on MAG0 before the paths' routing was changed.
 
 Four planted faults are in place, each a patch that signoff applies to a
 copy: tests/faults/mag1_ea_polarity.patch puts MAG1's array on EA's
 complement line and is caught by decode_typ;
 tests/faults/reset_switch_wide.patch netlists the reset switch four times
 wider, which moves the model's injection figures, and is caught by
-az_injection; tests/faults/valid_not_cleared.patch leaves VALID set after an
-accepted START and is caught by logic_bench;
-tests/faults/lsb_via2_slip.patch lands the via of each array's centre unit
-on the neighbouring bus and is caught by LVS (lsb_path.toml, SIGNOFF PASS
-with --release at 17:36 UTC). The one open item, signoff/pending's
-seq_flops, is the project's own: the sequencer has 13 flops against the
-plan's 8, for the reason given there, with the idle current met.
+az_injection; both rebuild the paths' layouts in the copy (`make gds`),
+which the layout script draws from the patched netlists.
+tests/faults/valid_not_cleared.patch leaves VALID set after an accepted
+START and is caught by logic_bench; tests/faults/lsb_via2_slip.patch lands
+the via of each array's centre unit on the neighbouring bus and is caught by
+LVS in lsb_path.toml. signoff/pending holds no open item.
 
 ## Integration
 
@@ -136,6 +168,13 @@ pins, so that define goes with the RTL sequencer only. A pin level outside
 ground, 0.48..0.52 VDD and supply gives an unknown code, and the code is
 unknown until the first decode latches (the latches have no reset).
 
+`make views` writes, under build/views/ (never committed), the views of
+every drawn block for placing it: CELL.gds (from its layout script),
+CELL.lef (an abstract from Magic's `lef write -hide`, judged by signoff's lef
+check in the block's own configuration) and CELL.spice (the flat extracted
+netlist that `signoff extract signoff/NAME.toml CELL` writes, capacitance
+only), for ls_lsb_path, ls_msb_path, ls_sampler, ls_latch and ls_phase.
+
 ## Two commands
 
 On a fresh machine of this kind (Debian with the SKY130 kit under $PDK_ROOT,
@@ -143,6 +182,8 @@ ngspice, Yosys, Icarus and signoff on PATH):
 
     make decode     # the main job: the nine codes decoded at typical, printed as a table
     make test       # unit tests, then signoff run on each configuration in signoff/
+    make views      # GDS, LEF and extracted netlist of every drawn block, in build/views/
+    make crossings  # the short benches over the whole range, outside CI: doc/crossings.md
 
 `.ci/run` installs what the project uses and runs `make test`.
 
@@ -153,7 +194,10 @@ The project needs `signoff`, the sign-off tool installed on these machines
 limits (tt; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_hot: ff, 1.98 V,
 125 C, res and cap low), with 40 fixed-seed mismatch samples for the margin,
 and judges every row. Its last line is the verdict: only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that all that failed stands in
+signed off. The configurations in signoff/ are lockstrap.toml (the whole
+decoder, every leaf from its extracted layout) and one for each drawn leaf
+alone: lsb_path.toml, msb_path.toml, sampler.toml, latch.toml, phase.toml.
+crossings/crossings.toml, outside CI, holds the whole range's corners. SIGNOFF OPEN means that all that failed stands in
 signoff/pending, the list of open items, which CI prints.
 
 ## Benches and CPU
@@ -184,8 +228,8 @@ on a machine with 2 cores, expect about four times as long.
 
 - doc/design_review.rst: the review of the plan, a row for each finding.
 - doc/failures.md: design failures met, with cause and fix.
-- doc/wire_loads.md: how the estimated wire loads on the schematic were estimated.
-- doc/crossings.md: the short benches at the crossing corners (`make crossings`).
-- doc/ls_lsb_path.png: the drawn LSB path (`make png`).
+- doc/wire_loads.md: which estimated wire loads remain (between the blocks) and how they were estimated.
+- doc/crossings.md: signoff's table of the short benches over the whole range (`make crossings`, generated by tools/crossings_doc.sh).
+- doc/ls_lsb_path.png, doc/ls_msb_path.png, doc/ls_sampler.png, doc/ls_latch.png, doc/ls_phase.png: the drawn blocks (`make png`).
 - doc/margins.png, doc/decode_fg.png, doc/supply.png, doc/mismatch.png: the datasheet's curves (`make plots`, from the last sign-off run).
 - doc/gmid_ss_cold.csv, doc/gmid_ss_cold.png: gm/ID of the lvt devices at ss_cold (tools/gmid/).

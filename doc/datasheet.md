@@ -3,8 +3,11 @@
 Configuration-pin decoder, SKY130, 1.62 to 1.98 V, -40 to 125 C. Two
 three-level strap pins in, a latched sign-magnitude code of v = 3A + B out.
 Every figure below says where it comes from: "schematic" figures include
-estimated wire loads and the junction areas of every device; "extracted"
-figures simulate the drawn LSB path as Magic extracts it (capacitance only)
+estimated wire loads and the junction areas of every device; "extracted" or
+"all drawn" figures simulate every drawn analog leaf (both floating-gate
+paths, samplers, latches, phase drivers) as Magic extracts it (capacitance
+only), with estimated loads only on the wiring between the blocks; "LSB
+path extracted" figures, from the earlier release, simulate the LSB path so
 and the schematic elsewhere.
 
 ## 1 Pins
@@ -41,75 +44,81 @@ edge during a decode is ignored, and START held high gives one decode.
 
 ## 3 Specification table
 
-Each analog row below was run twice on one tree: with the LSB path's
-extracted layout, as released (`signoff run signoff/lockstrap.toml
---release`, 2026-12-24 17:37 UTC, SIGNOFF PASS, figures as in the run at
-16:03 UTC on commit c306e32), and with every block's schematic (`signoff sim
-signoff/lockstrap.toml ... --schematic`, 16:40 UTC, commit c306e32). Blocks
-outside the LSB path are simulated from their schematics with estimated
-wire loads in both. Each figure is the worst over the corners, with its
-corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
-ff_hot (ff, 1.98 V, 125 C, res and cap low). The model, logic and flow rows
-come from the release run alone.
+Each analog row below has been run three times. "schematic": every block's
+schematic with the estimated wire loads that the arrays then carried
+(`signoff sim signoff/lockstrap.toml ... --schematic`, 2026-12-24 16:40
+UTC, commit c306e32); the arrays carry none any more, so this column is not
+run again. "LSB path extracted": the release of that day (`signoff run
+signoff/lockstrap.toml --release`, 2026-12-24 17:37 UTC, SIGNOFF PASS), the
+other blocks from their schematics with estimated wire loads. "all drawn":
+every analog leaf from its extracted layout, only the wiring between the
+blocks estimated (`signoff run signoff/lockstrap.toml -j 6`, 2026-12-25
+00:33 to 01:03 UTC, commit 5b64f72; model_agreement from `signoff sim
+signoff/lockstrap.toml model --corner tt` at 01:06 UTC on the same tree,
+since that run read its figure as lacking a prefix before the bench listed
+it as printed; az_stability and az_startup, whose stage benches now carry
+the paths' extracted floating-gate wiring, from `signoff sim
+signoff/lockstrap.toml stability startup --corner tt,ss_cold,ff_hot` at
+01:04 UTC). Each figure is the worst over the corners, with its corner: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
+1.98 V, 125 C, res and cap low).
 
-| row | limit | schematic | LSB path extracted | sequencer | status |
-|---|---|---|---|---|---|
-| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | RTL by d_cosim | met |
-| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | RTL by d_cosim | met |
-| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | RTL by d_cosim | met |
-| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | RTL by d_cosim | met |
-| latch_time: START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | kit cells | met |
-| avg_current: START to latch, worst of nine codes | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | kit cells | met |
-| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | kit cells | met |
-| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | - (stage bench) | met |
-| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold, MAG2 from VSS) | 41.0 ns (ss_cold) | - (stage bench) | met |
-| model_agreement: model against decoder, worst margin, tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | RTL by d_cosim | met |
-| logic_bench: failed checks, Verilog view, Icarus | 0 | - | 0 | RTL, RTL with power pins, Yosys netlist | met |
-| logic_reset: outputs unknown after reset | 0 | - | 0 | RTL and Yosys netlist | met |
-| flow_setup: worst setup slack, routed, 5 % derate | >= 0 ns | - | 21.91 ns (ss_n40C_1v60) | routed kit cells | met |
-| flow_hold: worst hold slack | >= 0 ns | - | 0.298 ns (ff_n40C_1v95) | routed kit cells | met |
-| flow_drc: detailed-route and antenna violations | 0 | - | 0 | routed kit cells | met |
-| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | RTL by d_cosim | met |
-| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | RTL by d_cosim | met |
-| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | RTL by d_cosim | met |
-| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | phases from ls_phase | met |
+| row | limit | schematic | LSB path extracted | all drawn | sequencer | status |
+|---|---|---|---|---|---|---|
+| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | 9 (tt) | RTL by d_cosim | met |
+| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | 9 in all 18 runs | RTL by d_cosim | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | 72.1 mV (ss_cold, MAG0) | RTL by d_cosim | met |
+| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | 72.1 mV | RTL by d_cosim | met |
+| latch_time: START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | kit cells | met |
+| avg_current: START to latch, worst of nine codes | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | 73.8 uA (tt) | kit cells | met |
+| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | 0.888 uA (ff_hot) | kit cells | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | - (stage bench) | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold, MAG2 from VSS) | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2 from VSS) | - (stage bench) | met |
+| model_agreement: model against decoder, worst margin, tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | 0.12 mV (model 80.55, decoder 80.43 mV, MAG0) | RTL by d_cosim | met |
+| logic_bench: failed checks, Verilog view, Icarus | 0 | - | 0 | 0 | RTL, RTL with power pins, Yosys netlist | met |
+| logic_reset: outputs unknown after reset | 0 | - | 0 | 0 | RTL and Yosys netlist | met |
+| flow_setup: worst setup slack, routed, 5 % derate | >= 0 ns | - | 21.91 ns (ss_n40C_1v60) | 21.91 ns (ss_n40C_1v60) | routed kit cells | met |
+| flow_hold: worst hold slack | >= 0 ns | - | 0.298 ns (ff_n40C_1v95) | 0.298 ns (ff_n40C_1v95) | routed kit cells | met |
+| flow_drc: detailed-route and antenna violations | 0 | - | 0 | 0 | routed kit cells | met |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | -0.004 V (ss_cold, SGN, power-down) | RTL by d_cosim | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | -0.191 V (ss_cold, U175, EV) | RTL by d_cosim | met |
+| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | 8 in all 18 runs | RTL by d_cosim | met |
+| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | 0.75 mV (tt) | phases from ls_phase | met |
 
 The stage benches (az_stability, az_startup) run one stage with its own
-array from its schematic, in both runs. Four planted faults are caught, each
-a patch applied to a copy: tests/faults/mag1_ea_polarity.patch (MAG1's array
-on EA's complement line) by decode_typ; tests/faults/reset_switch_wide.patch
+array from its schematic. Four planted faults are caught, each a patch
+applied to a copy: tests/faults/mag1_ea_polarity.patch (MAG1's array on
+EA's complement line) by decode_typ, and tests/faults/reset_switch_wide.patch
 (the reset switch netlisted four times wider, which moves the model's
-injection figures) by az_injection; tests/faults/valid_not_cleared.patch
-(VALID not cleared by an accepted START) by logic_bench, all in the release
-run; tests/faults/lsb_via2_slip.patch (a via on the wrong bus in the LSB
-path's layout) by LVS in `signoff run signoff/lsb_path.toml --release`
-(SIGNOFF PASS, 17:36 UTC). The crossing
-corners (doc/crossings.md, `make crossings`, 2026-12-24 16:25 to 16:38 UTC,
-LSB path extracted, no mismatch) meet every row run there, and keep the
-floating gates 50 mV inside their bounds: lowest -0.106 V (SGN, both pins
-at VDD, EV, sf_cold), highest 0.108 V under VDD (U175, both pins at ground,
-EV, fs_cold). Open items: signoff/pending.
+injection figures) by az_injection, both with the paths drawn again from
+the patched netlists in the copy; tests/faults/valid_not_cleared.patch
+(VALID not cleared by an accepted START) by logic_bench, all in the
+all-drawn run; tests/faults/lsb_via2_slip.patch (a via on the wrong bus in
+the path script) by LVS in `signoff run signoff/lsb_path.toml`. Each drawn
+leaf's own row (mag0_margin, msb_margin, residual, hold, phase_skew) is in
+section 6 with its block. CROSSINGS_PARAGRAPH Open items: signoff/pending
+(none).
 
 ## 4 Idle current budget (ff_hot: ff, 1.98 V, 125 C, CLK running, START high)
 
-From the quiescent benches of the extracted run above (sequencer as kit
-cells; three codes a run, pin A at ground, mid-level or VDD), and from the
-sequencer alone (tests/seq/ls_seq_iq_ff.spice, kit cells, CLK running, START
-held high after one decode). The split is the difference of those runs, not
-a separate measurement of each block.
+From the quiescent benches of the all-drawn run of section 3 (sequencer as
+kit cells; three codes a run, pin A at ground, mid-level or VDD), and from
+the sequencer alone (tests/seq/ls_seq_iq_ff.spice, kit cells, CLK running,
+START held high after one decode). The split is the difference of those
+runs, not a separate measurement of each block.
 
 | part | current | source |
 |---|---|---|
 | sequencer: 60 kit cells, only the clock gate clocked | 0.279 uA | sequencer alone |
-| analog core: phase drivers, latches, gated inverters, samplers, clamps, and pin B's strap | 0.567 uA | quiescent run with pin A at ground (0.846 uA, worst of its three codes) less the sequencer |
-| pin A's strap at VDD leaking through its off samplers into the buses held at VSS | 0.013 uA | run with pin A at VDD less run with pin A at ground |
-| total, worst code | 0.859 uA | quiescent run with pin A at VDD (limit 2 uA) |
+| analog core: phase drivers, latches, gated inverters, samplers, clamps, and pin B's strap | 0.583 uA | quiescent run with pin A at ground (0.862 uA, worst of its three codes) less the sequencer |
+| pin A's strap at VDD leaking through its off samplers into the buses held at VSS | 0.025 uA | run with pin A at VDD less run with pin A at ground |
+| total, worst code | 0.888 uA | quiescent run with pin A at VDD (limit 2 uA) |
 
 ## 5 Curves
 
 Every curve below is drawn by `make plots` (tools/plots.py) from the
-release run of section 3 (build/signoff/lockstrap, 2026-12-24 17:37 UTC),
-LSB path extracted, the other blocks from their schematics.
+all-drawn run of section 3 (build/signoff/lockstrap, 2026-12-25 00:33 to
+01:03 UTC), every leaf from its extracted layout.
 
 ![margins](margins.png)
 
@@ -341,7 +350,7 @@ doc/failures.md; the table below gives the residual of the pre-charged
 sampler.
 
 The residual of row residual (signoff/sampler.toml, extracted sampler,
-`signoff run signoff/sampler.toml`, 2026-12-24 00:42 UTC) is the strap's
+`signoff run signoff/sampler.toml`, 2026-12-25 00:42 UTC) is the strap's
 source less the bus as AZ starts to fall, in mV, at most 3:
 
 | pin level | tt | ss_cold | ff_hot |
@@ -370,7 +379,7 @@ p 2/0.25 um) give 10-90 % edges of 0.2 to 1.8 ns at ss_cold (AZ falls in
 EV and CN from VDD to VSS; each has one unit a stage, and its own driver
 keeps it a clean rail. The true output of the REL pair is not used.
 
-The drivers are drawn by layout/ls_phase.py in 1730.2 um2, a row a pair with taps at both ends of each row, one n-well, metal3 trunks for the supplies, every port labelled; zero DRC errors and an LVS match (`signoff run signoff/phase.toml`, 2026-12-24 00:47 UTC). The true and complement
+The drivers are drawn by layout/ls_phase.py in 1730.2 um2, a row a pair with taps at both ends of each row, one n-well, metal3 trunks for the supplies, every port labelled; zero DRC errors and an LVS match (`signoff run signoff/phase.toml`, 2026-12-25 00:47 UTC). The true and complement
 edges of a pair part most on SMP and SMPB, whose drivers are alike but whose
 loads are not (SMPB drives 16 um2 of lvt pfet gate, SMP 8 um2).
 
@@ -394,7 +403,7 @@ feedback gate, and the forward inverter stronger than the feedback inverter
 (whose devices are 0.42/1 um), so a new D overwrites the held state at ss_cold from either
 state. Q and QB each drive a setting input of the regulator.
 
-The latch is drawn by `layout/ls_leaf.py ls_latch` in 362.6 um2, as the sampler is; zero DRC errors and an LVS match (`signoff run signoff/latch.toml`, 2026-12-24 00:42 UTC).
+The latch is drawn by `layout/ls_leaf.py ls_latch` in 362.6 um2, as the sampler is; zero DRC errors and an LVS match (`signoff run signoff/latch.toml`, 2026-12-25 00:42 UTC).
 
 Row hold of that run writes 1, 0, 1, 0 from a main stage's Q driver in
 the 100 ns LAT window and reads each bit 0.8 us after power-down, 20 fF on
@@ -425,7 +434,7 @@ carried their estimates.
 
 layout/ls_path.py draws each path from its netlist and the weight table:
 ls_lsb_path (MAG0 with U075, U125, U175) in 8565.1 um2 and ls_msb_path (EA,
-U025, SGN, MAG2, MAG1) in 10487 um2 (`signoff run signoff/lsb_path.toml` and `signoff run signoff/msb_path.toml`, 2026-12-24 00:48 UTC: zero DRC errors in KLayout's and Magic's decks, LVS match). Each array is three rows of 2 x 2 um
+U025, SGN, MAG2, MAG1) in 10487 um2 (`signoff run signoff/lsb_path.toml` and `signoff run signoff/msb_path.toml`, 2026-12-25 00:48 UTC: zero DRC errors in KLayout's and Magic's decks, LVS match). Each array is three rows of 2 x 2 um
 units at one pitch, its units placed in point-symmetric pairs about the
 centre unit (the control unit), with a ring of dummy units whose top plates
 are tied to VSS; ballast units take the places beside interior dummies. The
@@ -446,7 +455,7 @@ route to the inverter) attenuates every step; with the devices' own
 capacitance (about 2.8 fF) it is held to 12 % of the unit sum, and aimed at
 8 fF. The table below gives both parts, in fF, before the routing above
 (the LSB path as released and the MSB path as first drawn by the same
-script, 2026-12-24 23:10 UTC) and after it (2026-12-24 00:48 UTC, the extraction of those runs), from `python3
+script, 2026-12-24 23:10 UTC) and after it (2026-12-25 00:48 UTC, the extraction of those runs), from `python3
 tools/fg_wiring.py` on the netlists that `signoff extract` writes.
 
 | stage | units | (a) before | (b) before | (a) after | (b) after | of which to VSS | (b) + devices, of unit sum | worst line share, fringe against units |
