@@ -94,8 +94,11 @@ CROSS_RUN  := signoff run crossings/crossings.toml -j $(CROSS_JOBS)
 crossings: all
 	@mkdir -p build/crossings
 	@t0=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	  tree="commit $$(git rev-parse --short HEAD)"; \
+	  n=$$(git status --porcelain --untracked-files=no | wc -l); \
+	  [ "$$n" -eq 0 ] || tree="$$tree, with $$n changed files"; \
 	  $(CROSS_RUN) 2>&1 | tee build/crossings/run.log; rc=$${PIPESTATUS[0]}; \
-	  bash tools/crossings_doc.sh "$(CROSS_RUN)" $$rc "$$t0" build/crossings/run.log > build/crossings/crossings.md \
+	  bash tools/crossings_doc.sh "$(CROSS_RUN)" $$rc "$$t0" "$$tree" build/crossings/run.log > build/crossings/crossings.md \
 	  && mv build/crossings/crossings.md doc/crossings.md && exit $$rc
 
 # The sequencer through the stock OpenROAD flow, sky130hd, slow and fast

@@ -2,21 +2,17 @@
 # ==============================================================================
 # crossings_doc.sh: signoff's crossing table, as doc/crossings.md
 # ==============================================================================
-# usage (make crossings): bash tools/crossings_doc.sh COMMAND RC STARTED LOG
+# usage (make crossings): bash tools/crossings_doc.sh COMMAND RC STARTED TREE LOG
 set -euo pipefail
-[ $# -eq 4 ] || { echo "crossings_doc: COMMAND RC STARTED LOG" >&2; exit 2; }
-cmd=$1 rc=$2 started=$3 log=$4
+[ $# -eq 5 ] || { echo "crossings_doc: COMMAND RC STARTED TREE LOG" >&2; exit 2; }
+cmd=$1 rc=$2 started=$3 tree=$4 log=$5
 table=build/signoff/crossings/spec/table.md
 
 # ---- the run --------------------------------------------------------------------
 test -s "$table" || { echo "crossings_doc: signoff wrote no $table" >&2; exit 1; }
 verdict=$(grep -E '^SIGNOFF [A-Z]+' "$log" | tail -n 1) || true
 [ -n "$verdict" ] || { echo "crossings_doc: no verdict in $log" >&2; exit 1; }
-commit=$(git --no-optional-locks rev-parse --short HEAD)
-changed=$(git --no-optional-locks status --porcelain --untracked-files=no | wc -l)
 views=$(sed -n 's/^ *note: \(.*\): simulated from the SPICE netlist.*/\1/p' "$log" | paste -sd ';' | sed 's/;/; /g')
-tree="commit $commit"
-[ "$changed" -eq 0 ] || tree="$tree, with $changed changed files"
 
 cat <<EOF
 # lockstrap: crossing corners
@@ -32,7 +28,7 @@ without mismatch, and signoff judged each row against the sign-off limit.
 | item | value |
 |---|---|
 | command | \`$cmd\` |
-| tree | $tree |
+| tree at the start | $tree |
 | started | $started |
 | finished | $(date -u '+%Y-%m-%d %H:%M UTC') |
 | verdict | $verdict (exit $rc) |

@@ -197,8 +197,9 @@ and judges every row. Its last line is the verdict: only SIGNOFF PASS is
 signed off. The configurations in signoff/ are lockstrap.toml (the whole
 decoder, every leaf from its extracted layout) and one for each drawn leaf
 alone: lsb_path.toml, msb_path.toml, sampler.toml, latch.toml, phase.toml.
-crossings/crossings.toml, outside CI, holds the whole range's corners. SIGNOFF OPEN means that all that failed stands in
-signoff/pending, the list of open items, which CI prints.
+crossings/crossings.toml, outside CI, holds the whole range's corners.
+SIGNOFF OPEN means that all that failed stands in signoff/pending, the list
+of open items, which CI prints.
 
 ## Benches and CPU
 

@@ -212,7 +212,7 @@ QB. The table below is printed by the model; the ideal margin is the least
 
 Pin A carries 40 units and pin B 28, 144 units in all (model). The model's
 table is the single source of the arrays (tools/arrays.py writes
-ip/arrays/ from it), of the LSB path's layout, of the margin bench's post
+ip/arrays/ from it), of both paths' layouts, of the margin bench's post
 script and of the tests.
 
 Ballast units sit on VSS and only add to Ctot. They hold two things. First,
@@ -578,12 +578,14 @@ leans high, as kT/C counts the switch once more.
 The model bench (benches/model.py) runs those block runs and then the whole
 decoder's margin deck on the same netlist without mismatch, and prints the
 difference of the two worst margins (row model_agreement). At tt
-(`signoff sim signoff/lockstrap.toml model --corner tt`, 2026-12-24, LSB
-path extracted) the model's worst is 78.24 mV and the decoder's 76.91 mV,
-both MAG0 with pin A at mid 0.48 and pin B at VDD: 1.33 mV apart. Every
-stage agrees within 1.3 mV. The model's sigma there is 0.64 mV (mismatch
-0.60 mV, noise 0.22 mV); the injection step is -0.83 mV on EA and -0.74 mV
-on U075, and U075's pull-back -1.07 mV rising and +0.70 mV falling.
+(the model bench of the all-drawn run of section 3, 2026-12-25, every leaf
+extracted) the model's worst is 80.55 mV and the decoder's 80.43 mV, both
+MAG0 with pin A at ground and pin B at mid 0.48: 0.12 mV apart. Every stage
+agrees within 0.34 mV (SGN). The model's sigma there is 0.33 mV (mismatch
+0.24 mV, noise 0.22 mV); the injection step is -0.52 mV on EA and on U075,
+and U075's pull-back -1.00 mV rising and +1.12 mV falling. With the LSB
+path alone extracted (2026-12-24) the worst were 78.24 and 76.91 mV, 1.33 mV
+apart.
 
 ### 6.11 Verilog view and sequencer checks
 
@@ -667,9 +669,11 @@ y11 + y12, Y2 = y22 + y12 and gm = y21 - y12). T is about gm/gds at low
 frequency, and the phase margin is 180 degrees plus its phase where |T|
 falls through 1. A lumped two-node loop with a known return ratio
 (tests/cases/loopgain_known.sp) checks the formula at two values of gm.
-At tt the gain at 1 kHz is 37.8 in every stage and the worst phase margin
-90.3 degrees, U125's (`signoff sim signoff/lockstrap.toml stability --corner
-tt`, schematic, 2026-12-24 16:40 UTC).
+Each floating gate carries its path's extracted wiring, 19 to 24 fF
+lumped to VSS (section 6.8). At tt the gain at 1 kHz is 37.8 in every stage
+and the worst phase margin 90.5 degrees, SGN's (`signoff sim
+signoff/lockstrap.toml stability startup --corner tt,ss_cold,ff_hot`,
+schematic stages, 2026-12-25 01:04 UTC).
 
 The start-up bench runs two copies of the nine stages with the same plates
 and loads. One starts from idle (EN low, AZ closed, the clamp holding OUT
@@ -677,9 +681,9 @@ and FG at VSS: the operating point at t = 0), the other with every FG at
 VDD. At t = 0 EN rises with a 1 ns edge while AZ stays closed and EV low.
 The settling time is the last instant at which FG is 1 mV or more away from
 its value at the end of the 400 ns run (its trip point), counted from the
-start of the EN edge. At tt the worst is 19.5 ns, MAG2 from VSS (`signoff
-sim signoff/lockstrap.toml startup --corner tt`, schematic, 2026-12-24
-16:40 UTC).
+start of the EN edge; each gate carries the same extracted wiring as in
+the stability bench. At tt the worst is 21.2 ns, MAG2 from VSS (the run
+above).
 
 The decode bench decodes the nine pin combinations back to back in one
 transient, since d_cosim does not survive a reset of the circuit. START
