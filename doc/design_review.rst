@@ -205,8 +205,10 @@ signoff/lockstrap.toml`` (its table is in the README).
        extracted, 16:25 to 16:38 UTC) meets every row at every crossing;
        lowest gate -0.106 V (SGN, sf_cold), highest 0.108 V under VDD
        (U175, fs_cold).
-     - ``make crossings`` (doc/crossings.md); rows fg_low and fg_high at the
-       three sign-off corners
+     - ``make crossings`` (doc/crossings.md; with every leaf drawn, over 24
+       corners, 2026-12-25 01:19 UTC: lowest -0.104 V, SGN, sf, 1.98 V,
+       -40 C; the 50 mV headroom is a stretch row there); rows fg_low and
+       fg_high at the three sign-off corners
    * - P1
      - The plan sets the sequencer at 8 flops for idle current; it has 13.
        With registered phase outputs it cannot have fewer than 12: six

@@ -141,6 +141,15 @@ gives the runs of 2026-12-25 (`signoff run signoff/NAME.toml -j 2`, 00:42 to
 | ls_latch | latch.toml | layout/ls_leaf.py ls_latch | 362.6 um2 | hold: bits written in LAT and held through power-down | 4 of 4 (every corner) | >= 4 |
 | ls_phase | phase.toml | layout/ls_phase.py | 1730.2 um2 | phase_skew: true against complement at VDD/2 | 780 ps (ss_cold) | <= 1000 ps |
 
+Over the whole range, each of tt, ss, ff, sf and fs at 1.62 and 1.98 V and
+at -40 and 125 C, and four corners of passives against transistors, the
+short benches pass in `make crossings` (signoff run of
+crossings/crossings.toml, 2026-12-25 01:19 to 01:33 UTC, commit bac2748,
+SIGNOFF PASS, no mismatch, every leaf extracted): nine codes right in all 48
+decode runs, worst nominal margin 70.96 mV (MAG0, ss, 1.62 V, -40 C, res and
+cap low; 71.03 mV at ff, 1.62 V, -40 C among the range corners), floating
+gates more than 50 mV inside their bounds (doc/crossings.md).
+
 The floating-gate wiring of both paths, split into the fringe to each
 stage's own lines and the rest that attenuates its steps, is in the
 datasheet, section 6.8: the rest is at most 7.50 fF on any gate (MAG2),

@@ -96,8 +96,22 @@ the patched netlists in the copy; tests/faults/valid_not_cleared.patch
 all-drawn run; tests/faults/lsb_via2_slip.patch (a via on the wrong bus in
 the path script) by LVS in `signoff run signoff/lsb_path.toml`. Each drawn
 leaf's own row (mag0_margin, msb_margin, residual, hold, phase_skew) is in
-section 6 with its block. CROSSINGS_PARAGRAPH Open items: signoff/pending
-(none).
+section 6 with its block. Open items: signoff/pending (none).
+
+Outside CI the short benches run over the whole range (`make crossings`,
+crossings/crossings.toml, judged by signoff; doc/crossings.md is its table):
+each of tt, ss, ff, sf and fs at 1.62 and 1.98 V and at -40 and 125 C, and
+four corners that set the passives against the transistors, 24 corners,
+every leaf extracted, no mismatch. The run of 2026-12-25 01:19 to 01:33 UTC
+(commit bac2748, SIGNOFF PASS) decodes all nine codes in all 48 decode runs
+(mid 0.48 and 0.52 VDD) with VALID cleared each time. Its worst nominal
+margin is 70.96 mV at ss, 1.62 V, -40 C with res and cap low, and 71.03 mV
+at ff, 1.62 V, -40 C among the range corners (MAG0 both, pin A at ground and
+pin B at 0.48 VDD); the best is 90.17 mV (ss, 1.98 V, 125 C). The lowest
+floating gate is -0.104 V (SGN, sf, 1.98 V, -40 C) and the highest 0.084 V
+under VDD (U175, fs, 1.62 V, 125 C), both more than 50 mV inside their
+bounds; the AZ loop's phase margin is at least 79.2 degrees (fs, 1.62 V,
+-40 C) and its start-up at most 44.0 ns (ss, 1.62 V, -40 C).
 
 ## 4 Idle current budget (ff_hot: ff, 1.98 V, 125 C, CLK running, START high)
 
