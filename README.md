@@ -77,14 +77,14 @@ ff_hot (ff, 1.98 V, 125 C, res and cap low).
   the other blocks from their schematics with estimated wire loads.
 - all drawn: every analog leaf from its extracted layout (both paths,
   samplers, latches, phase drivers), only the wiring between the blocks
-  estimated (`signoff run signoff/lockstrap.toml -j 6`, 2026-12-25 00:33 to
-  01:03 UTC, commit 5b64f72 with ip/cells.toml putting every leaf back).
-  That run missed one item, model_agreement, by a unit check: its figure,
-  0.123 mV, was read as lacking a prefix until the model bench listed it
-  in as_printed; the row is met in `signoff sim signoff/lockstrap.toml model --corner tt` (2026-12-25 01:06 UTC, same tree). The stage benches az_stability and
-  az_startup now carry the paths' extracted floating-gate wiring (19 to
-  24 fF a gate); their figures are from `signoff sim signoff/lockstrap.toml
-  stability startup --corner tt,ss_cold,ff_hot`, 2026-12-25 01:04 UTC.
+  estimated: `signoff run signoff/lockstrap.toml` in the clean-clone CI run
+  of commit b813907 (2026-12-25 01:35 to 02:02 UTC, SIGNOFF PASS). An
+  earlier run on commit 5b64f72 (00:33 UTC, which the datasheet's curves
+  come from) gave the same figures but for two changes made since: the
+  stage benches az_stability and az_startup now carry the paths' extracted
+  floating-gate wiring (19 to 24 fF a gate), and the model bench lists its
+  figure as printed, which signoff had taken for one lacking a prefix
+  (0.123 mV against 10 mV).
 
 The decode and margin benches run the RTL sequencer by d_cosim; latch_time,
 avg_current and quiescent run it as kit cells. signoff prints the rows that
@@ -225,14 +225,16 @@ the same transistor phase drivers, 5.0 s a decode at ss_cold. The timing,
 current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
-The whole of CI (`.ci/run` in a fresh clone of commit 0c20c38 with an empty
-HOME, ../shared beside it, 8 cores, nothing else running) took 1208 s
-(20 min) on 2026-12-24 from 18:52 UTC: unit tests, then `signoff run` of
-lockstrap.toml (SIGNOFF PASS, the figures of the table above to the last
-digit) and of lsb_path.toml (SIGNOFF PASS). Each kit-cell bench runs three
-codes a run, so the nine codes run in parallel; before that, one
-clean-clone run took 3116 s. The wall time varies from machine to machine;
-on a machine with 2 cores, expect about four times as long.
+The whole of CI (`.ci/run` in a fresh clone of commit b813907 with an empty
+HOME, ../shared beside it, 8 cores, nothing else running) took 1620 s
+(27 min) on 2026-12-25 from 01:35 UTC: unit tests (163), then `signoff run`
+of each configuration, all SIGNOFF PASS. lockstrap.toml dominates: its
+benches took 1304 s and its faults 70 s (the margin row's 40 samples and
+the kit-cell benches). Of the drawn blocks alone, phase.toml took 165 s (a
+2 ps step over 360 ns) and each of the others under 20 s. Each kit-cell
+bench runs three codes a run, so the nine codes run in parallel. The wall
+time varies from machine to machine; on a machine with 2 cores, expect
+about four times as long.
 
 ## Documents
 

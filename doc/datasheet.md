@@ -52,14 +52,12 @@ run again. "LSB path extracted": the release of that day (`signoff run
 signoff/lockstrap.toml --release`, 2026-12-24 17:37 UTC, SIGNOFF PASS), the
 other blocks from their schematics with estimated wire loads. "all drawn":
 every analog leaf from its extracted layout, only the wiring between the
-blocks estimated (`signoff run signoff/lockstrap.toml -j 6`, 2026-12-25
-00:33 to 01:03 UTC, commit 5b64f72; model_agreement from `signoff sim
-signoff/lockstrap.toml model --corner tt` at 01:06 UTC on the same tree,
-since that run read its figure as lacking a prefix before the bench listed
-it as printed; az_stability and az_startup, whose stage benches now carry
-the paths' extracted floating-gate wiring, from `signoff sim
-signoff/lockstrap.toml stability startup --corner tt,ss_cold,ff_hot` at
-01:04 UTC). Each figure is the worst over the corners, with its corner: tt
+blocks estimated (`signoff run signoff/lockstrap.toml` in the clean-clone CI
+run of commit b813907, 2026-12-25 01:35 to 02:02 UTC, SIGNOFF PASS; the
+same figures as a run on commit 5b64f72 at 00:33 UTC but for az_stability
+and az_startup, whose stage benches have since carried the paths' extracted
+floating-gate wiring, and model_agreement, whose figure that run took for
+one lacking a prefix). Each figure is the worst over the corners, with its corner: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
 1.98 V, 125 C, res and cap low).
 
