@@ -93,13 +93,13 @@ class Table(unittest.TestCase):
         bad = tuple(dataclasses.replace(s, pre={"DB_U175": 8}) if s.name == "MAG2" else s
                     for s in w.TABLE)
         wrong = [(xa, xb) for _, _, xa, xb in w.pin_states()
-                 if w.code(xa, xb, bad) != NINE[3 * w.trit(xa) + w.trit(xb)]]
+                 if w.code(xa, xb, table=bad) != NINE[3 * w.trit(xa) + w.trit(xb)]]
         self.assertEqual(wrong, [(1.0, 1.0)])
         # MAG0 on U125's true line
         bad = tuple(dataclasses.replace(s, pre={"D_U075": 5, "D_U125": 1, "D_U175": 4})
                     if s.name == "MAG0" else s for s in w.TABLE)
         wrong = [(xa, xb) for _, _, xa, xb in w.pin_states()
-                 if w.code(xa, xb, bad) != NINE[3 * w.trit(xa) + w.trit(xb)]]
+                 if w.code(xa, xb, table=bad) != NINE[3 * w.trit(xa) + w.trit(xb)]]
         self.assertEqual(len(wrong), 4)
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the unit-capacitor arrays ip/arrays/ls_arr_<stage>.spice from model/weights.py.
+"""Write the unit-capacitor arrays ip/arrays/ls_arr_<stage>.spice (two pins) and
+ip/arrays/ls3_arr_<stage>.spice (three pins) from model/weights.py.
 
     python3 tools/arrays.py          rewrite every array file
     python3 tools/arrays.py --check  exit 1 if a committed file differs from what
@@ -8,7 +9,7 @@
 One subcircuit a stage: one sky130_fd_pr__cap_mim_m3_1 (w=2 l=2) a unit, top
 plate c0 on FG, bottom plate c1 on its input line (ballast on VSS), no m=.
 Instances of one line are named x<line>_<i> (xa_l_0, xd_u175_3, xvss_0 ...).
-Ports: FG, then the lines the stage uses in weights.LINE_ORDER; VSS always
+Ports: FG, then the lines the stage uses in its table's line order; VSS always
 (it takes the wire loads). Estimated wire loads cw_* follow doc/wire_loads.md,
 except on the drawn stages (DRAWN), whose wiring comes from the extracted layout.
 """
@@ -39,6 +40,9 @@ FG_FEED_UM = 20.0      # metal4 from the array to the inverter gate and reset sw
 # Stages of the drawn paths (layout/ls_path.py): no estimated wire loads.
 DRAWN = ("EA", "U025", "U075", "U125", "U175", "SGN", "MAG2", "MAG1", "MAG0")
 
+# table, cell prefix, drawn stages
+TABLES = ((weights.TABLE, "ls_arr", DRAWN), (weights.TABLE3, "ls3_arr", ()))
+
 
 def wire_af(w, length, area, perim):
     """A wire's capacitance to substrate in aF: area plus both long edges."""
@@ -66,7 +70,7 @@ def line_note(line, n):
     if line in ("CP", "CN"):
         return f"control unit, {'VSS -> VDD, FG +1' if line == 'CP' else 'VDD -> VSS, FG -1'}"
     pin, _, bus = line.partition("_")
-    if pin in weights.PINS:
+    if pin in ("A", "B", "C") and bus in ("L", "H"):
         where = "L bus, FG -x" if bus == "L" else "H bus, FG 1-x"
         return f"pin {pin} on its {where} per unit"
     kind, src = weights.line_source(line)
@@ -75,11 +79,12 @@ def line_note(line, n):
     return f"{src} decision complement, reset high: FG -{n} when {src} decides 1"
 
 
-def netlist(s):
-    units = s.units()
-    name = f"ls_arr_{s.name.lower()}"
-    ports = ["FG"] + [ln for ln in weights.LINE_ORDER if ln in units and ln != "VSS"] + ["VSS"]
-    extra = [ln for ln in units if ln not in weights.LINE_ORDER]
+def netlist(s, table=weights.TABLE, prefix="ls_arr", drawn=DRAWN):
+    order = weights.line_order(table)
+    units = s.units(order)
+    name = f"{prefix}_{s.name.lower()}"
+    ports = ["FG"] + [ln for ln in order if ln in units and ln != "VSS"] + ["VSS"]
+    extra = [ln for ln in units if ln not in order]
     if extra:
         raise ValueError(f"{s.name}: lines outside the port order: {extra}")
     bp = bottom_plate_af()
@@ -99,7 +104,7 @@ def netlist(s):
         prefix = f"x{line.lower()}_"
         for i in range(n):
             out.append(f"{prefix}{i} FG {line} {UNIT} w=2 l=2")
-    if s.name in DRAWN:
+    if s.name in drawn:
         out.append("* drawn in layout/ls_path.py: wiring from the extracted layout")
         out.append(f".ends {name}")
         return name, "\n".join(out) + "\n"
@@ -115,8 +120,12 @@ def netlist(s):
     return name, "\n".join(out) + "\n"
 
 
-def generate(table=weights.TABLE):
-    return dict(netlist(s) for s in table)
+def generate(table=None):
+    """Every array file; or only the two-pin cells of `table`, with DRAWN as it stands."""
+    if table is not None:
+        return dict(netlist(s, table, "ls_arr", DRAWN) for s in table)
+    return dict(netlist(s, table, prefix, drawn)
+                for table, prefix, drawn in TABLES for s in table)
 
 
 def main(argv):
@@ -132,7 +141,7 @@ def main(argv):
                 bad.append(f"{path.relative_to(ROOT)}: missing")
             elif path.read_text() != text:
                 bad.append(f"{path.relative_to(ROOT)}: differs from what tools/arrays.py writes")
-        for path in sorted(OUT.glob("ls_arr_*.spice")):
+        for path in sorted(list(OUT.glob("ls_arr_*.spice")) + list(OUT.glob("ls3_arr_*.spice"))):
             if path not in files:
                 bad.append(f"{path.relative_to(ROOT)}: not in the weight table")
         for b in bad:
