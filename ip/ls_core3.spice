@@ -30,7 +30,9 @@
 .subckt ls_core3 PA PB PC en_i rel_i smp_i az_i ev_i lat_i SGN MAG3 MAG2 MAG1 MAG0 VDD VSS
 
 * ---- phase drivers -----------------------------------------------------------
-xph en_i rel_i smp_i az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn VDD VSS ls_phase
+* two in parallel: one alone skews EV 0.72 ns at ss_cold, 1.08 ns with wiring doubled
+xph0 en_i rel_i smp_i az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn VDD VSS ls_phase
+xph1 en_i rel_i smp_i az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn VDD VSS ls_phase
 
 * ---- samplers ----------------------------------------------------------------
 * L bus to VSS, H bus to VDD

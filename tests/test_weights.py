@@ -141,5 +141,183 @@ class Arrays(unittest.TestCase):
                                  for ln in lines), path.name)
 
 
+# ---- three pins ----------------------------------------------------------------
+# codes worked out by hand: v = 9A + 3B + C, sign then |v| in four bits
+BY_HAND = {-13: "11101", -12: "11100", -8: "11000", -1: "10001", 0: "00000",
+           5: "00101", 7: "00111", 13: "01101"}
+T3 = w.TABLE3
+
+
+def code3(levels, table=T3):
+    return w.code(*levels, table=table)
+
+
+class Table3(unittest.TestCase):
+    def test_codes_by_hand(self):
+        for v, c in BY_HAND.items():
+            self.assertEqual(w.code_of_value(v, T3), c, v)
+
+    def test_codes_by_formula(self):
+        for v in range(-13, 14):
+            m = abs(v)
+            want = ("1" if v < 0 else "0") + "".join(str(m >> k & 1) for k in (3, 2, 1, 0))
+            self.assertEqual(w.code_of_value(v, T3), want, v)
+        with self.assertRaises(ValueError):
+            w.code_of_value(14, T3)
+
+    def test_sixty_four_states_decode(self):
+        seen = set()
+        states = w.pin_states(T3)
+        self.assertEqual(len(states), 64)
+        for st in states:
+            a, b, c = (w.trit(x) for x in st[3:])
+            v = 9 * a + 3 * b + c
+            seen.add(v)
+            self.assertEqual(code3(st[3:]), w.code_of_value(v, T3), st[:3])
+        self.assertEqual(seen, set(range(-13, 14)))
+
+    def test_typed_rows(self):
+        # (A, B, C) levels / VDD -> code
+        rows = {(0.0, 0.0, 0.0): "11101", (1.0, 1.0, 1.0): "01101",
+                (0.48, 0.52, 0.5): "00000", (0.0, 1.0, 0.52): "10110",
+                (1.0, 0.0, 0.0): "00101", (0.52, 0.0, 1.0): "10010"}
+        for levels, c in rows.items():
+            self.assertEqual(code3(levels), c, levels)
+
+    def test_every_stage_decided_as_its_plan(self):
+        plan = {p.name: p for p in w.PLAN3}
+        self.assertEqual([s.name for s in T3], list(plan))
+        for st in w.pin_states(T3):
+            tr = tuple(w.trit(x) for x in st[3:])
+            f, d = w.evaluate(*st[3:], table=T3)
+            for s in T3:
+                self.assertGreaterEqual(abs(f[s.name]), 0.5, f"{s.name} at {st[:3]}")
+                bit = d[s.name] if s.bit == "f>0" else not d[s.name]
+                self.assertEqual(bit, bool(plan[s.name].rule(tr)), f"{s.name} at {st[:3]}")
+
+    def test_pin_count_checked(self):
+        with self.assertRaises(ValueError):
+            w.evaluate(0.0, 1.0, table=T3)
+        with self.assertRaises(ValueError):
+            w.evaluate(0.0, 1.0, 0.5, table=w.TABLE)
+
+    def test_search_gives_committed_table(self):
+        self.assertEqual(w.search(), T3)
+
+    def test_ideal_margins(self):
+        mv = {s.name: w.ideal_margin_v(s, table=T3) * 1e3 for s in T3}
+        self.assertAlmostEqual(min(mv.values()), 59.6, delta=0.1)
+        self.assertEqual(min(mv, key=mv.get), "MAG0")
+        self.assertAlmostEqual(mv["SGN"], 147.3, delta=0.1)
+        self.assertGreaterEqual(min(mv.values()), 48.0)
+
+    def test_fg_range_inside_rails(self):
+        for s in T3:
+            fall, rise = w.fg_swing(s, T3)
+            self.assertLessEqual(fall, w.FALL_MAX + 1e-9, s.name)
+            self.assertLessEqual(rise, w.RISE_MAX + 1e-9, s.name)
+            self.assertGreaterEqual(w.ctot(s), w.CTOT_MIN, s.name)
+
+    def test_line_fanout(self):
+        load = {}
+        for s in T3:
+            for line, n in s.pre.items():
+                load[line] = load.get(line, 0) + n
+        self.assertLessEqual(max(load.values()), w.LINE_FANOUT_MAX)
+        self.assertEqual(max(load.values()), 12)
+
+    def test_pin_loads_and_residuals(self):
+        self.assertEqual({p: w.pin_load(p, T3) for p in "ABC"}, {"A": 36, "B": 40, "C": 32})
+        self.assertEqual((len(T3), w.total_units(T3)), (17, 296))
+        for p in "ABC":
+            self.assertLessEqual(w.pin_load(p, T3), w.units_bound())
+            self.assertLessEqual(w.residual_v(w.pin_load(p, T3)), w.RESIDUAL_MAX)
+
+    def test_residual_known_answer(self):
+        # 40 units: 0.548 pF; 1.62 V x 0.548/2.548 x exp(-1.30 us / 254.8 ns)
+        self.assertAlmostEqual(w.residual_v(40) * 1e3, 2.120, delta=0.005)
+        # the bus alone, 0.1 pF
+        self.assertAlmostEqual(w.residual_v(0) * 1e3, 0.158, delta=0.005)
+        self.assertEqual(w.units_bound(), 49)
+        self.assertGreater(w.residual_v(50), w.RESIDUAL_MAX)
+        self.assertLess(w.residual_v(40, t_az=2 * w.T_AZ), w.residual_v(40) / 100)
+
+    def test_worst_stage_either_order(self):
+        for table in (T3, tuple(reversed(T3))):
+            lines = w.report(table, "t")
+            worst = [ln for ln in lines if ln.startswith("worst ideal margin")]
+            self.assertEqual(len(worst), 1)
+            self.assertIn("(MAG0)", worst[0])
+            self.assertIn("59.6 mV", worst[0])
+        # an easier MAG0 hands the worst to the next stage
+        easy = tuple(dataclasses.replace(s, ballast=s.ballast + 40) if s.name != "MAG0" else s
+                     for s in T3)
+        for table in (easy, tuple(reversed(easy))):
+            worst = [ln for ln in w.report(table, "t") if ln.startswith("worst ideal")][0]
+            self.assertNotIn("(MAG0)", worst)
+
+    def test_wrong_line_fails_to_decode(self):
+        # MAG0 on AB125's true line in place of its complement
+        pre = dict(w.stage("MAG0", T3).pre)
+        pre["D_AB125"] = pre.pop("DB_AB125")
+        bad = tuple(dataclasses.replace(s, pre=pre) if s.name == "MAG0" else s for s in T3)
+        wrong = []
+        for st in w.pin_states(T3):
+            try:
+                if code3(st[3:], bad) != code3(st[3:]):
+                    wrong.append(st[:3])
+            except ValueError:
+                wrong.append(st[:3])
+        self.assertGreater(len(wrong), 0)
+
+
+# ---- ls_core3 wiring ------------------------------------------------------------
+def core3_net(line):
+    """The net in ls_core3 of a table line."""
+    if line in ("CP", "CN"):
+        return line.lower()
+    pin, _, bus = line.partition("_")
+    if pin in w.PINS3 and bus in ("L", "H"):
+        return f"p{pin.lower()}_{bus.lower()}"
+    return line.lower()
+
+
+class Core3(unittest.TestCase):
+    def setUp(self):
+        text = (ROOT / "ip" / "ls_core3.spice").read_text()
+        self.inst = {f[0].lower(): f[1:] for f in (ln.split() for ln in text.splitlines())
+                     if f and f[0][0] in "xX"}
+
+    def test_arrays_wired_as_table(self):
+        for s in T3:
+            name = s.name.lower()
+            f = self.inst[f"xa_{name}"]
+            self.assertEqual(f[-1], f"ls3_arr_{name}")
+            path = ROOT / "ip" / "arrays" / f"ls3_arr_{name}.spice"
+            ports = [ln.split()[2:] for ln in path.read_text().splitlines()
+                     if ln.lower().startswith(".subckt")][0]
+            want = [f"fg_{name}"] + [core3_net(p) for p in ports[1:-1]] + ["VSS"]
+            self.assertEqual(f[:-1], want, s.name)
+
+    def test_stages_drive_their_lines(self):
+        for s in T3:
+            name = s.name.lower()
+            f = self.inst[f"x{name}"]
+            if s.kind == "pre":
+                self.assertEqual(f[:3] + [f[-1]], [f"fg_{name}", f"d_{name}", f"db_{name}", "ls_fginv_pre"])
+            else:
+                self.assertEqual(f[:3] + [f[-1]], [f"fg_{name}", f"q_{name}", f"qb_{name}", "ls_fginv_main"])
+
+    def test_latches_take_the_code_bit(self):
+        # f > 0 drives Q high: a bit [f>0] is read from Q, [f<0] from QB
+        for s in T3:
+            if s.kind != "main":
+                continue
+            name = s.name.lower()
+            f = self.inst[f"xl{name}"]
+            src = f"qb_{name}" if s.bit == "f<0" else f"q_{name}"
+            self.assertEqual((f[0], f[3]), (src, s.name), s.name)
+
+
 if __name__ == "__main__":
     unittest.main()
