@@ -79,8 +79,11 @@ def defined(deck):
             if ln.split() and ln.split()[0].lower() == ".subckt"}
 
 
-def assemble(deck, header, netlist, cells, vdd, folder):
-    """Header, the simulated netlist, the deck less its copies of those cells."""
+def assemble(deck, header, netlist, cells, vdd, folder, params=None):
+    """Header, the simulated netlist, the deck less its copies of those cells.
+
+    params: more .param values, after the supply's (the last .param wins).
+    """
     lines = inline(deck)
     title, body = lines[0], lines[1:]
     body = drop_subckts(body, cells)
@@ -95,15 +98,16 @@ def assemble(deck, header, netlist, cells, vdd, folder):
         text = text.replace("$ROOT/build/ls_seq.vvp", "./ls_seq.vvp")
         if "$ROOT" in text:
             raise BenchError(f"{deck}: $ROOT other than the sequencer's vvp")
+    more = [f".param {k}={v}" for k, v in (params or {}).items()]
     return "\n".join([title, f".include {header}", f".include {netlist}", text,
-                      f".param vdd={vdd}", ".end", ""])
+                      f".param vdd={vdd}"] + more + [".end", ""])
 
 
-def run(name, deck, folder, header, netlist, cells, vdd):
+def run(name, deck, folder, header, netlist, cells, vdd, params=None):
     """One ngspice run in its own folder; its log, or an error."""
     folder.mkdir(parents=True, exist_ok=True)
     sp = folder / "run.sp"
-    sp.write_text(assemble(deck, header, netlist, cells, vdd, folder))
+    sp.write_text(assemble(deck, header, netlist, cells, vdd, folder, params))
     with open(folder / "run.log", "w") as log:
         rc = subprocess.run(["ngspice", "-b", str(sp)], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT).returncode

@@ -25,15 +25,42 @@ MSB_STAGES  = ("EA", "U025", "SGN", "MAG2", "MAG1")
 PATHS       = {LSB_CELL: (LSB_STAGES, "xl", ""),
                MSB_CELL: (MSB_STAGES, "xm", "m")}
 EVAL        = {"ev": 1.0, "evb": -1.0}   # step in EV, / VDD
+PIN_NAMES   = weights.PINS3               # pins of either decoder
 
 # ---- block run: decodes of benches/model_steps.sp -------------------------------
 RISE_PAIR  = (0, 1)
 FALL_PAIR  = {"MAG0": (4, 5), "MAG1": (4, 5)}   # others (2, 3)
 DECODES    = 6
 
+# ---- block run of three pins: decodes of benches/model3_steps.sp ----------------
+DECODES3   = 4                                  # rise (0, 1), fall (2, 3)
+
 
 class ModelError(Exception):
     pass
+
+
+def two_pin(table):
+    """True for the two-pin table, False for the three-pin one."""
+    if table is weights.TABLE:
+        return True
+    if table is weights.TABLE3:
+        return False
+    raise ModelError("a weight table of neither decoder")
+
+
+def array_cell(stage, table=weights.TABLE):
+    """A stage's unit array: ls_arr_mag0 of two pins, ls3_arr_mag0 of three."""
+    return f"{'ls_arr' if two_pin(table) else 'ls3_arr'}_{stage.lower()}"
+
+
+def paths(table=weights.TABLE):
+    """Drawn path cells of the table's decoder: cell -> (stages, instance, drive prefix)."""
+    return PATHS if two_pin(table) else {}
+
+
+def line_order(table=weights.TABLE):
+    return weights.LINE_ORDER if two_pin(table) else weights.line_order(table)
 
 
 # ------------------------------------------------------------------------------
@@ -119,7 +146,7 @@ def parse_netlist(text):
 def net_of(line):
     """A weight-table line's net in ls_core and ls_lsb_path: A_L -> pa_l, D_U075 -> d_u075."""
     pin, _, bus = line.partition("_")
-    if pin in weights.PINS and bus in ("L", "H"):
+    if pin in PIN_NAMES and bus in ("L", "H"):
         return f"p{pin.lower()}_{bus.lower()}"
     return line.lower()
 
@@ -141,20 +168,22 @@ class FgCaps:
     unit_wl: tuple       # (w, l) um, every unit
     wire: dict           # net -> farads between FG and that net
     gates: list          # MOS instances whose gate is the FG
+    table: tuple = weights.TABLE
 
     def wire_total(self):
         return sum(self.wire.values())
 
     def lines(self):
-        """Input lines that reach the FG through units or wiring, in LINE_ORDER.
+        """Input lines that reach the FG through units or wiring, in the table's line order.
 
         A pre-stage line counts only as the stage's input; wiring to its own
         output lines moves with its own decision, which the pull-back holds.
         """
-        inputs = set(weights.stage(self.stage).units()) | set(self.units)
+        order = line_order(self.table)
+        inputs = set(weights.stage(self.stage, self.table).units()) | set(self.units)
         ok = lambda ln: ln in inputs or not ln.startswith("D")
-        have = set(self.units) | {line_of_net(n, weights.LINE_ORDER) for n in self.wire}
-        return [ln for ln in weights.LINE_ORDER if ln in have and ok(ln)]
+        have = set(self.units) | {line_of_net(n, order) for n in self.wire}
+        return [ln for ln in order if ln in have and ok(ln)]
 
     def line_cap(self, line, cu):
         """Units and wiring between the FG and one input line."""
@@ -165,20 +194,21 @@ class FgCaps:
 
     def path(self):
         """The path cell that holds the stage, or None for a stage on its own."""
-        return next((c for c, (st, _, _) in PATHS.items() if self.stage in st), None)
+        return next((c for c, (st, _, _) in paths(self.table).items() if self.stage in st), None)
 
 
-def fg_caps(stage, subs):
+def fg_caps(stage, subs, table=weights.TABLE):
     """Units and parasitics on one stage's FG, from an extracted path or its array."""
-    weights.stage(stage)
+    weights.stage(stage, table)
     fg = f"fg_{stage.lower()}"
-    drawn = [c for c in PATHS if c in subs and any(fg in (u[1], u[2]) for u in subs[c].units)]
+    drawn = [c for c in paths(table)
+             if c in subs and any(fg in (u[1], u[2]) for u in subs[c].units)]
     if drawn:
         cell = drawn[0]
         sub = subs[cell]
         gates = [m[0] for m in sub.mos if m[2] == fg]
     else:
-        cell = f"ls_arr_{stage.lower()}"
+        cell = array_cell(stage, table)
         sub = subs.get(cell)
         if sub is None:
             raise ModelError(f"{stage}: neither a drawn path nor {cell} holds its FG")
@@ -192,7 +222,7 @@ def fg_caps(stage, subs):
         if fg not in (a, b) or a == b:
             continue
         other = b if a == fg else a
-        line = line_of_net(other, weights.LINE_ORDER)
+        line = line_of_net(other, line_order(table))
         if line is None:
             raise ModelError(f"{stage}: unit {name} from the FG to {other}, no input line")
         units[line] = units.get(line, 0) + 1
@@ -207,12 +237,12 @@ def fg_caps(stage, subs):
         raise ModelError(f"{stage}: units of more than one size: {sorted(wl)}")
     if len(gates) != 2:
         raise ModelError(f"{stage}: {len(gates)} MOS gates on the FG, not the inverter's two")
-    return FgCaps(stage, cell, sub.origin, fg, units, wl.pop(), wire, gates)
+    return FgCaps(stage, cell, sub.origin, fg, units, wl.pop(), wire, gates, table)
 
 
-def deck_prefix(stage):
+def deck_prefix(stage, table=weights.TABLE):
     """Path instance of the stage in the block decks, with its dot ('xl.'), or ''."""
-    for stages, inst, _ in PATHS.values():
+    for stages, inst, _ in paths(table).values():
         if stage in stages:
             return inst + "."
     return ""
@@ -220,10 +250,10 @@ def deck_prefix(stage):
 
 def noise_paths(caps, subs):
     """ngspice paths of the FG's two gate devices in benches/model_noise.sp."""
-    top = deck_prefix(caps.stage)
-    if caps.cell in PATHS:
+    top = deck_prefix(caps.stage, caps.table)
+    if caps.cell in paths(caps.table):
         return [f"m.{top}{g}" for g in caps.gates]
-    s = weights.stage(caps.stage)
+    s = weights.stage(caps.stage, caps.table)
     wrap = subs.get(f"ls_fginv_{s.kind}")
     if wrap is None:
         raise ModelError(f"{caps.stage}: ls_fginv_{s.kind} missing from the netlist")
@@ -259,14 +289,18 @@ class Noise:
 STEP_LINE = re.compile(r"^step\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
-def fg_probe(stage):
+def fg_probe(stage, table=weights.TABLE):
     """FG as the block decks name it: the LSB path is their instance xl, the MSB path xm."""
-    return deck_prefix(stage) + f"fg_{stage.lower()}"
+    return deck_prefix(stage, table) + f"fg_{stage.lower()}"
 
 
-def parse_steps(text):
-    """'step FG K vb va ve' lines -> {stage: array (DECODES, 3)}; every one present, finite."""
-    by_probe = {fg_probe(s.name): s.name for s in weights.TABLE}
+def parse_steps(text, stages=None, table=weights.TABLE, decodes=DECODES):
+    """'step FG K vb va ve' lines -> {stage: array (decodes, 3)}; every one present, finite.
+
+    stages: those the run holds (by default every stage of the table).
+    """
+    names = [s.name for s in table] if stages is None else list(stages)
+    by_probe = {fg_probe(n, table): n for n in names}
     got = {}
     for ln in text.splitlines():
         ln = ln.strip()
@@ -276,7 +310,7 @@ def parse_steps(text):
         if not m:
             raise ModelError(f"garbled step line: {ln!r}")
         probe, k = m.group(1).lower(), int(m.group(2))
-        if probe not in by_probe or not 0 <= k < DECODES:
+        if probe not in by_probe or not 0 <= k < decodes:
             raise ModelError(f"step line of no stage or decode: {ln!r}")
         try:
             v = [float(m.group(i)) for i in (3, 4, 5)]
@@ -289,16 +323,22 @@ def parse_steps(text):
             raise ModelError(f"step line repeated: {ln!r}")
         got[key] = v
     out = {}
-    for s in weights.TABLE:
-        missing = [k for k in range(DECODES) if (s.name, k) not in got]
+    for name in names:
+        missing = [k for k in range(decodes) if (name, k) not in got]
         if missing:
-            raise ModelError(f"block run: {s.name} lacks decode(s) {missing}")
-        out[s.name] = np.array([got[(s.name, k)] for k in range(DECODES)])
+            raise ModelError(f"block run: {name} lacks decode(s) {missing}")
+        out[name] = np.array([got[(name, k)] for k in range(decodes)])
     return out
 
 
 def drive_node(stage, caps, line):
-    """Bench node that drives an input line of the stage in benches/model_steps.sp."""
+    """Bench node that drives an input line of the stage in its block deck.
+
+    benches/model_steps.sp names them by path, benches/model3_steps.sp by stage
+    and line (mag0_c_l).
+    """
+    if not two_pin(caps.table):
+        return f"{stage.lower()}_{line.lower()}"
     path = caps.path()
     if path is None:
         return f"p_{stage.lower()}"
@@ -311,11 +351,13 @@ def block_steps(stage, caps, cu, lines):
     Every pin line has a drive there; a control or pre-stage line counts where the
     run drives it, and is otherwise held at its reset level.
     """
-    q = np.zeros(DECODES)
+    if not lines:
+        raise ModelError("block run: no line steps")
+    q = np.zeros(len(next(iter(lines.values()))))
     for line in caps.lines():
         node = drive_node(stage, caps, line)
         if node not in lines:
-            if line.partition("_")[0] in weights.PINS:
+            if line.partition("_")[0] in PIN_NAMES:
                 raise ModelError(f"block run: no steps of {node}, which drives {stage}'s {line}")
             continue
         q += caps.line_cap(line, cu) * (lines[node][:, 1] - lines[node][:, 0])
@@ -331,6 +373,9 @@ def ev_charge(caps, vdd):
 #   C_sum = (q_j - q_i) / (dV_j - dV_i);  pull = dV_i - (q_i + q_ev) / C_sum
 def block(stage, caps, cu, vdd, steps, lines):
     """Trip, injection, and per direction the FG's whole capacitance and pull-back."""
+    if len(steps) != len(next(iter(lines.values()), ())):
+        raise ModelError(f"block run: {stage} has {len(steps)} decodes, its lines not as many")
+    fall_pair = FALL_PAIR.get(stage, (2, 3)) if two_pin(caps.table) else (2, 3)
     vb, va, ve = steps[:, 0], steps[:, 1], steps[:, 2]
     inj = va - vb
     dv = ve - vb - inj
@@ -338,7 +383,7 @@ def block(stage, caps, cu, vdd, steps, lines):
     qev = ev_charge(caps, vdd)
     cnet = net_total(caps, cu)
     csum, pull, cdev = {}, {}, {}
-    for d, (i, j) in (("rise", RISE_PAIR), ("fall", FALL_PAIR.get(stage, (2, 3)))):
+    for d, (i, j) in (("rise", RISE_PAIR), ("fall", fall_pair)):
         want = 1.0 if d == "rise" else -1.0
         if not (np.sign(q[i]) == want and np.sign(q[j]) == want
                 and np.sign(dv[i]) == want and np.sign(dv[j]) == want):
@@ -358,15 +403,15 @@ def block(stage, caps, cu, vdd, steps, lines):
 LINE_LINE = re.compile(r"^line\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
 
 
-def parse_lines(text):
-    """'line NODE K vb ve' lines -> {node: array (DECODES, 2)}; each node complete, finite."""
+def parse_lines(text, decodes=DECODES):
+    """'line NODE K vb ve' lines -> {node: array (decodes, 2)}; each node complete, finite."""
     got = {}
     for ln in text.splitlines():
         ln = ln.strip()
         if not ln.startswith("line "):
             continue
         m = LINE_LINE.match(ln)
-        if not m or not 0 <= int(m.group(2)) < DECODES:
+        if not m or not 0 <= int(m.group(2)) < decodes:
             raise ModelError(f"garbled line step: {ln!r}")
         try:
             v = [float(m.group(3)), float(m.group(4))]
@@ -380,10 +425,10 @@ def parse_lines(text):
         got[key] = v
     out = {}
     for node in sorted({k[0] for k in got}):
-        missing = [k for k in range(DECODES) if (node, k) not in got]
+        missing = [k for k in range(decodes) if (node, k) not in got]
         if missing:
             raise ModelError(f"block run: line {node} lacks decode(s) {missing}")
-        out[node] = np.array([got[(node, k)] for k in range(DECODES)])
+        out[node] = np.array([got[(node, k)] for k in range(decodes)])
     if not out:
         raise ModelError("block run: no line steps")
     return out
@@ -393,7 +438,7 @@ NOISE_RUN = re.compile(r"^noise_run\s+(\S+)\s*$")
 NOISE_ITEM = re.compile(r"^onoise_total(?:\.(\S+))?\s*=\s*(\S+)\s*$")
 
 
-def parse_noise(text, gates):
+def parse_noise(text, gates, table=weights.TABLE):
     """Per stage: V2 of its inverter (gates: stage -> device paths) and of the whole loop.
 
     ngspice prints each integrated noise as V rms; powers add.
@@ -415,18 +460,20 @@ def parse_noise(text, gates):
             if not math.isfinite(v) or v < 0:
                 raise ModelError(f"noise line not a finite rms: {ln!r}")
             runs[cur][m.group(1) or ""] = v * v
+    if not gates:
+        raise ModelError("noise run: no stage asked for")
     out = {}
-    for s in weights.TABLE:
-        r = runs.get(fg_probe(s.name))
+    for name, devices in gates.items():
+        r = runs.get(fg_probe(name, table))
         if not r or "" not in r:
-            raise ModelError(f"noise run: {s.name} has no onoise_total")
+            raise ModelError(f"noise run: {name} has no onoise_total")
         inv = 0.0
-        for path in gates[s.name]:
+        for path in devices:
             hits = [v for k, v in r.items() if k.startswith(path + ".") and k.count(".") == path.count(".") + 1]
             if len(hits) != 1:
-                raise ModelError(f"noise run: {s.name}: device {path} found {len(hits)} times")
+                raise ModelError(f"noise run: {name}: device {path} found {len(hits)} times")
             inv += hits[0]
-        out[s.name] = Noise(inv, r[""])
+        out[name] = Noise(inv, r[""])
     return out
 
 
@@ -456,7 +503,7 @@ def net_total(caps, cu):
 @dataclass
 class Margin:
     stage: str
-    state: tuple         # (ia, ib)
+    state: tuple         # level indices (ia, ib) or (ia, ib, ic)
     mean: float          # V
     sigma: float         # V
     sigma_mm: float      # V, unit mismatch
@@ -490,13 +537,15 @@ def stage_margin(stage, caps, blk, noise, cu, vdd, temp_c, x, d, f_sign):
     return mean, math.sqrt(var_mm), math.sqrt(var_n), dv
 
 
-def margins(caps, blocks, noises, cu, vdd, temp_c):
+def margins(caps, blocks, noises, cu, vdd, temp_c, table=weights.TABLE):
     """Every stage at every pin state; pre-stage decisions as the model predicts them."""
+    pins = weights.table_pins(table)
     out = []
-    for ia, ib, xa, xb in weights.pin_states():
-        x = {"A": xa, "B": xb}
-        f, _ = weights.evaluate(xa, xb)
-        d, todo = {}, list(weights.TABLE)
+    for st in weights.pin_states(table):
+        idx, levels = st[:len(pins)], st[len(pins):]
+        x = dict(zip(pins, levels))
+        f, _ = weights.evaluate(*levels, table=table)
+        d, todo = {}, list(table)
         while todo:
             ready = [s for s in todo if all(weights.line_source(ln)[1] in d for ln in s.pre)]
             if not ready:
@@ -506,8 +555,60 @@ def margins(caps, blocks, noises, cu, vdd, temp_c):
                 mean, smm, sn, dv = stage_margin(s.name, caps[s.name], blocks[s.name],
                                                  noises[s.name], cu, vdd, temp_c, x, d, sg)
                 d[s.name] = dv < 0                         # FG falls: decides 1
-                out.append(Margin(s.name, (ia, ib), mean, math.hypot(smm, sn), smm, sn, dv))
+                out.append(Margin(s.name, idx, mean, math.hypot(smm, sn), smm, sn, dv))
                 todo.remove(s)
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Shared blocks
+# ------------------------------------------------------------------------------
+#   one circuit on another FG: C_dev, Q_inj and Q_pull stay, so
+#   C_sum' = C_net' + C_dev;  inj' = inj C_sum / C_sum';  pull' = pull C_sum / C_sum'
+#   v_inv^2' = v_inv^2 C_sum / C_sum'                  (kT/C-like loop noise)
+def c_reset(blk):
+    """FG capacitance while AZ opens: the mean of both ways."""
+    return 0.5 * (blk.csum["rise"] + blk.csum["fall"])
+
+
+def shared_block(blk, cnet):
+    """A measured block moved onto an FG of netlist capacitance cnet."""
+    if not cnet > 0:
+        raise ModelError(f"no netlist capacitance on the FG: {cnet}")
+    csum = {d: cnet + blk.cdev[d] for d in blk.csum}
+    c0 = c_reset(blk)
+    c1 = 0.5 * (csum["rise"] + csum["fall"])
+    pull = {d: blk.pull[d] * blk.csum[d] / csum[d] for d in blk.csum}
+    return Block(blk.trip, blk.inj * c0 / c1, csum, pull, dict(blk.cdev))
+
+
+def shared_noise(noise, blk, moved):
+    """Loop noise of a measured block moved onto another FG (blk, moved: before, after)."""
+    k = c_reset(blk) / c_reset(moved)
+    return Noise(noise.inv_v2 * k, noise.total_v2 * k)
+
+
+def representatives(caps, measured, cu):
+    """Stage -> the measured stage whose block stands for it.
+
+    The same kind of stage, the nearest netlist capacitance on the FG; of
+    equal ones the first measured. A measured stage stands for itself.
+    """
+    out = {}
+    for name, c in caps.items():
+        kind = weights.stage(name, c.table).kind
+        mine = [m for m in measured if weights.stage(m, caps[m].table).kind == kind]
+        if not mine:
+            raise ModelError(f"{name}: no {kind} stage in the block run")
+        if name in mine:
+            out[name] = name
+            continue
+        cn = net_total(c, cu)
+        best = mine[0]
+        for m in mine[1:]:
+            if abs(net_total(caps[m], cu) - cn) < abs(net_total(caps[best], cu) - cn):
+                best = m
+        out[name] = best
     return out
 
 

@@ -437,5 +437,504 @@ class Decks(unittest.TestCase):
                 bench.assemble(d / "deck.sp", "h", "n", set(), 1.8, d)
 
 
+
+# ------------------------------------------------------------------------------
+# Three pins
+# ------------------------------------------------------------------------------
+_spec3 = importlib.util.spec_from_file_location("model3_bench", ROOT / "benches" / "model3.py")
+bench3 = importlib.util.module_from_spec(_spec3)
+_spec3.loader.exec_module(bench3)
+
+T3 = w.TABLE3
+BENCHES = ROOT / "benches"
+
+# ---- MAG0's array, cut down, and the main stage around its core ---------------
+NETLIST3 = """* The cells of bench model3
+* ls3_arr_mag0
+.subckt ls3_arr_mag0 FG C_L CN DB_AB075 D_AC025 VSS
+xc_l_0 FG C_L sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc_l_1 FG C_L sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn_0 FG CN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xdb_ab075_0 FG DB_AB075 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xd_ac025_0 FG D_AC025 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+cw_fg FG VSS 8.339f
+cw_c_l C_L VSS 1.476f
+.ends ls3_arr_mag0
+* ls_fginv_core
+.subckt ls_fginv_core FG OUT AZ AZB EN ENB VDD VSS
+xn OUT FG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xp OUT FG VP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
+xsn FG AZ OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends ls_fginv_core
+* ls_fginv_main
+.subckt ls_fginv_main FG Q QB AZ AZB EV EVB EN ENB VDD VSS
+xc FG OUT AZ AZB EN ENB VDD VSS ls_fginv_core
+.ends ls_fginv_main
+"""
+
+
+def caps3(name, units, wire=None):
+    return mm.FgCaps(name, "x", "x", "fg", units, (2.0, 2.0), wire or {}, ["a", "b"], T3)
+
+
+class Netlist3(unittest.TestCase):
+    def test_array(self):
+        subs = mm.parse_netlist(NETLIST3)
+        c = mm.fg_caps("MAG0", subs, T3)
+        self.assertEqual(c.cell, "ls3_arr_mag0")
+        self.assertEqual(c.units, {"C_L": 2, "CN": 1, "DB_AB075": 1, "D_AC025": 1})
+        self.assertEqual(list(c.wire), ["vss"])
+        self.assertAlmostEqual(c.wire["vss"], 8.339e-15, places=20)
+        self.assertFalse(c.extracted())
+        self.assertIsNone(c.path())
+        self.assertEqual(c.lines(), ["C_L", "CN", "DB_AB075", "D_AC025", "VSS"])
+        self.assertEqual(mm.noise_paths(c, subs), ["m.xmag0.xc.xn", "m.xmag0.xc.xp"])
+        self.assertEqual(mm.fg_probe("MAG0", T3), "fg_mag0")
+        self.assertEqual(mm.drive_node("MAG0", c, "C_L"), "mag0_c_l")
+        self.assertEqual(mm.drive_node("MAG0", c, "DB_AB075"), "mag0_db_ab075")
+
+    def test_core_net_of_pin_c(self):
+        # a unit on the core's bus net pc_l counts as C_L
+        subs = mm.parse_netlist(NETLIST3.replace("xc_l_1 FG C_L", "xc_l_1 FG PC_L"))
+        self.assertEqual(mm.fg_caps("MAG0", subs, T3).units["C_L"], 2)
+
+    def test_tables_apart(self):
+        # the two-pin MAG0 reads ls_arr_mag0, which this netlist lacks
+        subs = mm.parse_netlist(NETLIST3)
+        with self.assertRaises(mm.ModelError):
+            mm.fg_caps("MAG0", subs)
+        with self.assertRaises(mm.ModelError):
+            mm.fg_caps("MAG1", subs, T3)
+
+    def test_missing_core_fails(self):
+        text = NETLIST3.split("* ls_fginv_core")[0]
+        with self.assertRaises(mm.ModelError):
+            mm.fg_caps("MAG0", mm.parse_netlist(text), T3)
+
+    def test_unit_to_unknown_net_fails(self):
+        subs = mm.parse_netlist(NETLIST3.replace("xcn_0 FG CN", "xcn_0 FG NOWHERE"))
+        with self.assertRaises(mm.ModelError):
+            mm.fg_caps("MAG0", subs, T3)
+
+    def test_ip_arrays_and_their_blocks(self):
+        # the arrays as committed hold the table's units; each stage's block-run
+        # stage has the same kind and exactly its netlist capacitance
+        text = "".join((ROOT / "ip" / f).read_text() for f in
+                       ("ls_fginv_core.spice", "ls_fginv_pre.spice", "ls_fginv_main.spice"))
+        text += "".join((ROOT / "ip" / "arrays" / f"{mm.array_cell(s.name, T3)}.spice").read_text()
+                        for s in T3)
+        subs = mm.parse_netlist(text)
+        caps = {s.name: mm.fg_caps(s.name, subs, T3) for s in T3}
+        for s in T3:
+            self.assertEqual(caps[s.name].units, dict(s.units()), s.name)
+        reps = mm.representatives(caps, list(bench3.MEASURED), CU)
+        self.assertEqual(sorted(set(reps.values())), sorted(bench3.MEASURED))
+        for name, r in reps.items():
+            self.assertEqual(w.stage(name, T3).kind, w.stage(r, T3).kind, name)
+            self.assertAlmostEqual(mm.net_total(caps[name], CU), mm.net_total(caps[r], CU),
+                                   places=21, msg=name)
+
+
+class HandCase3(unittest.TestCase):
+    """MAG0-like: 4 units on C_L, 1 on CN, 10 fF each; 60 fF on the FG in all."""
+
+    def test_pin_c(self):
+        # C at 0.48 VDD: C_L falls 0.864 V, CN falls 1.8 V:
+        # q = 40 fF * -0.864 V - 10 fF * 1.8 V = -52.56 fC, FG falls:
+        # dV = -1 mV - 52.56 fC / 60 fF + 1 mV = -876.0 mV; margin +876.0 mV
+        c = caps3("MAG0", {"C_L": 4, "CN": 1})
+        x = {"A": 0.0, "B": 1.0, "C": 0.48}
+        mean, _, _, dv = mm.stage_margin("MAG0", c, blk(), quiet(), CU, VDD, 27.0, x, {}, +1.0)
+        self.assertAlmostEqual(dv, -0.876, places=9)
+        self.assertAlmostEqual(mean, 0.876, places=9)
+        # pin A at 0.48 instead moves nothing: the stage reads pin C
+        x = {"A": 0.48, "B": 1.0, "C": 0.0}
+        _, _, _, dv = mm.stage_margin("MAG0", c, blk(), quiet(), CU, VDD, 27.0, x, {}, +1.0)
+        self.assertAlmostEqual(dv, -1e-3 - 18e-15 / 60e-15 + 1e-3, places=9)
+
+    def test_pre_stage_lines(self):
+        # D_AC025 (2 units) rises 1.8 V when AC025 decides 1; DB_AB075 (2 units)
+        # falls 1.8 V when AB075 decides 1: their charges cancel
+        c = caps3("MAG0", {"D_AC025": 2, "DB_AB075": 2})
+        one = {"AC025": True, "AB075": False}
+        both = {"AC025": True, "AB075": True}
+        _, _, _, up = mm.stage_margin("MAG0", c, blk(), quiet(), CU, VDD, 27.0,
+                                      {"A": 0.0, "B": 0.0, "C": 0.0}, one, -1.0)
+        _, _, _, none = mm.stage_margin("MAG0", c, blk(), quiet(), CU, VDD, 27.0,
+                                        {"A": 0.0, "B": 0.0, "C": 0.0}, both, -1.0)
+        self.assertAlmostEqual(up, -1e-3 + 36e-15 / 60e-15 - 2e-3, places=9)
+        self.assertAlmostEqual(none, -1e-3 + 0.0 - 2e-3, places=9)
+
+
+class IdealTable3(unittest.TestCase):
+    """No parasitics, devices, injection or pull-back: the margins are the table's."""
+
+    def test_every_stage(self):
+        caps = {s.name: caps3(s.name, dict(s.units())) for s in T3}
+        blocks = {s.name: blk(c_rise=w.ctot(s) * CU, c_fall=w.ctot(s) * CU, inj=0.0,
+                              pull_rise=0.0, pull_fall=0.0) for s in T3}
+        noises = {s.name: quiet() for s in T3}
+        ms = mm.margins(caps, blocks, noises, CU, w.VDD_SLOW, 27.0, T3)
+        self.assertEqual(len(ms), 17 * 64)
+        self.assertEqual({m.state for m in ms}, {st[:3] for st in w.pin_states(T3)})
+        for s in T3:
+            mine = [m for m in ms if m.stage == s.name]
+            got = mm.worst(mine, lambda m: m.mean).mean
+            self.assertAlmostEqual(got, w.ideal_margin_v(s, table=T3), places=9, msg=s.name)
+        # MAG0, the finest: 0.92 / 25 * 1.62 V
+        mag0 = mm.worst([m for m in ms if m.stage == "MAG0"], lambda m: m.mean).mean
+        self.assertAlmostEqual(mag0, 0.0596160, places=6)
+
+
+# ------------------------------------------------------------------------------
+# One circuit on another FG
+# ------------------------------------------------------------------------------
+def measured_block():
+    # 96 fF of netlist, devices 4 fF rising and 14 fF falling
+    return mm.Block(0.8, -0.6e-3, {"rise": 100 * FF, "fall": 110 * FF},
+                    {"rise": -0.5e-3, "fall": 0.04e-3}, {"rise": 4 * FF, "fall": 14 * FF})
+
+
+class Shared(unittest.TestCase):
+    def test_same_netlist_is_itself(self):
+        b = measured_block()
+        s = mm.shared_block(b, 96 * FF)
+        for d in ("rise", "fall"):
+            self.assertAlmostEqual(s.csum[d], b.csum[d], places=24)
+            self.assertAlmostEqual(s.pull[d], b.pull[d], places=15)
+        self.assertAlmostEqual(s.inj, b.inj, places=15)
+        self.assertEqual(s.trip, b.trip)
+
+    def test_larger_fg_scales_down(self):
+        # 196 fF of netlist: C_sum 200 / 210 fF; pull-back 100/200 and 110/210 of
+        # its own, injection 105/205
+        s = mm.shared_block(measured_block(), 196 * FF)
+        self.assertAlmostEqual(s.csum["rise"] / FF, 200.0, places=9)
+        self.assertAlmostEqual(s.csum["fall"] / FF, 210.0, places=9)
+        self.assertAlmostEqual(s.pull["rise"], -0.25e-3, places=12)
+        self.assertAlmostEqual(s.pull["fall"], 0.04e-3 * 110 / 210, places=12)
+        self.assertAlmostEqual(s.inj, -0.6e-3 * 105 / 205, places=12)
+        self.assertEqual(s.cdev, {"rise": 4 * FF, "fall": 14 * FF})
+
+    def test_noise_scales_with_capacitance(self):
+        b = measured_block()
+        n = mm.shared_noise(mm.Noise(4e-8, 9e-8), b, mm.shared_block(b, 196 * FF))
+        self.assertAlmostEqual(n.inv_v2, 4e-8 * 105 / 205, places=18)
+        self.assertAlmostEqual(n.total_v2, 9e-8 * 105 / 205, places=18)
+
+    def test_no_netlist_capacitance_fails(self):
+        for bad in (0.0, -1 * FF, float("nan")):
+            with self.assertRaises(mm.ModelError):
+                mm.shared_block(measured_block(), bad)
+
+
+class Representatives(unittest.TestCase):
+    # netlist capacitance by ballast units alone: B025 15, ABC075 16, AB075 16.4 ...
+    def caps(self):
+        return {"B025": caps3("B025", {"VSS": 15}),
+                "ABC075": caps3("ABC075", {"VSS": 16}),
+                "AB075": caps3("AB075", {"VSS": 15}, {"vss": 6 * FF}),     # 16.6 units
+                "AB125": caps3("AB125", {"VSS": 15}, {"vss": 4 * FF}),     # 15.4 units
+                "SGN": caps3("SGN", {"VSS": 22}),
+                "MAG0": caps3("MAG0", {"VSS": 25}),
+                "MAG1": caps3("MAG1", {"VSS": 17})}
+
+    def test_nearest_of_its_kind_both_orders(self):
+        c = self.caps()
+        for measured in (["B025", "ABC075", "SGN", "MAG0"], ["MAG0", "SGN", "ABC075", "B025"]):
+            r = mm.representatives(c, measured, CU)
+            self.assertEqual(r["AB075"], "ABC075", measured)
+            self.assertEqual(r["AB125"], "B025", measured)
+            # MAG1 (17 units) is nearest the pre-stages, but takes a main stage
+            self.assertEqual(r["MAG1"], "SGN", measured)
+            self.assertEqual(r["MAG0"], "MAG0", measured)
+
+    def test_tie_takes_the_first_measured(self):
+        c = self.caps()
+        c["AB175"] = caps3("AB175", {"VSS": 15}, {"vss": 5 * FF})         # 15.5 units
+        self.assertEqual(mm.representatives(c, ["B025", "ABC075", "SGN"], CU)["AB175"], "B025")
+        self.assertEqual(mm.representatives(c, ["ABC075", "B025", "SGN"], CU)["AB175"], "ABC075")
+
+    def test_missing_kind_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.representatives(self.caps(), ["B025", "ABC075"], CU)
+
+
+# ------------------------------------------------------------------------------
+# Three-pin block runs
+# ------------------------------------------------------------------------------
+# MAG0's C_L drive: mid, then +0.36 +0.72 -0.36 -0.72 V; CN held
+MAG0_LINES = {"mag0_c_l": np.array([(0.9, 0.9 + k) for k in (0.36, 0.72, -0.36, -0.72)]),
+              "mag0_cn": np.array([(1.8, 1.8)] * 4)}
+
+
+def synth3(caps, c_rise, c_fall, inj, pr, pf, lines=MAG0_LINES, vb=0.795):
+    q = mm.block_steps(caps.stage, caps, CU, lines)
+    rows = []
+    for k in range(mm.DECODES3):
+        c, p = (c_rise, pr) if k < 2 else (c_fall, pf)
+        rows.append((vb, vb + inj, vb + inj + q[k] / c + p))
+    return np.array(rows)
+
+
+class Block3(unittest.TestCase):
+    def mag0(self):
+        return caps3("MAG0", {"C_L": 4, "CN": 1, "VSS": 20}, {"vss": 8 * FF})
+
+    def test_recovers_capacitance_and_pull(self):
+        c = self.mag0()
+        steps = synth3(c, 262 * FF, 263 * FF, -0.47e-3, -0.28e-3, 0.03e-3)
+        b = mm.block("MAG0", c, CU, VDD, steps, MAG0_LINES)
+        self.assertAlmostEqual(b.inj, -0.47e-3, places=12)
+        self.assertAlmostEqual(b.csum["rise"] / FF, 262.0, places=6)
+        self.assertAlmostEqual(b.csum["fall"] / FF, 263.0, places=6)
+        self.assertAlmostEqual(b.pull["rise"], -0.28e-3, places=9)
+        self.assertAlmostEqual(b.pull["fall"], 0.03e-3, places=9)
+        # the netlist holds 250 fF + 8 fF: the devices are the rest
+        self.assertAlmostEqual(b.cdev["rise"] / FF, 4.0, places=6)
+        self.assertAlmostEqual(b.cdev["fall"] / FF, 5.0, places=6)
+
+    def test_charge_from_pin_c(self):
+        # 40 fF on C_L: +0.36 V is 14.4 fC, -0.72 V is -28.8 fC; CN held
+        q = mm.block_steps("MAG0", self.mag0(), CU, MAG0_LINES)
+        self.assertAlmostEqual(q[0], 14.4e-15, places=20)
+        self.assertAlmostEqual(q[3], -28.8e-15, places=20)
+
+    def test_missing_pin_c_drive_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.block_steps("MAG0", self.mag0(), CU, {"mag0_cn": MAG0_LINES["mag0_cn"]})
+
+    def test_decodes_unequal_fails(self):
+        c = self.mag0()
+        steps = synth3(c, 262 * FF, 263 * FF, -0.47e-3, -0.28e-3, 0.03e-3)
+        with self.assertRaises(mm.ModelError):
+            mm.block("MAG0", c, CU, VDD, steps[:3], MAG0_LINES)
+
+    def test_wrong_way_fails(self):
+        c = self.mag0()
+        steps = synth3(c, 262 * FF, 263 * FF, -0.47e-3, -0.28e-3, 0.03e-3)
+        steps[1, 2] = steps[1, 0] - 0.05                 # FG falls in a rising decode
+        with self.assertRaises(mm.ModelError):
+            mm.block("MAG0", c, CU, VDD, steps, MAG0_LINES)
+
+
+def steps3_text(skip=None, extra=""):
+    out = []
+    for name in bench3.MEASURED:
+        for k in range(mm.DECODES3):
+            if (name, k) != skip:
+                out.append(f"step {mm.fg_probe(name, T3)} {k} 7.95e-01 7.94e-01 8.5e-01")
+    return "\n".join(out) + "\n" + extra
+
+
+class Text3(unittest.TestCase):
+    def test_steps_read(self):
+        got = mm.parse_steps(steps3_text(), bench3.MEASURED, T3, mm.DECODES3)
+        self.assertEqual(sorted(got), sorted(bench3.MEASURED))
+        self.assertEqual(got["MAG0"].shape, (4, 3))
+        self.assertAlmostEqual(got["SGN"][2, 2], 0.85)
+
+    def test_missing_decode_fails(self):
+        with self.assertRaises(mm.ModelError):
+            mm.parse_steps(steps3_text(skip=("MAG3", 3)), bench3.MEASURED, T3, mm.DECODES3)
+
+    def test_stage_outside_the_run_fails(self):
+        for extra in ("step fg_mag1 0 7.95e-01 7.94e-01 8.5e-01",      # not measured
+                      "step xl.fg_mag0 0 7.95e-01 7.94e-01 8.5e-01",   # two-pin probe
+                      "step fg_mag0 4 7.95e-01 7.94e-01 8.5e-01"):     # fifth decode
+            with self.assertRaises(mm.ModelError, msg=extra):
+                mm.parse_steps(steps3_text(extra=extra), bench3.MEASURED, T3, mm.DECODES3)
+
+    def test_garbled_step_fails(self):
+        text = steps3_text(skip=("B025", 0)) + "step fg_b025 0 7.95e-01 7.9x-01 8.5e-01\n"
+        with self.assertRaises(mm.ModelError):
+            mm.parse_steps(text, bench3.MEASURED, T3, mm.DECODES3)
+
+    def test_lines_read(self):
+        text = "\n".join(f"line mag0_c_l {k} 0.9 {0.9 + 0.36 * k}" for k in range(4))
+        self.assertAlmostEqual(mm.parse_lines(text, mm.DECODES3)["mag0_c_l"][3, 1], 1.98)
+        with self.assertRaises(mm.ModelError):
+            mm.parse_lines(text + "\nline mag0_c_l 4 0.9 0.9", mm.DECODES3)
+        with self.assertRaises(mm.ModelError):
+            mm.parse_lines("\n".join(text.splitlines()[:3]), mm.DECODES3)
+
+    def test_noise(self):
+        gates = {"MAG0": ["m.xmag0.xc.xn", "m.xmag0.xc.xp"]}
+        text = "\n".join(["noise_run fg_mag0", "onoise_total = 3.0e-04",
+                          "onoise_total.m.xmag0.xc.xn.msky130_fd_pr__nfet_01v8_lvt = 1.2e-04",
+                          "onoise_total.m.xmag0.xc.xp.msky130_fd_pr__pfet_01v8_lvt = 1.6e-04"])
+        got = mm.parse_noise(text, gates, T3)
+        self.assertAlmostEqual(math.sqrt(got["MAG0"].inv_v2) * 1e6, 200.0, places=6)
+        self.assertAlmostEqual(got["MAG0"].total_v2, 9e-8, places=15)
+        with self.assertRaises(mm.ModelError):
+            mm.parse_noise(text.replace("fg_mag0", "xl.fg_mag0"), gates, T3)
+        with self.assertRaises(mm.ModelError):
+            mm.parse_noise(text, {}, T3)
+
+
+# ------------------------------------------------------------------------------
+# The block decks hold what the model reads
+# ------------------------------------------------------------------------------
+def deck_lines(path):
+    out = []
+    for raw in path.read_text().splitlines():
+        ln = raw.strip()
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        elif ln and not ln.startswith("*"):
+            out.append(ln)
+    return out
+
+
+def array_ports(stage):
+    text = (ROOT / "ip" / "arrays" / f"{mm.array_cell(stage, T3)}.spice").read_text()
+    line = next(ln for ln in text.splitlines() if ln.lower().startswith(".subckt"))
+    return line.split()[2:]
+
+
+def az_level(port):
+    """Node of a plate held at its AZ level in the decks."""
+    if port == "VSS":
+        return "0"
+    pin, _, bus = port.partition("_")
+    if pin in w.PINS3 and bus in ("L", "H"):
+        return "mid"
+    return "lo" if port in ("CP",) or port.startswith("D_") else "hi"
+
+
+class Decks3(unittest.TestCase):
+    def arrays(self, deck):
+        """Stage -> its array's nodes after FG, from the deck."""
+        out = {}
+        for ln in deck_lines(BENCHES / deck):
+            f = ln.split()
+            if f[0].lower().startswith("x") and f[-1].startswith("ls3_arr_"):
+                out[f[-1][len("ls3_arr_"):].upper()] = f[2:-1]
+        return out
+
+    def test_noise_deck_plates_at_az_levels(self):
+        got = self.arrays("model3_noise.sp")
+        self.assertEqual(sorted(got), sorted(bench3.MEASURED))
+        for stage, nodes in got.items():
+            ports = array_ports(stage)[1:]
+            self.assertEqual(nodes, [az_level(p) for p in ports], stage)
+
+    def test_steps_deck(self):
+        lines = deck_lines(BENCHES / "model3_steps.sp")
+        got = self.arrays("model3_steps.sp")
+        self.assertEqual(sorted(got), sorted(s.name for s in T3))     # all load the phases
+        drives = {f[1]: dict(x.split("=", 1) for x in f[3:] if "=" in x)
+                  for f in (ln.split() for ln in lines)
+                  if f[0].lower().startswith("x") and "ls_model3_drive" in f}
+        nodes_read = []
+        for stage, nodes in got.items():
+            ports = array_ports(stage)[1:]
+            if stage not in bench3.MEASURED:
+                self.assertEqual(nodes, [az_level(p) for p in ports], stage)
+                continue
+            stepped = 0
+            for port, node in zip(ports, nodes):
+                if port == "VSS":
+                    self.assertEqual(node, "0")
+                    continue
+                self.assertEqual(node, f"{stage.lower()}_{port.lower()}", stage)
+                prm = drives[node]
+                if "s0" in prm:
+                    stepped += 1
+                else:
+                    held = {"mid": None, "lo": "0", "hi": "1"}[az_level(port)]
+                    self.assertEqual(prm.get("b"), held, node)
+                nodes_read.append(node)
+            self.assertEqual(stepped, 1, stage)
+        probes = next(ln for ln in lines if ln.startswith("foreach st")).split()[2:]
+        self.assertEqual(probes, [mm.fg_probe(s, T3) for s in bench3.MEASURED])
+        read = next(ln for ln in lines if ln.startswith("foreach ln")).split()[2:]
+        self.assertEqual(sorted(read), sorted(nodes_read))
+
+
+# ------------------------------------------------------------------------------
+# The bench's reading of the whole decoder
+# ------------------------------------------------------------------------------
+def decoder_text(ia=0, worst=("MAG0", (0, 0, 2)), low=None, extra=""):
+    low = low or {}
+    vals = {s.name: low.get(s.name, 100.0 + i) for i, s in enumerate(T3)}
+    out = [f"worst_mv = {min(vals.values()):.3f}"]
+    out += [f"worst_{n.lower()}_mv = {v:.3f}" for n, v in vals.items()]
+    out += ["fg_min_v = -0.0024", f"worst at stage {worst[0]}, pins {' '.join(map(str, worst[1]))}"]
+    out += [f"worst_{n.lower()} at pins {ia} 1 0" for n in vals]
+    return "\n".join(out) + "\n" + extra
+
+
+class Decoder3(unittest.TestCase):
+    def test_read(self):
+        per, where = bench3.read_decoder(decoder_text(low={"MAG0": 62.298}), 0)
+        self.assertAlmostEqual(per["MAG0"], 62.298)
+        self.assertAlmostEqual(per["B025"], 100.0)
+        self.assertEqual(where, ("MAG0", (0, 0, 2)))
+
+    def test_missing_or_garbled_fails(self):
+        good = decoder_text(low={"MAG0": 62.3})
+        for bad in (good.replace("worst_mag1_mv = ", "worst_mag1 = "),
+                    good.replace("worst_mag1_mv = 115.000", "worst_mag1_mv = 1l5.0"),
+                    good.replace("worst_mag1_mv = 115.000", "worst_mag1_mv = nan"),
+                    good.replace("worst at stage MAG0, pins 0 0 2", ""),
+                    good + "worst at stage MAG0, pins 0 0 2\n",
+                    "",
+                    good.replace("pins 0 0 2", "pins 1 0 2")):       # pin A of another run
+            with self.assertRaises(bench3.BenchError, msg=bad[-80:]):
+                bench3.read_decoder(bad, 0)
+
+    def test_worst_over_runs_both_orders(self):
+        a = bench3.read_decoder(decoder_text(0, ("MAG0", (0, 0, 2)),
+                                             {"MAG0": 62.30, "MAG1": 67.0}), 0)
+        b = bench3.read_decoder(decoder_text(2, ("MAG0", (2, 1, 2)),
+                                             {"MAG0": 61.90, "MAG1": 68.0}), 2)
+        for runs, k in (([a, b], 1), ([b, a], 0)):
+            per, (mv, stage, state) = bench3.decoder_worst(runs)
+            self.assertAlmostEqual(mv, 61.90)
+            self.assertEqual((stage, state), ("MAG0", (2, 1, 2)))
+            self.assertEqual(per["MAG0"], (61.90, k))
+            self.assertEqual(per["MAG1"], (67.0, 1 - k))
+
+    def test_worst_stage_disagreeing_fails(self):
+        # the run's figures make MAG0 its worst, but it names MAG1
+        run = bench3.read_decoder(decoder_text(0, ("MAG1", (0, 0, 2)), {"MAG0": 60.0}), 0)
+        with self.assertRaises(bench3.BenchError):
+            bench3.decoder_worst([run])
+        with self.assertRaises(bench3.BenchError):
+            bench3.decoder_worst([])
+
+
+class Bench3(unittest.TestCase):
+    def test_stage_blocks(self):
+        caps = {"B025": caps3("B025", {"VSS": 15}),
+                "AB075": caps3("AB075", {"VSS": 30}),
+                "SGN": caps3("SGN", {"VSS": 22})}
+        own = mm.Block(0.8, -0.8e-3, {"rise": 154 * FF, "fall": 155 * FF},
+                       {"rise": -0.5e-3, "fall": 0.04e-3}, {"rise": 4 * FF, "fall": 5 * FF})
+        main = mm.Block(0.8, -0.5e-3, {"rise": 224 * FF, "fall": 225 * FF},
+                        {"rise": -0.3e-3, "fall": 0.03e-3}, {"rise": 4 * FF, "fall": 5 * FF})
+        reps, blocks, noises = bench3.stage_blocks(
+            caps, {"B025": own, "SGN": main},
+            {"B025": mm.Noise(1e-8, 2e-8), "SGN": mm.Noise(1e-8, 2e-8)}, CU)
+        self.assertEqual(reps, {"B025": "B025", "AB075": "B025", "SGN": "SGN"})
+        self.assertIs(blocks["B025"], own)
+        # AB075: 300 fF of units, C_sum 304 fF rising: pull-back 154/304 of B025's
+        self.assertAlmostEqual(blocks["AB075"].pull["rise"], -0.5e-3 * 154 / 304, places=12)
+        self.assertAlmostEqual(noises["AB075"].inv_v2, 1e-8 * 154.5 / 304.5, places=18)
+
+    def test_ideal(self):
+        # MAG0: least |f| 0.92 of 25 units, at 1.8 V
+        self.assertAlmostEqual(bench3.ideal_v(w.stage("MAG0", T3), 1.8), 0.06624, places=9)
+        self.assertAlmostEqual(bench3.ideal_v(w.stage("SGN", T3), 1.8), 2.0 / 22 * 1.8, places=9)
+
+    def test_extra_params_follow_the_supply(self):
+        with tempfile.TemporaryDirectory() as d:
+            d = Path(d)
+            (d / "deck.sp").write_text("* title\n.param ia=0\nr1 a 0 1k\n.end\n")
+            text = bench.assemble(d / "deck.sp", "h", "n", set(), 1.8, d, {"ia": 2})
+            self.assertTrue(text.rstrip().endswith(".param vdd=1.8\n.param ia=2\n.end"))
+
+
 if __name__ == "__main__":
     unittest.main()

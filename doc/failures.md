@@ -281,3 +281,27 @@ Cause: its load devices were one lumped 13.5 um wide device with an m
 prefix; the kit's devices are subcircuits, and no model bin holds that
 width.
 Fix: one x instance a driven gate, as in the decoder.
+
+## Three-pin weights: one weighted sum of the pins
+Seen: a stage on 9A + 3B + C, with pin units in the ratio 9 : 3 : 1, has no
+threshold that decides every state: at 1.62 V the mid-level band
+(0.48..0.52 VDD) moves the sum by 0.04 x (9 + 3 + 1) = 0.52 units of C,
+more than C's smallest step from mid to a rail (0.48 units).
+Cause: the band scales with each pin's weight; a radix-3 sum of analog
+levels adds the bands of every pin.
+Fix: the weight table decomposes (model/weights.py, PLAN3): twelve
+pre-stages decide small trit sums of the pins with four units a pin, and
+five main stages take mostly their full-swing lines. The integer search
+gives a worst ideal margin of 59.6 mV (MAG0) at 1.62 V, model.
+
+## Three-pin core: one phase driver for twice the load
+Seen: with the two-pin core's single `ls_phase`, the three-pin core's
+worst true-to-complement skew at ss_cold was 0.72 ns (EV; 0.41 ns in the
+two-pin core), and 1.08 ns with the estimated line wiring doubled to
+120 fF, past the phase driver's 1 ns bound (schematic, scratch deck of one
+decode with pins A and C at VDD, B at mid).
+Cause: seventeen stages, six samplers and five latches on each line, about
+twice the two-pin gate load, and 60 fF of estimated wiring against 35 fF.
+Fix: two `ls_phase` instances in parallel drive every line (the drawn leaf
+unchanged, no m=): 0.35 ns, and 0.53 ns with the wiring doubled (bench
+skew3 and its scratch copy at ss_cold).

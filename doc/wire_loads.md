@@ -94,3 +94,30 @@ paths side by side, about 300 um wide:
   of metal2, 8 fF. The other decision lines (D_EA, DB_U025 in the MSB path;
   D_U075, DB_U125 in the LSB path) lie inside a drawn path.
 - Main-stage outputs to the latches (`cw_qsgn` ...): 5 fF each.
+
+## Loads of the three-pin core (ls_core3)
+
+The three-pin mode is not drawn. Its seventeen arrays (`ip/arrays/ls3_arr_<stage>.spice`)
+carry the array estimate above (bottom plates 738 aF a unit on each input
+line, the FG straps and feed on `cw_fg`), and `ip/ls_core3.spice` carries the
+routes between the blocks, from the same tech-file figures, for a floorplan
+of the seventeen stages in two rows of about 350 um with the six samplers at
+one end:
+
+- Plate buses A_L A_H B_L B_H C_L C_H (`cw_pal` ...): about 500 um of metal2,
+  0.3 um wide, through both rows: 0.3 x 500 x 17.5 aF + 1000 x 37.76 aF =
+  40 fF, taken as 50 fF a bus. The weight search allows 0.10 pF a pin for
+  its two buses and samplers beside its units (pin A 36, B 40, C 32); the two
+  buses alone take that, so the settling residual that a bench prints at
+  ss_cold, not the search's estimate, is the figure that counts.
+- Phase lines EN ENB RELB SMP SMPB AZ AZB EV EVB LAT LATB CP CN (`cw_en` ...):
+  about 700 um of metal1, 0.17 um wide, through both rows: 0.17 x 700 x
+  25.78 aF + 1400 x 40.57 aF = 60 fF a line.
+- Pre-stage lines to the main stages (`cw_d_b025` ...): about 200 um of
+  metal2 each, 0.3 x 200 x 17.5 aF + 400 x 37.76 aF = 16 fF, for the 21 lines
+  that a main stage reads (the three unread complements carry none).
+- Main-stage outputs to the latches (`cw_qsgn` ...): 5 fF each.
+
+The phase lines carry about twice the two-pin load (seventeen stages, six
+samplers, five latches), so `ls_core3` drives them with two `ls_phase`
+instances in parallel; the `skew3` bench gives the skew that results.
