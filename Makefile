@@ -5,9 +5,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq gds lef views png arrays check-arrays unit test signoff decode cpu crossings flow view check-view logic plots clean
+.PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic plots margin3-full clean
 
-all: seq check-arrays check-view gds lef
+all: seq check-arrays check-margin3 check-view gds lef
 
 seq: build/ls_seq.spice build/ls_seq.vvp
 
@@ -72,6 +72,10 @@ arrays:
 check-arrays:
 	$(PYTHON) tools/arrays.py --check
 
+# three-pin margin decks: generated from the weight table, checked
+check-margin3:
+	$(PYTHON) tools/margin3_decks.py --check
+
 unit: all
 	$(PYTHON) -m pytest -q tests
 
@@ -120,6 +124,12 @@ logic: check-view
 # doc/*.png of the datasheet, from build/signoff/lockstrap (make signoff first)
 plots: png
 	$(PYTHON) tools/plots.py
+
+# Outside CI: three-pin margin over all 64 states, 40 mismatch samples at
+# ss_cold, by signoff (sweeps/margin3_full.toml); its table in build/signoff/margin3_full
+MARGIN3_JOBS ?= 8
+margin3-full: all
+	signoff run sweeps/margin3_full.toml -j $(MARGIN3_JOBS)
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# margin.py: floating-gate margins of the sixteen pin states
+# margin.py: floating-gate margins over every pin state
 # ==============================================================================
 
 import math
@@ -22,6 +22,15 @@ EN_LEVEL  = 0.5    # of VDD: en rises, a decode starts
 PHASES    = ("en", "az", "ev", "lat")
 FGS       = tuple(f"fg_{s.name.lower()}" for s in weights.TABLE)
 DATA      = "fg.data"  # wrdata, wr_singlescale and wr_vecnames
+
+# three pins: the deck names each decode's state and their count
+FGS3      = tuple(f"fg_{s.name.lower()}" for s in weights.TABLE3)
+STRAPS3   = {"A": "pin_a", "B": "pin_b", "C": "pin_c"}   # strap sources
+BUSES3    = {"A": ("bus_a_l", "bus_a_h"), "B": ("bus_b_l", "bus_b_h"),
+             "C": ("bus_c_l", "bus_c_h")}
+COUNT3    = "ndec"  # decodes in the run, a constant
+LEVEL_TOL = 0.002   # of VDD: a strap source at a pin level
+SETTLED   = (3, 3, 3)  # every pin at VDD, buses from VSS: the settling residual
 
 
 # ------------------------------------------------------------------------------
@@ -106,21 +115,22 @@ def value_at(t, v, tx):
 def decodes(path, vdd):
     """The run cut at each rising edge of en: a list of column dicts, one a decode."""
     data = read_data(path, ("time",) + PHASES + FGS)
+    return split(data, path, vdd, len(weights.pin_states()))
+
+
+def split(data, path, vdd, count):
+    """The run cut at each rising edge of en into `count` decodes."""
     t, en = data["time"], data["en"]
     level = EN_LEVEL * vdd
     starts = [i for i in range(1, len(t)) if en[i - 1] < level <= en[i]]
-    count = len(weights.pin_states())
     if len(starts) != count:
         raise MarginError(f"{path}: {len(starts)} decodes (rises of en), not {count}")
     ends = starts[1:] + [len(t)]
     return [{name: column[a - 1:b] for name, column in data.items()} for a, b in zip(starts, ends)]
 
 
-def measure(data, path, vdd, xa, xb):
-    """(margins in mV by stage, lowest FG, highest FG) of one decode.
-
-    An extreme is (volts, stage, phase), phase "EV" or "power-down".
-    """
+def phase_times(data, path, vdd):
+    """(AZ open, LAT closed, EV on, power-down) of one decode, s."""
     t = data["time"]
     t_az = crossing(t, data["az"], AZ_LEVEL * vdd, rising=False)
     if t_az is None:
@@ -140,11 +150,22 @@ def measure(data, path, vdd, xa, xb):
     if t_pd is None:
         raise MarginError(f"{path}: ends before power-down (ev does not fall after lat);"
                           " truncated run")
+    return t_az, t_lat, t_ev, t_pd
 
-    f, _ = weights.evaluate(xa, xb)
+
+def measure(data, path, vdd, *levels, table=weights.TABLE):
+    """(margins in mV by stage, lowest FG, highest FG) of one decode.
+
+    levels: the pins' levels (/ VDD) in the table's pin order. An extreme is
+    (volts, stage, phase), phase "EV" or "power-down".
+    """
+    t = data["time"]
+    t_az, t_lat, t_ev, t_pd = phase_times(data, path, vdd)
+    f, _ = weights.evaluate(*levels, table=table)
     margins = {}
     lo, hi = (math.inf, None, None), (-math.inf, None, None)
-    for s, name in zip(weights.TABLE, FGS):
+    for s in table:
+        name = f"fg_{s.name.lower()}"
         v = data[name]
         sgn = 1.0 if f[s.name] > 0 else -1.0             # FG must fall where f > 0
         margins[s.name] = sgn * (value_at(t, v, t_az) - value_at(t, v, t_lat)) * 1e3
@@ -174,14 +195,18 @@ def supply():
     return vdd
 
 
-def run():
-    vdd = supply()
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
+def folder():
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
         raise MarginError("SIGNOFF_DIR is not set")
+    return Path(name)
+
+
+def run2():
+    vdd = supply()
     worst = {s.name: (math.inf, None) for s in weights.TABLE}
     lo, hi = (math.inf, None, None, None), (-math.inf, None, None, None)
-    path = Path(folder) / DATA
+    path = folder() / DATA
     for (ia, ib, xa, xb), data in zip(weights.pin_states(), decodes(path, vdd)):
         margins, flo, fhi = measure(data, f"{path}: decode at pins {ia} {ib}", vdd, xa, xb)
         for name, m in margins.items():
@@ -205,11 +230,101 @@ def run():
 
 
 # ------------------------------------------------------------------------------
+# Three pins: the states the deck names
+# ------------------------------------------------------------------------------
+def count3(data, path):
+    """Decodes the deck runs, from its constant column."""
+    v = data[COUNT3]
+    n = round(v[0])
+    if n < 1 or any(abs(x - n) > 1e-6 for x in v):
+        raise MarginError(f"{path}: {COUNT3} is not one positive whole number")
+    return n
+
+
+def state3(data, path, vdd, t_az):
+    """Level indices of the three straps when AZ opens."""
+    idx = []
+    for pin, name in STRAPS3.items():
+        x = value_at(data["time"], data[name], t_az) / vdd
+        hit = [i for i, lv in enumerate(weights.LEVELS) if abs(x - lv) <= LEVEL_TOL]
+        if not hit:
+            raise MarginError(f"{path}: pin {pin} at {x:.4f} VDD, not a pin level")
+        idx.append(hit[0])
+    return tuple(idx)
+
+
+def residual3(data, vdd, t_az):
+    """Pin -> (mV, bus): the bus farthest from its strap when AZ opens."""
+    t = data["time"]
+    out = {}
+    for pin, buses in BUSES3.items():
+        src = value_at(t, data[STRAPS3[pin]], t_az)
+        out[pin] = max((abs(src - value_at(t, data[b], t_az)) * 1e3, b) for b in buses)
+    return out
+
+
+def run3():
+    vdd = supply()
+    path = folder() / DATA
+    buses = tuple(b for pair in BUSES3.values() for b in pair)
+    data = read_data(path, ("time",) + PHASES + (COUNT3,) + tuple(STRAPS3.values())
+                     + buses + FGS3)
+    worst = {s.name: (math.inf, None) for s in weights.TABLE3}
+    lo, hi = (math.inf, None, None, None), (-math.inf, None, None, None)
+    seen, res = set(), None
+    for k, dec in enumerate(split(data, path, vdd, count3(data, path)), start=1):
+        where = f"{path}: decode {k}"
+        t_az = phase_times(dec, where, vdd)[0]
+        st = state3(dec, where, vdd, t_az)
+        if st in seen:
+            raise MarginError(f"{where}: pins {' '.join(map(str, st))} a second time")
+        seen.add(st)
+        where = f"{where} at pins {' '.join(map(str, st))}"
+        levels = tuple(weights.LEVELS[i] for i in st)
+        margins, flo, fhi = measure(dec, where, vdd, *levels, table=weights.TABLE3)
+        for name, m in margins.items():
+            if m < worst[name][0]:
+                worst[name] = (m, st)
+        if flo[0] < lo[0]:
+            lo = flo + (st,)
+        if fhi[0] > hi[0]:
+            hi = fhi + (st,)
+        if st == SETTLED:
+            res = residual3(dec, vdd, t_az)
+    order = [s.name for s in weights.TABLE3]
+    stage = min(order, key=lambda n: worst[n][0])
+    pins = lambda st: " ".join(map(str, st))  # noqa: E731
+    out = [f"worst_mv = {worst[stage][0]:.3f}"]
+    out += [f"worst_{n.lower()}_mv = {worst[n][0]:.3f}" for n in order]
+    out += [f"fg_min_v = {lo[0]:.4f}", f"fg_max_v = {hi[0]:.4f}",
+            f"fg_over_vdd_v = {hi[0] - vdd:.4f}"]
+    if res is not None:
+        out += [f"res_{p.lower()}_mv = {res[p][0]:.3f}" for p in BUSES3]
+        out.append(f"res_mv = {max(r[0] for r in res.values()):.3f}")
+    out.append(f"worst at stage {stage}, pins {pins(worst[stage][1])}")
+    out += [f"worst_{n.lower()} at pins {pins(worst[n][1])}" for n in order]
+    for label, (_, name, phase, st) in (("fg_min", lo), ("fg_max", hi)):
+        out.append(f"{label} at stage {name}, pins {pins(st)}, {phase}")
+    if res is not None:
+        out += [f"res_{p.lower()} on bus {res[p][1]}, pins {pins(SETTLED)}, AZ open"
+                for p in BUSES3]
+    return out
+
+
+def run(args=()):
+    if not args:
+        return run2()
+    if list(args) == ["--pins", "3"]:
+        return run3()
+    raise MarginError(f"arguments {' '.join(args)}: none for two pins, --pins 3 for three")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main():
     try:
-        out = run()
+        out = run(sys.argv[1:])
     except MarginError as e:
         print(f"margin: {e}", file=sys.stderr)
         return 1

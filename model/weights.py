@@ -272,8 +272,9 @@ def f_text(s):
 # ---- floating-gate range and pin settling ------------------------------------
 TRIP       = 0.46       # / VDD, auto-zeroed FG at its inverter's trip point
 FG_OVER_V  = 0.2        # V, past either rail the reset switch's junctions conduct
-FALL_MAX   = TRIP + FG_OVER_V / VDD_SLOW        # / VDD, FG down to VSS - 0.2 V
-RISE_MAX   = 1 - TRIP + FG_OVER_V / VDD_SLOW    # / VDD, FG up to VDD + 0.2 V
+FG_SPARE_V = 0.05       # V, kept inside that bound: parasitics, trip spread, mismatch
+FALL_MAX   = TRIP + (FG_OVER_V - FG_SPARE_V) / VDD_SLOW       # / VDD, FG down to VSS - 0.15 V
+RISE_MAX   = 1 - TRIP + (FG_OVER_V - FG_SPARE_V) / VDD_SLOW   # / VDD, FG up to VDD + 0.15 V
 CTOT_MIN   = 15         # units: AZ charge injection within 1 mV
 R_SRC      = 100e3      # ohm, strap source
 C_SRC      = 2e-12      # F, board and pad
@@ -501,7 +502,7 @@ TABLE3 = (
     Stage("AC175",  "pre",  "A+C = 2",     {"A": (4, "H"), "C": (4, "H")},                "CN", ballast=6),
     Stage("BC025",  "pre",  "B+C >= -1",   {"B": (4, "L"), "C": (4, "L")},                "CP", ballast=6),
     Stage("BC175",  "pre",  "B+C = 2",     {"B": (4, "H"), "C": (4, "H")},                "CN", ballast=6),
-    Stage("ABC075", "pre",  "A+B+C >= -1", {"A": (4, "H"), "B": (4, "L"), "C": (4, "L")}, "CN", ballast=3),
+    Stage("ABC075", "pre",  "A+B+C >= -1", {"A": (4, "H"), "B": (4, "L"), "C": (4, "L")}, "CN", ballast=4),
     Stage("ABC125", "pre",  "A+B+C >= 0",  {"A": (4, "H"), "B": (4, "L"), "C": (4, "L")}, "CP", ballast=2),
     Stage("ABC225", "pre",  "A+B+C >= 2",  {"A": (4, "H"), "B": (4, "H"), "C": (4, "L")}, "CP", ballast=2),
     Stage("SGN",    "main", "v < 0", {}, "CN",

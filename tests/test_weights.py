@@ -228,7 +228,7 @@ class Table3(unittest.TestCase):
 
     def test_pin_loads_and_residuals(self):
         self.assertEqual({p: w.pin_load(p, T3) for p in "ABC"}, {"A": 36, "B": 40, "C": 32})
-        self.assertEqual((len(T3), w.total_units(T3)), (17, 296))
+        self.assertEqual((len(T3), w.total_units(T3)), (17, 297))
         for p in "ABC":
             self.assertLessEqual(w.pin_load(p, T3), w.units_bound())
             self.assertLessEqual(w.residual_v(w.pin_load(p, T3)), w.RESIDUAL_MAX)

@@ -305,3 +305,16 @@ twice the two-pin gate load, and 60 fF of estimated wiring against 35 fF.
 Fix: two `ls_phase` instances in parallel drive every line (the drawn leaf
 unchanged, no m=): 0.35 ns, and 0.53 ns with the wiring doubled (bench
 skew3 and its scratch copy at ss_cold).
+
+## Three-pin weights: ABC075's floating gate near its floor
+Seen: at ss_cold the lowest floating gate was -0.182 V nominal (ABC075,
+all three pins at VDD, in EV), and -0.199 V and -0.196 V in two mismatch
+samples of the 64-state margin run, against the -0.2 V bound (schematic,
+margin3 and margin3_full at ss_cold).
+Cause: the search held each stage's ideal fall inside VSS - 0.2 V and no
+more; ABC075 fell 0.562 VDD of the 0.583 allowed, and the parasitics and
+mismatch take the rest.
+Fix: the search keeps 50 mV inside each bound (FG_SPARE_V in
+model/weights.py, as the two-pin table keeps it); ABC075 gained one ballast
+unit (Ctot 17, ideal fall 0.529 VDD, ideal margin 80.0 mV), and nothing
+else changed. Now -0.130 V nominal at ss_cold (margin3, pin A at VDD).
