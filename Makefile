@@ -121,9 +121,10 @@ check-view:
 logic: check-view
 	bash benches/logic/run.sh build/logic
 
-# doc/*.png of the datasheet, from build/signoff/lockstrap (make signoff first)
+# doc/*.png of the datasheet, from build/signoff/lockstrap and lockstrap3 (make signoff first)
 plots: png
 	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots3.py
 
 # Outside CI: three-pin margin over all 64 states, 40 mismatch samples at
 # ss_cold, by signoff (sweeps/margin3_full.toml); its table in build/signoff/margin3_full

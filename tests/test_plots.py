@@ -97,3 +97,38 @@ def test_source_named(tmp_path):
 def test_source_without_netlists(tmp_path):
     with pytest.raises(plots.PlotError, match="no netlist"):
         plots.source(tmp_path)
+
+
+# ---- three-pin margin plot -------------------------------------------------------
+_spec3 = importlib.util.spec_from_file_location("plots3", ROOT / "tools" / "plots3.py")
+plots3 = importlib.util.module_from_spec(_spec3)
+_spec3.loader.exec_module(plots3)
+
+
+def test_plots3_source_named_from_netlists(tmp_path):
+    nets = tmp_path / "netlists"
+    nets.mkdir()
+    with pytest.raises(plots3.PlotError):
+        plots3.source(tmp_path)
+    (nets / "ls3_arr_mag0.schematic.spice").write_text("*\n")
+    assert plots3.source(tmp_path) == "schematic"
+    (nets / "ls_sampler.spice").write_text("*\n")
+    assert plots3.source(tmp_path) == "ls_sampler extracted"
+
+
+def test_plots3_needs_four_runs(tmp_path):
+    for ia in (0, 1, 2):
+        d = tmp_path / "spec" / "margin3" / f"ss_cold_ia_{ia}"
+        d.mkdir(parents=True)
+        (d / "fg.data").write_text("time en\n0 0\n1 0\n")
+    with pytest.raises(plots3.PlotError, match="3 runs"):
+        plots3.state_margins(tmp_path)
+
+
+def test_plots3_garbled_run_fails(tmp_path):
+    for ia in range(4):
+        d = tmp_path / "spec" / "margin3" / f"ss_cold_ia_{ia}"
+        d.mkdir(parents=True)
+        (d / "fg.data").write_text("time en az\n0 0 x\n")
+    with pytest.raises(plots3.margin.MarginError):
+        plots3.state_margins(tmp_path)
