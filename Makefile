@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic plots margin3-full clean
+.PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic logic3 codes3 plots margin3-full clean
 
 all: seq check-arrays check-margin3 check-view gds lef
 
@@ -120,6 +120,16 @@ check-view:
 # Icarus: the view's bench (RTL and netlist) and the reset test, into build/logic/
 logic: check-view
 	bash benches/logic/run.sh build/logic
+
+# Icarus: the three-pin view's bench (RTL and netlist), into build/logic3/
+logic3: check-view
+	bash benches/logic/run.sh --view lockstrap3 build/logic3
+
+# Outside CI: every three-pin code on the kit-cell benches (108 runs, about
+# 55 min on 3 cores), its table into doc/codes3.md, failures too
+CODES3_JOBS ?= 3
+codes3: all
+	$(PYTHON) tools/codes3_sweep.py -j $(CODES3_JOBS)
 
 # doc/*.png of the datasheet, from build/signoff/lockstrap and lockstrap3 (make signoff first)
 plots: png

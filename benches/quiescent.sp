@@ -26,7 +26,7 @@ foreach b 0 1 2
   tran 5n 3.0u
   let h = 0.5 * v(vdd)[0]
   let a = v(ida)[0]
-  * ---- idle window, ten clock periods after VALID -----------------------------
+  * ---- idle window: ten clock periods, from about 275 ns after VALID ---------
   meas tran q_vdd avg i(vdd) from=2.5u to=3.0u
   meas tran q_pa avg i(va) from=2.5u to=3.0u
   meas tran q_pb avg i(vb) from=2.5u to=3.0u

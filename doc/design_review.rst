@@ -11,9 +11,10 @@ onwards are the crossing corners where a figure missed or came within its
 design headroom in a crossing run (doc/crossings.md); rows P1 onwards are
 changes to the plan made while building the model, the sequencer's checks
 and its flow. Rows C1 to C4 are the repairs that a review of the signed-off
-release asked for; rows D3 to D5 are the findings of the review of the plan
-for the drawn decoder that bear on drawing it (D1 and D2 bear on the
-three-pin mode); rows L1 onwards were met while drawing the blocks.
+release asked for; rows D1 to D5 are the findings of the review of the plans
+for the drawn decoder and the three-pin mode (D1 and D2 bear on the
+three-pin mode, judged by ``signoff run signoff/lockstrap3.toml`` on the
+schematic); rows L1 onwards were met while drawing the blocks.
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run
@@ -287,6 +288,39 @@ signoff/lockstrap.toml`` (its table is in the README).
      - Banner and labelled sections; the description is in the
        datasheet's bench section.
      - reading
+   * - D1
+     - CI time: the two-pin CI takes about 15 min on 8 cores; the three-pin
+       rows as first planned (27 codes with kit cells at two temperatures,
+       486 decodes for decode3, a 64-state margin with mismatch) add an
+       estimated 38 min, and four new drawn-block configurations more:
+       about 55 min against the 30 min aim.
+     - serious
+     - One three-pin decode timed first (``make cpu``, ss_cold): 73.0 s
+       with the sequencer as kit cells, 5.5 s by d_cosim. decode3 runs nine
+       decodes a run by d_cosim at a 5 ns print step (52 s a run at
+       ss_cold, 54 runs and three at tt); the nominal margin runs sixteen
+       states a run (four runs a corner); the 40 mismatch samples run the
+       eleven hardest states (55 s a sample) and the full 64-state run is
+       ``make margin3-full``, outside CI; the kit-cell rows run one code a
+       run, the codes that the 27-code sweep (``make codes3``,
+       doc/codes3.md) shows worst. Budgets in core-seconds are in the
+       README, section Benches and CPU.
+     - CI wall time with core count in the README
+   * - D2
+     - Three-pin pin load: a pin at VDD kicks its VSS-held buses; 60 to 90
+       units a pin would leave 4.5 to 10 mV at AZ opening, against a 3 mV
+       budget, and a longer AZ breaks the 2 us latch.
+     - serious
+     - The weight search bounds each pin's units by that residual (at most
+       49 units at 1.30 us, cap high) and takes the fewest pin units among
+       equal margins: pin A 36, B 40, C 32 units, residuals 1.81, 2.12 and
+       1.53 mV by the formula (model). Twelve pre-stages read one, two or
+       three pins with four units a pin; the main stages read only their
+       lines, but for four units of A on MAG3 and of C on MAG0. The
+       samplers' pre-charge takes most of the kick: 1.19 mV at ss_cold,
+       every pin at VDD (row settle3, schematic).
+     - the search's printed residuals (``python3 model/weights.py``); row
+       settle3 of signoff/lockstrap3.toml
    * - D3
      - The planned sampler row read about a third of the worst residual
        (0.52 VDD on one bus, read when SMP opens). Read as the review asks,

@@ -159,3 +159,122 @@ def test_bench_without_figure_fails(tmp_path):
     assert r.returncode == 1
     assert "unknown_outputs" not in r.stdout
     assert "no single 'unknown_outputs = N' line" in r.stderr
+
+
+# ---- three pins: tools/weights_vh.py on TABLE3 -------------------------------
+
+def render3():
+    return weights_vh.render(weights.TABLE3, "ls_weights3", "lockstrap3")
+
+
+def test_known_sums_three_pins():
+    text = render3()
+    assert text.splitlines()[1] == "// ls_weights3: stage sums of lockstrap3, from the weight table"
+    assert function_body(text, "b025") == ("input real xa, xb, xc", "4.0 * xb - 1.0")
+    assert function_body(text, "abc225")[1] == "4.0 * xa + 4.0 * xb + 4.0 * xc - 9.0"
+    args, body = function_body(text, "mag3")
+    assert args == "input real xa, xb, xc, input logic d_b075, d_ab125, d_ab175"
+    assert body == "4.0 * xa + 4.0 * d_b075 - 4.0 * d_ab125 - 4.0 * d_ab175 - 1.0"
+    # no pin term: theta alone, a control unit pair on CN
+    assert function_body(text, "sgn")[1] == ("4.0 * d_b075 - 4.0 * d_abc125 - 4.0 * d_ab075"
+                                             " - 4.0 * d_ab125 + 4.0 * d_bc025 + 2.0")
+    for name, neg in (("SGN", 0), ("MAG3", 1), ("MAG2", 0), ("MAG1", 1), ("MAG0", 0)):
+        assert re.search(rf"localparam logic {name}_ON_NEG\s+= 1'b{neg};", text), name
+
+
+def test_sums_follow_the_three_pin_table():
+    """Each sum as written equals the model's f at all 64 pin states."""
+    text = render3()
+    for s in weights.TABLE3:
+        _, body = function_body(text, s.name.lower())
+        for _, _, _, xa, xb, xc in weights.pin_states(weights.TABLE3):
+            f, d = weights.evaluate(xa, xb, xc, table=weights.TABLE3)
+            env = {"xa": xa, "xb": xb, "xc": xc,
+                   **{f"d_{k.lower()}": float(v) for k, v in d.items()}}
+            assert eval(body, {}, env) == pytest.approx(f[s.name]), (s.name, xa, xb, xc)
+
+
+def test_missing_mag3_fails():
+    table = tuple(s for s in weights.TABLE3 if s.name != "MAG3")
+    with pytest.raises(ValueError, match="MAG3"):
+        weights_vh.render(table, "ls_weights3", "lockstrap3")
+
+
+def test_two_pin_file_unchanged_by_the_three_pin_one():
+    assert weights_vh.render() == (ROOT / "verilog/ls_weights.vh").read_text()
+    assert "xc" not in weights_vh.render() and "MAG3" not in weights_vh.render()
+
+
+def test_check_covers_both_files(tmp_path, monkeypatch, capsys):
+    for name in weights_vh.VIEWS:
+        shutil.copy(ROOT / f"verilog/{name}.vh", tmp_path / f"{name}.vh")
+    monkeypatch.setattr(weights_vh, "out_path", lambda name: tmp_path / f"{name}.vh")
+    monkeypatch.setattr(weights_vh, "ROOT", tmp_path)
+    assert weights_vh.main(["weights_vh.py", "--check"]) == 0
+    vh3 = tmp_path / "ls_weights3.vh"
+    vh3.write_text(vh3.read_text().replace("- 9.0;", "- 8.0;"))
+    assert weights_vh.main(["weights_vh.py", "--check"]) == 1
+    assert "ls_weights3.vh differs" in capsys.readouterr().err
+    vh3.unlink()
+    assert weights_vh.main(["weights_vh.py", "--check"]) == 1
+
+
+def test_view_calls_match_the_header():
+    """Every f_ call in lockstrap3.v passes the header's arguments, by name and order."""
+    header = (ROOT / "verilog/ls_weights3.vh").read_text()
+    view = (ROOT / "verilog/lockstrap3.v").read_text()
+    calls = {m[1]: [a.strip() for a in m[2].split(",")]
+             for m in re.finditer(r"decide\(f_(\w+)\s*\(([^)]*)\)\)", view)}
+    assert sorted(calls) == sorted(s.name.lower() for s in weights.TABLE3)
+    for stage, args in calls.items():
+        decl, _ = function_body(header, stage)
+        want = [a.strip() for a in re.sub(r"input (real|logic) ", "", decl).split(",")]
+        assert args == want, stage
+
+
+# ---- benches/logic/run.sh --view lockstrap3 on copies ------------------------
+
+def run3(tree, tmp_path, view="lockstrap3"):
+    return subprocess.run(["bash", str(tree / "benches/logic/run.sh"), "--view", view,
+                           str(tmp_path / "out")],
+                          capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, TMPDIR="/tmp"))
+
+
+def test_three_pin_clean_tree(tmp_path):
+    r = run3(copy_tree(tmp_path), tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["failures"] == [0, 0, 0]          # RTL, RTL with power pins, netlist
+    assert "unknown_outputs" not in f          # the sequencer's reset test: two-pin run
+    assert all(n > 20000 for n in f["checks"])
+
+
+def test_three_pin_wrong_weight_counts(tmp_path):
+    """MAG1's theta one unit off: the view decodes some of the 64 states wrong."""
+    tree = copy_tree(tmp_path)
+    vh = tree / "verilog/ls_weights3.vh"
+    text = vh.read_text()
+    old = "4.0 * d_ac025 - 4.0 * d_ac175 + 1.0;"
+    assert text.count(old) == 1
+    vh.write_text(text.replace(old, "4.0 * d_ac025 - 4.0 * d_ac175 - 1.0;"))
+    r = run3(tree, tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert len(f["failures"]) == 3 and all(n > 0 for n in f["failures"])
+    assert "code" in r.stderr and "FAIL" in r.stderr
+
+
+def test_three_pin_compile_error_fails(tmp_path):
+    tree = copy_tree(tmp_path)
+    src = tree / "verilog/lockstrap3.v"
+    src.write_text(src.read_text().replace("endmodule", ""))
+    r = run3(tree, tmp_path)
+    assert r.returncode == 1
+    assert "failures" not in r.stdout and "compile error" in r.stderr
+
+
+def test_unknown_view_fails(tmp_path):
+    r = run3(copy_tree(tmp_path), tmp_path, view="lockstrap4")
+    assert r.returncode == 1 and r.stdout == ""
+    assert "no view 'lockstrap4'" in r.stderr

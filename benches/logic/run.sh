@@ -2,10 +2,18 @@
 # ==============================================================================
 # run: logic bench and reset test of the sequencer, Icarus
 # ==============================================================================
-# from the root: bash benches/logic/run.sh [folder]; exit 1 if a run fails
+# from the root: bash benches/logic/run.sh [--view lockstrap3] [folder]; exit 1 if a run fails
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 root=$PWD
+view=lockstrap
+if [ "${1:-}" = --view ]; then
+  case ${2:-} in
+    lockstrap|lockstrap3) view=$2 ;;
+    *) echo "logic: no view '${2:-}' (lockstrap or lockstrap3)" >&2; exit 1 ;;
+  esac
+  shift 2
+fi
 out=${1:-${SIGNOFF_DIR:-}}
 [ -n "$out" ] || { echo "logic: no run folder (argument or SIGNOFF_DIR)" >&2; exit 1; }
 mkdir -p "$out"
@@ -39,7 +47,7 @@ run() {
   shift 4
   local log=$out/$name.log
   iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 "$@" -I verilog -s "$top" \
-    -o "$out/$name.vvp" "benches/logic/$top.sv" verilog/lockstrap.v "$seq" \
+    -o "$out/$name.vvp" "benches/logic/$top.sv" "verilog/$view.v" "$seq" \
     "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" >"$out/$name.compile.log" 2>&1 \
     || { cat "$out/$name.compile.log" >&2; fail "$name: compile error"; }
   vvp -n "$out/$name.vvp" >"$log" 2>&1 || { cat "$log" >&2; fail "$name: simulation failed"; }
@@ -50,6 +58,13 @@ run() {
 }
 
 # ---- logic bench: the view, RTL and netlist; reset test: RTL and netlist -----
+if [ "$view" = lockstrap3 ]; then
+  # the same sequencer: its reset test is the two-pin view's
+  run bench3_rtl     tb_lockstrap rtl/ls_seq.sv failures -DLOCKSTRAP3
+  run bench3_rtl_pwr tb_lockstrap rtl/ls_seq.sv failures -DLOCKSTRAP3 -DUSE_POWER_PINS
+  run bench3_netlist tb_lockstrap "$netlist"    failures -DLOCKSTRAP3
+  exit 0
+fi
 run bench_rtl     tb_lockstrap rtl/ls_seq.sv failures
 run bench_rtl_pwr tb_lockstrap rtl/ls_seq.sv failures -DUSE_POWER_PINS
 run bench_netlist tb_lockstrap "$netlist"    failures

@@ -1,5 +1,5 @@
 // =============================================================================
-// tb_lockstrap: self-checking bench of the sequencer in the view
+// tb_lockstrap: self-checking bench of the sequencer in a view
 // =============================================================================
 `timescale 1ns / 1ps
 
@@ -8,6 +8,15 @@ module tb_lockstrap;
   localparam int  N_AZ  = 26;
   localparam int  N_EV  = 4;
   localparam int  N_LAT = 2;
+`ifdef LOCKSTRAP3
+  localparam int  NB     = 5;  // SGN MAG3 .. MAG0
+  localparam int  N_PINS = 3;
+`else
+  localparam int  NB     = 4;  // SGN MAG2 .. MAG0
+  localparam int  N_PINS = 2;
+`endif
+  localparam int  N_STATES = 4 ** N_PINS;  // levels 0, 0.48, 0.52, 1
+  localparam int  N_CODES  = 3 ** N_PINS;
 
   // ---- expected edge index from wake ----------------------------------------
   localparam int T_REL_ON  = 1;
@@ -25,9 +34,13 @@ module tb_lockstrap;
 
   // ---- the view and its pins ------------------------------------------------
   logic clk = 1'b0, rst_n, start = 1'b0;  // rst_n: x to 0 at 1 ns
-  real  pa = 0.0, pb = 0.0;
-  wire  sgn, mag2, mag1, mag0, valid;
-  wire [3:0] code = {sgn, mag2, mag1, mag0};
+  real  pa = 0.0, pb = 0.0, pc = 0.0;  // pc: three pins only
+  wire  sgn, mag3, mag2, mag1, mag0, valid;
+`ifdef LOCKSTRAP3
+  wire [NB-1:0] code = {sgn, mag3, mag2, mag1, mag0};
+`else
+  wire [NB-1:0] code = {sgn, mag2, mag1, mag0};
+`endif
 
 `ifdef USE_POWER_PINS
   logic vdd_on = 1'b1;
@@ -36,12 +49,21 @@ module tb_lockstrap;
   wire  vdd_on = 1'b1;
 `endif
 
+`ifdef LOCKSTRAP3
+  lockstrap3 dut (
+`ifdef USE_POWER_PINS
+    .VDD(vdd), .VSS(vss),
+`endif
+    .PA(pa), .PB(pb), .PC(pc), .CLK(clk), .RST_N(rst_n), .START(start),
+    .SGN(sgn), .MAG3(mag3), .MAG2(mag2), .MAG1(mag1), .MAG0(mag0), .VALID(valid));
+`else
   lockstrap dut (
 `ifdef USE_POWER_PINS
     .VDD(vdd), .VSS(vss),
 `endif
     .PA(pa), .PB(pb), .CLK(clk), .RST_N(rst_n), .START(start),
     .SGN(sgn), .MAG2(mag2), .MAG1(mag1), .MAG0(mag0), .VALID(valid));
+`endif
 
   // phases inside the view
   wire en = dut.en, rel = dut.rel, smp = dut.smp, az = dut.az, ev = dut.ev, lat = dut.lat;
@@ -64,16 +86,20 @@ module tb_lockstrap;
     end
   endtask
 
-  // ---- expected code: v = 3A + B, sign and magnitude ------------------------
+  // ---- expected code: v = 3A + B or 9A + 3B + C, sign and magnitude --------
   function automatic int trit(input real x);
     return (x < 0.25) ? -1 : (x > 0.75) ? 1 : 0;
   endfunction
 
-  function automatic logic [3:0] want_code(input real xa, xb);
+  function automatic logic [NB-1:0] want_code(input real xa, xb, xc);
     int v, m;
+`ifdef LOCKSTRAP3
+    v = 9 * trit(xa) + 3 * trit(xb) + trit(xc);
+`else
     v = 3 * trit(xa) + trit(xb);
+`endif
     m = (v < 0) ? -v : v;
-    return {v < 0, m[2:0]};
+    return {v < 0, m[NB-2:0]};
   endfunction
 
   // ---- event log of one decode ----------------------------------------------
@@ -203,10 +229,10 @@ module tb_lockstrap;
 
   // ---- code after a decode --------------------------------------------------
   task automatic check_code(input string tag);
-    logic [3:0] w;
-    w = want_code(pa, pb);
-    check(code === w, $sformatf("%s: code %b at pins %.2f %.2f (want %b)", tag, code, pa, pb,
-                                w));
+    logic [NB-1:0] w;
+    w = want_code(pa, pb, pc);
+    check(code === w, $sformatf("%s: code %b at pins %.2f %.2f %.2f (want %b)", tag, code, pa,
+                                pb, pc, w));
   endtask
 
   // ---- one decode from a rising START, pins set before ----------------------
@@ -215,7 +241,7 @@ module tb_lockstrap;
   task automatic decode(input string tag, input real offset, input real pulse,
                         input bit valid_was_high);
     int w0;
-    logic [3:0] old;
+    logic [NB-1:0] old;
     start = 1'b0;
     repeat (2) @(posedge clk);
     #(offset);
@@ -229,7 +255,7 @@ module tb_lockstrap;
     #1 check(valid === 1'b0 && code === old,
              $sformatf("%s: old code %b held, valid low in EV before LAT", tag, old));
     @(negedge lat);
-    #1 check(valid === 1'b0 && code === want_code(pa, pb),
+    #1 check(valid === 1'b0 && code === want_code(pa, pb, pc),
              $sformatf("%s: new code %b latched, valid low at the end of LAT", tag, code));
     repeat (T_VALID - T_LAT_OFF + 3) @(posedge clk);
     #1 check_decode(tag, t0, valid_was_high);
@@ -291,7 +317,7 @@ module tb_lockstrap;
 
   // ---- stimulus -------------------------------------------------------------
   real levels[4] = '{0.0, 0.48, 0.52, 1.0};
-  bit  seen[16];  // codes seen, by SGN MAG2 MAG1 MAG0
+  bit  seen[2 ** NB];  // codes seen, by code
   int  n_seen;
 
   initial begin
@@ -321,7 +347,7 @@ module tb_lockstrap;
     check_idle("after decode 3", 20, 1'b1);
 
     // START edges inside a decode ignored; pins move after AZ opens
-    pa = 0.0; pb = 1.0;
+    pa = 0.0; pb = 1.0; pc = 0.0;
     start = 1'b0;
     repeat (3) @(posedge clk);
     #31;
@@ -330,18 +356,18 @@ module tb_lockstrap;
     @(posedge en);                                  // t0
     repeat (4) @(posedge clk);
     #7 start = 1'b0; #20 start = 1'b1;              // t4: in AZ
-    pa = 1.0;                                       // sampled at AZ opening
+    pa = 1.0; pc = 0.52;                            // sampled at AZ opening
     repeat (T_AZ_OFF - 4) @(posedge clk);
-    #9 pa = 0.0; pb = 0.0;                          // after AZ opens: ignored
+    #9 pa = 0.0; pb = 0.0; pc = 1.0;                // after AZ opens: ignored
     repeat (T_LAT_ON - T_AZ_OFF) @(posedge clk);
     #3 start = 1'b0; #5 start = 1'b1;               // at LAT on
     repeat (T_EN_OFF - T_LAT_ON) @(posedge clk);
     #4 start = 1'b0; #11 start = 1'b1;              // after en off, before done
     repeat (4) @(posedge clk);
     #1 check_decode("decode 4 (START edges inside ignored)", t0, 1'b1);
-    check(code === want_code(1.0, 1.0),
+    check(code === want_code(1.0, 1.0, 0.52),
           $sformatf("decode 4: code %b of the pins at AZ opening (want %b)", code,
-                    want_code(1.0, 1.0)));
+                    want_code(1.0, 1.0, 0.52)));
     check_idle("after decode 4", 60, 1'b1);
 
     // reset inside a decode: in AZ, EV, LAT, power-down
@@ -363,16 +389,18 @@ module tb_lockstrap;
     runt_wake("runt wake after a reset", 1'b0);
     check_idle("after the second runt wake", 10, 1'b1);
 
-    // sixteen pin states, nine codes
+    // every pin state, every code: 16 and 9, or 64 and 27
     n_seen = 0;
-    for (int ia = 0; ia < 4; ia++)
-      for (int ib = 0; ib < 4; ib++) begin
-        pa = levels[ia]; pb = levels[ib];
-        decode($sformatf("pins %.2f %.2f", pa, pb), 3.0 + 3.0 * (4 * ia + ib), 0.0, 1'b1);
-        if (!$isunknown(code) && !seen[code]) begin seen[code] = 1'b1; n_seen++; end
-      end
-    check(n_seen == 9, $sformatf("%0d distinct codes over the sixteen pin states (want 9)",
-                                 n_seen));
+    for (int k = 0; k < N_STATES; k++) begin
+      pa = levels[k / 4 ** (N_PINS - 1)];
+      pb = levels[k / 4 ** (N_PINS - 2) % 4];
+      pc = (N_PINS > 2) ? levels[k % 4] : 0.0;
+      decode($sformatf("pins %.2f %.2f %.2f", pa, pb, pc), 3.0 + 48.0 * k / N_STATES, 0.0,
+             1'b1);
+      if (!$isunknown(code) && !seen[code]) begin seen[code] = 1'b1; n_seen++; end
+    end
+    check(n_seen == N_CODES, $sformatf("%0d distinct codes over the %0d pin states (want %0d)",
+                                       n_seen, N_STATES, N_CODES));
 
     // a pin off the specified levels: code unknown, valid high
     pa = 0.30; pb = 0.0;
@@ -384,6 +412,18 @@ module tb_lockstrap;
              $sformatf("pin A at 0.30: valid %b, code %b (want 1 and unknown)", valid, code));
     pa = 0.0;
     decode("after the unknown code", 21.0, 0.0, 1'b1);
+`ifdef LOCKSTRAP3
+    // pin C just past the mid band
+    pc = 0.53;
+    start = 1'b0;
+    repeat (2) @(posedge clk);
+    #7 start = 1'b1;
+    repeat (T_VALID + 3) @(posedge clk);
+    #1 check(valid === 1'b1 && $isunknown(code),
+             $sformatf("pin C at 0.53: valid %b, code %b (want 1 and unknown)", valid, code));
+    pc = 1.0;
+    decode("after the unknown code of pin C", 17.0, 0.0, 1'b1);
+`endif
 
 `ifdef USE_POWER_PINS
     // supply off: outputs unknown

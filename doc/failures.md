@@ -318,3 +318,19 @@ Fix: the search keeps 50 mV inside each bound (FG_SPARE_V in
 model/weights.py, as the two-pin table keeps it); ABC075 gained one ballast
 unit (Ctot 17, ideal fall 0.529 VDD, ideal margin 80.0 mV), and nothing
 else changed. Now -0.130 V nominal at ss_cold (margin3, pin A at VDD).
+
+## Three-pin kit-cell benches: a flop miscounts at a 5 ns step
+Seen: in the first 27-code kit-cell sweep (`tran 5n`), code -6 (A at VSS,
+B at VDD, C at mid) at ff, 1.98 V, 125 C never raised VALID and drew
+290 uA after latch; the other 107 runs were right (schematic, sequencer as
+kit cells).
+Cause: numerical: counter bit 3 of the kit-cell sequencer rose on a
+falling edge of the gated clock, with 0.17 to 0.24 ns steps across that
+edge; the count went from 7 to 15 and a second decode started. The same
+deck at `tran 1n` counts right (0.866 uA), and so does 5 ns without
+`ngbehavior=hsa`.
+Fix: the three kit-cell benches of lockstrap3 (timing3, current3,
+quiescent3) cap the step at 1 ns, about 20 % more CPU at ss_cold; the
+sweep was run again at that step, every code right (doc/codes3.md). The
+two-pin kit-cell benches still run at 5 ns and pass at every code; they
+are listed in signoff/pending until they are moved to 1 ns.
