@@ -324,7 +324,7 @@ def units_bound(vdd=VDD_SLOW, t_az=T_AZ):
     return n
 
 
-# ---- three pins: the plan of stages ------------------------------------------
+# ---- three pins: the stages to search ----------------------------------------
 # Pre-stages read pins only and decide a trit sum; main stages read
 # pre-stage lines (DB_ adds its units to f, D_ subtracts them) and the pins
 # named with them. The search below sets every count.
