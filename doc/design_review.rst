@@ -304,7 +304,10 @@ signoff/lockstrap.toml`` (its table is in the README).
        ``make margin3-full``, outside CI; the kit-cell rows run one code a
        run, the codes that the 27-code sweep (``make codes3``,
        doc/codes3.md) shows worst. Budgets in core-seconds are in the
-       README, section Benches and CPU.
+       README, section Benches and CPU. The whole CI then took 2795 s on
+       8 cores (commit c175013), over the 30 min aim: lockstrap.toml
+       1134 s and lockstrap3.toml 1484 s take nearly all of it, decode3's
+       57 runs and margin3's 40 samples the most of the latter.
      - CI wall time with core count in the README
    * - D2
      - Three-pin pin load: a pin at VDD kicks its VSS-held buses; 60 to 90

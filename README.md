@@ -177,7 +177,41 @@ which the layout script draws from the patched netlists.
 tests/faults/valid_not_cleared.patch leaves VALID set after an accepted
 START and is caught by logic_bench; tests/faults/lsb_via2_slip.patch lands
 the via of each array's centre unit on the neighbouring bus and is caught by
-LVS in lsb_path.toml. signoff/pending holds no open item.
+LVS in lsb_path.toml. signoff/pending holds no open item of lockstrap.toml; it lists two of the project's own: the three-pin stretch goal and the two-pin kit-cell benches' 5 ns print step.
+
+### Three-pin mode
+
+lockstrap3 is judged on the schematic, every block with its estimated wire
+loads, by `signoff run signoff/lockstrap3.toml` in the clean-clone CI run
+of commit c175013 (2026-12-25 08:10 to 08:57 UTC, SIGNOFF PASS). Its rows
+are its own, at the specification's limits and the same three corners; the
+datasheet, section 7, gives the design, the code table and every figure.
+
+| row | limit | schematic (CI run of c175013) | status |
+|---|---|---|---|
+| decode3_typ: settings right of nine, pin C at each level, mid 0.50 VDD | >= 9 | 9 in all 3 runs (tt) | met |
+| decode3: the same, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 54 runs | met |
+| margin3: worst FG margin, mean - 3 sigma of 40 samples, eleven hardest states | >= 30 mV | 55.17 mV (ss_cold, MAG0) | met |
+| margin3_stretch (gates nothing) | >= 60 mV | 55.17 mV | missed, in signoff/pending |
+| margin3_nominal (own): 64 states, no mismatch, every corner | >= 30 mV | 56.87 mV (ss_cold, MAG0) | met |
+| fg3_low, fg3_high (own): FG range, 64 states | >= -0.2 V, <= 0.2 V | -0.130 V, +0.018 V (ss_cold) | met |
+| settle3 (own): plate bus residual when AZ opens, every pin at VDD | <= 3 mV | 1.19 mV (ss_cold) | met |
+| phase3_skew (own): phase-line skew in the whole core | <= 1000 ps | 353 ps (ss_cold) | met |
+| latch3_time: START to a correct latched code (kit cells) | <= 2 us | 1.8495 us (ss_cold, -40 C) | met |
+| avg3_current: START to latch (kit cells) | <= 400 uA | 131.99 uA (tt) | met |
+| quiescent3: after latch, CLK running (kit cells) | <= 2 uA | 0.909 uA (ff_hot) | met |
+| model3_agreement: model against decoder, worst margin at tt | <= 10 mV | 0.149 mV (MAG0) | met |
+| logic3_bench: failed checks of the three-pin view's bench | 0 | 0 | met |
+
+The 40 mismatch samples run the eleven hardest of the 64 pin states; the
+whole 64-state run with 40 samples (`make margin3-full`, 2026-12-25 07:05
+to 08:00 UTC, commit 6dd6101, SIGNOFF PASS, schematic) gives the same
+55.17 mV. The kit-cell rows run the worst code of the 27-code sweep at
+their corner (`make codes3`, doc/codes3.md: every code right at every
+corner). Two planted faults, tests/faults/mag0_ab175_polarity.patch (caught
+by decode3_typ) and tests/faults/view3_mag1_bc_swap.patch (caught by
+logic3_bench), are in place. The stretch goal is out of reach of this
+table: MAG0's ideal margin is 59.6 mV at 1.62 V before any parasitic.
 
 ## Integration
 
@@ -243,16 +277,31 @@ the same transistor phase drivers, 5.0 s a decode at ss_cold. The timing,
 current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
-The whole of CI (`.ci/run` in a fresh clone of commit b813907 with an empty
-HOME, ../shared beside it, 8 cores, nothing else running) took 1620 s
-(27 min) on 2026-12-25 from 01:35 UTC: unit tests (163), then `signoff run`
-of each configuration, all SIGNOFF PASS. lockstrap.toml dominates: its
-benches took 1304 s and its faults 70 s (the margin row's 40 samples and
-the kit-cell benches). Of the drawn blocks alone, phase.toml took 165 s (a
-2 ps step over 360 ns) and each of the others under 20 s. Each kit-cell
-bench runs three codes a run, so the nine codes run in parallel. The wall
-time varies from machine to machine; on a machine with 2 cores, expect
-about four times as long.
+The three-pin mode costs more a decode: `make cpu` gives 73.0 s at ss_cold
+with the sequencer as kit cells and 5.5 s by d_cosim (one 2.3 us decode,
+transient analysis only, 2026-12-25). Its configuration's budget, set from that
+timing and one run of each bench, in core-seconds: decode3 3000 (57 runs of
+nine decodes, at a 5 ns print step), margin3 1100 (twelve sixteen-state
+runs), margin3_hard 2200 (40 samples of eleven states), the kit-cell rows
+500 (four runs of one code), model3 600, the rest and the faults 300: about
+7700, or 16 minutes on 8 cores. The 27-code kit-cell sweep (108 runs, about
+2.5 core-hours) and the 64-state mismatch run (40 runs of 64 decodes, about
+4.6 core-hours) are make targets outside CI.
+
+The whole of CI (`.ci/run` in a fresh clone of commit c175013 with an empty
+HOME, ../shared beside it, 8 cores, nothing else running) took 2795 s
+(47 min) on 2026-12-25 from 08:10 UTC: unit tests (277), then `signoff run`
+of each configuration, all SIGNOFF PASS. That is over the 30 minutes aimed
+at, and two configurations take nearly all of it: lockstrap.toml 1134 s
+(benches 1068 s, faults 66 s; the margin row's 40 samples and the kit-cell
+benches) and lockstrap3.toml 1484 s (benches 1428 s, faults 56 s). Of
+lockstrap3's 9060 core-seconds of runs, decode3 took 3970 (57 runs, 70 s a
+run with eight at once), margin3_hard 2950 (40 runs, 74 s), margin3 1340,
+model3 370 and the kit-cell rows 400; the runs took about 40 % more a run
+than alone, with every core busy. Of the drawn blocks alone, phase.toml
+took about 100 s and each of the others under 20 s. The wall time varies
+from machine to machine; on a machine with 2 cores, expect about four
+times as long.
 
 ## Documents
 

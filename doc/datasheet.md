@@ -2,6 +2,8 @@
 
 Configuration-pin decoder, SKY130, 1.62 to 1.98 V, -40 to 125 C. Two
 three-level strap pins in, a latched sign-magnitude code of v = 3A + B out.
+Section 7 gives the three-pin mode, lockstrap3 (v = 9A + 3B + C), built from
+the same blocks and judged on the schematic.
 Every figure below says where it comes from: "schematic" figures include
 estimated wire loads and the junction areas of every device; "extracted" or
 "all drawn" figures simulate every drawn analog leaf (both floating-gate
@@ -94,7 +96,7 @@ the patched netlists in the copy; tests/faults/valid_not_cleared.patch
 all-drawn run; tests/faults/lsb_via2_slip.patch (a via on the wrong bus in
 the path script) by LVS in `signoff run signoff/lsb_path.toml`. Each drawn
 leaf's own row (mag0_margin, msb_margin, residual, hold, phase_skew) is in
-section 6 with its block. Open items: signoff/pending (none).
+section 6 with its block. Open items of this configuration: none in signoff/pending; the list holds two of the project's own (section 7).
 
 Outside CI the short benches run over the whole range (`make crossings`,
 crossings/crossings.toml, judged by signoff; doc/crossings.md is its table):
@@ -729,3 +731,254 @@ load each output with 20 fF for the phase drivers' inputs and wiring.
 `make cpu` runs one decode at ss_cold (pins at supply and mid, 2.3 us)
 twice, with the sequencer as kit cells and as RTL, and prints the transient
 analysis time of each, which leaves out the kit's 12 s model load.
+
+## 7 Three-pin mode (lockstrap3)
+
+lockstrap3 reads three strap pins and latches v = 9A + 3B + C, -13..+13, as
+a sign bit and four magnitude bits, from the blocks of the two-pin decoder:
+the same sampler, inverter cores, output gates, latch, phase driver and
+sequencer, with seventeen stages of its own. It is not drawn: every figure
+of this section is from the schematic, with the estimated wire loads of
+doc/wire_loads.md (section Loads of the three-pin core).
+
+### 7.1 Pins
+
+The pins are those of lockstrap with one more strap and one more code bit.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62..1.98 V |
+| PA, PB, PC | analog in | strap: ground, mid-supply (0.48..0.52 VDD) or supply; up to 100 kOhm source and 2 pF; PA is the weight-9 trit, PB weight 3, PC weight 1 |
+| CLK, RST_N, START | in | as lockstrap |
+| SGN MAG3 MAG2 MAG1 MAG0 | out | code, sign-magnitude of v (section 7.2); held through power-down until the next decode latches |
+| VALID | out | as lockstrap |
+
+A decode runs the phases of section 2 unchanged: 1.85 us from START to
+latch at 20 MHz.
+
+### 7.2 Codes
+
+The table below gives the code of each of the 27 settings (v = 9A + 3B + C,
+each pin as -1 at VSS, 0 at mid, +1 at VDD).
+
+| v | A | B | C | SGN MAG3 MAG2 MAG1 MAG0 |
+|---|---|---|---|---|
+| -13 | VSS | VSS | VSS | 1 1 1 0 1 |
+| -12 | VSS | VSS | mid | 1 1 1 0 0 |
+| -11 | VSS | VSS | VDD | 1 1 0 1 1 |
+| -10 | VSS | mid | VSS | 1 1 0 1 0 |
+| -9 | VSS | mid | mid | 1 1 0 0 1 |
+| -8 | VSS | mid | VDD | 1 1 0 0 0 |
+| -7 | VSS | VDD | VSS | 1 0 1 1 1 |
+| -6 | VSS | VDD | mid | 1 0 1 1 0 |
+| -5 | VSS | VDD | VDD | 1 0 1 0 1 |
+| -4 | mid | VSS | VSS | 1 0 1 0 0 |
+| -3 | mid | VSS | mid | 1 0 0 1 1 |
+| -2 | mid | VSS | VDD | 1 0 0 1 0 |
+| -1 | mid | mid | VSS | 1 0 0 0 1 |
+| 0 | mid | mid | mid | 0 0 0 0 0 |
+| +1 | mid | mid | VDD | 0 0 0 0 1 |
+| +2 | mid | VDD | VSS | 0 0 0 1 0 |
+| +3 | mid | VDD | mid | 0 0 0 1 1 |
+| +4 | mid | VDD | VDD | 0 0 1 0 0 |
+| +5 | VDD | VSS | VSS | 0 0 1 0 1 |
+| +6 | VDD | VSS | mid | 0 0 1 1 0 |
+| +7 | VDD | VSS | VDD | 0 0 1 1 1 |
+| +8 | VDD | mid | VSS | 0 1 0 0 0 |
+| +9 | VDD | mid | mid | 0 1 0 0 1 |
+| +10 | VDD | mid | VDD | 0 1 0 1 0 |
+| +11 | VDD | VDD | VSS | 0 1 0 1 1 |
+| +12 | VDD | VDD | mid | 0 1 1 0 0 |
+| +13 | VDD | VDD | VDD | 0 1 1 0 1 |
+
+### 7.3 Weight table
+
+Each stage is an auto-zeroed floating-gate inverter with its array of
+cap_mim_m3_1 units, as in section 6.1, whose line steps it uses; pin C has
+its own buses C_L and C_H. One weighted sum of the pins does not carry
+over: at 1.62 V the mid-level band moves 9A + 3B + C by 0.04 x 13 = 0.52
+units of C, more than C's smallest step from mid to a rail (0.48 units), so
+no threshold on that sum keeps a margin. The table decomposes: twelve
+pre-stages decide small trit sums of one, two or three pins with four units
+a pin, and five main stages take mostly the pre-stages' full-swing D lines.
+As in the two-pin table, no main stage reads another, so every decision is
+two stages deep.
+The unit counts come from an integer search (`search()` in
+model/weights.py, about 4 s) over small counts, which maximises the worst
+ideal margin at 1.62 V over the 64 pin states (four levels a pin: 0, 0.48,
+0.52, 1), holds every floating gate 50 mV inside VSS - 0.2 V and VDD + 0.2 V
+by the ideal steps, and bounds each pin's units by its settling. The table
+below is printed by `python3 model/weights.py` (model); a unit test checks
+that the search still returns it.
+
+| stage | decides | Ctot (units) | ballast (units) | f | ideal margin at 1.62 V (model) |
+|---|---|---|---|---|---|
+| B025 | B >= 0 | 15 | 10 | 4 xB - 1 | 99.4 mV |
+| B075 | B = 1 | 15 | 10 | 4 xB - 3 | 99.4 mV |
+| AB075 | A+B >= 0 | 15 | 6 | 4 xA + 4 xB - 3 | 90.7 mV |
+| AB125 | A+B >= 1 | 15 | 6 | 4 xA + 4 xB - 5 | 90.7 mV |
+| AB175 | A+B = 2 | 15 | 6 | 4 xA + 4 xB - 7 | 99.4 mV |
+| AC025 | A+C >= -1 | 15 | 6 | 4 xA + 4 xC - 1 | 99.4 mV |
+| AC175 | A+C = 2 | 15 | 6 | 4 xA + 4 xC - 7 | 99.4 mV |
+| BC025 | B+C >= -1 | 15 | 6 | 4 xB + 4 xC - 1 | 99.4 mV |
+| BC175 | B+C = 2 | 15 | 6 | 4 xB + 4 xC - 7 | 99.4 mV |
+| ABC075 | A+B+C >= -1 | 17 | 4 | 4 xA + 4 xB + 4 xC - 3 | 80.0 mV |
+| ABC125 | A+B+C >= 0 | 15 | 2 | 4 xA + 4 xB + 4 xC - 5 | 82.1 mV |
+| ABC225 | A+B+C >= 2 | 15 | 2 | 4 xA + 4 xB + 4 xC - 9 | 90.7 mV |
+| SGN | v < 0 | 22 | 0 | 4 D_B075 - 4 D_ABC125 - 4 D_AB075 - 4 D_AB125 + 4 D_BC025 + 2 | 147.3 mV |
+| MAG3 | \|v\| >= 8 | 17 | 0 | 4 xA + 4 D_B075 - 4 D_AB125 - 4 D_AB175 - 1 | 87.7 mV |
+| MAG2 | \|v\| in {4..7, 12, 13} | 26 | 0 | -4 D_B025 + 4 D_B075 - 4 D_ABC075 + 4 D_ABC225 + 4 D_AB075 - 4 D_AB125 + 2 | 124.6 mV |
+| MAG1 | \|v\| in {2, 3, 6, 7, 10, 11} | 25 | 0 | 2 D_B025 - 2 D_B075 - 2 D_ABC075 + 2 D_ABC225 - 4 D_BC025 + 4 D_BC175 + 4 D_AC025 - 4 D_AC175 + 1 | 64.8 mV |
+| MAG0 | v odd | 25 | 0 | 4 xC + 2 D_ABC075 - 4 D_ABC125 - 4 D_ABC225 + 2 D_AB075 + 2 D_AB125 + 2 D_AB175 - 2 D_BC025 - 2 D_AC025 + 1 | 59.6 mV |
+
+Pin A carries 36 units, pin B 40 and pin C 32, 297 units in 17 stages
+(model). With a pin at VDD and its buses from VSS, the residual when AZ
+opens is VDD Cp / (2 pF + Cp) exp(-t_AZ / (100 kOhm (2 pF + Cp))), Cp the
+pin's bus and plate load at cap high (11.2 fF a unit and 0.10 pF of buses
+and samplers): 1.81 mV for pin A, 2.12 mV for B and 1.53 mV for C at
+1.30 us of AZ, against 3 mV; the bound is 49 units a pin (model). The
+samplers' pre-charge takes most of the kick, so the simulated residual is
+lower (section 7.5).
+
+Two other decompositions were worked through on paper and in the model,
+and not simulated: resolving each pin to its own trit first, which adds a
+third stage to every decision and more stages, and a parity stage for MAG0
+on sums of A + B + C (124 mV ideal, but three more three-pin pre-stages put
+52 units on pin B, past its bound). MAG0 sets the
+worst ideal margin, 59.6 mV; widening the search's ranges (line units to 5,
+main-stage pin units to 8) leaves it there.
+
+The phase lines carry about twice the two-pin load (seventeen stages, six
+samplers, five latches, 60 fF of estimated wiring each), so two ls_phase
+instances drive them in parallel (bench skew3, section 7.4).
+
+### 7.4 Results
+
+Every row of signoff/lockstrap3.toml was run in the clean-clone CI run of
+commit c175013 (`signoff run signoff/lockstrap3.toml`, 2026-12-25 08:10 to
+08:57 UTC for the whole CI, SIGNOFF PASS), every block from its schematic
+with the estimated wire loads. The limits are the specification's, restated
+as the mode's own rows at the same corners; each figure is the worst over
+the corners run, with its corner.
+
+| row | limit | figure (schematic) | sequencer | status |
+|---|---|---|---|---|
+| decode3_typ: settings right of the nine with pin C at each level, mid 0.50 VDD | >= 9 | 9 in all 3 runs (tt) | RTL by d_cosim | met |
+| decode3: the same at every corner, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 54 runs | RTL by d_cosim | met |
+| margin3: worst FG margin, mean - 3 sigma of 40 samples, eleven hardest states | >= 30 mV | 55.17 mV (ss_cold, MAG0) | RTL by d_cosim | met |
+| margin3_stretch (gates nothing) | >= 60 mV | 55.17 mV | RTL by d_cosim | missed (stretch) |
+| margin3_nominal (own): worst FG margin, 64 states, no mismatch | >= 30 mV | 56.87 mV (ss_cold, MAG0) | RTL by d_cosim | met |
+| fg3_low (own): lowest FG over EV and power-down, 64 states | >= -0.2 V | -0.130 V (ss_cold, ABC075, all pins at VDD, EV) | RTL by d_cosim | met |
+| fg3_high (own): highest FG less VDD, 64 states | <= 0.2 V | 0.018 V (ss_cold, ABC225, all pins at VSS, EV) | RTL by d_cosim | met |
+| settle3 (own): plate bus farthest from its strap when AZ opens, every pin at VDD | <= 3 mV | 1.19 mV (ss_cold; A 1.05, B 1.19, C 0.90 mV) | RTL by d_cosim | met |
+| phase3_skew (own): true against complement at VDD/2, both edges | <= 1000 ps | 353 ps (ss_cold) | RTL by d_cosim | met |
+| latch3_time: START to a correct latched code, code -13 | <= 2 us | 1.8495 us (ss_cold, -40 C) | kit cells | met |
+| avg3_current: START to latch, code +1 | <= 400 uA | 131.99 uA (tt) | kit cells | met |
+| quiescent3: after latch, powered down, CLK running, code +13 | <= 2 uA | 0.909 uA (ff_hot) | kit cells | met |
+| cells3_decode_* (own): codes right, sequencer as kit cells | 1 a run | 4 of 4 runs | kit cells | met |
+| model3_agreement: model against decoder, worst margin, tt | <= 10 mV | 0.149 mV (model 62.14, decoder 62.29 mV, MAG0) | RTL by d_cosim | met |
+| logic3_bench: failed checks, three-pin Verilog view, Icarus | 0 | 0 (RTL, RTL with power pins, Yosys netlist) | RTL and netlist | met |
+
+The 64-state nominal runs give 62.29 mV at tt and 64.31 mV at ff_hot
+(MAG0 both). The kit-cell rows run the codes that the sweep of section 7.6
+shows worst. Two planted faults are caught: tests/faults/mag0_ab175_polarity.patch
+(MAG0's array on AB175's true line in place of its complement) by
+decode3_typ, 8 codes of 9 at tt with pin C at VSS and at VDD, and
+tests/faults/view3_mag1_bc_swap.patch (BC025's and BC175's lines swapped in
+MAG1's call of the view) by logic3_bench. The stretch miss is listed in
+signoff/pending with its reason (section 7.5).
+
+### 7.5 Margin over the 64 pin states
+
+The plot below gives the margin of every stage at each of the 64 pin
+states at ss_cold, no mismatch, from the nominal margin runs of the CI run
+named in section 7.4 (`make plots`, tools/plots3.py; schematic). MAG0 is
+the lowest at 56.87 mV, at several states within 0.003 mV of each other
+(A B C level indices 0 3 2, 1 2 2, 2 2 2, 3 3 2: the ties of its ideal
+table); MAG1 follows at 61.8 mV.
+
+![three-pin margins](margins3.png)
+
+The binding row margin3 runs 40 mismatch samples on eleven states only
+(level indices 002 101 110 111 112 120 220 223 231 232 332): each stage's
+two lowest ideal margins, and one state for each pattern of line steps at
+MAG0's lowest, since states with the same steps share their mismatch. The
+whole 64-state run with 40 samples is `make margin3-full`
+(sweeps/margin3_full.toml, outside CI). Its run of 2026-12-25 07:05 to
+08:00 UTC (commit 6dd6101, SIGNOFF PASS, 3318 s of runs on 5 cores,
+schematic) gave:
+
+| figure | value |
+|---|---|
+| worst margin, mean - 3 sigma of 40 samples | 55.17 mV (limit 30 mV) |
+| mean, sigma of the worst margin | 56.37 mV, 0.40 mV |
+| lowest sample | 54.89 mV |
+| stage and states of each sample's worst | MAG0 in all 40: 3 3 2 (13), 1 3 1 (11), 1 0 1 (7), 0 0 2 (4), 2 2 2 (4), 1 2 2 (1) |
+| lowest floating gate, any sample | -0.159 V (limit -0.2 V) |
+
+Three of those six states (1 3 1, 2 2 2, 1 2 2) are not among the eleven;
+each has the line steps of one that is, so the eleven-state row reads the
+same worst: 55.17 mV in CI, as the whole 64-state run.
+The stretch goal of 60 mV is not met: MAG0's ideal margin is 59.6 mV at
+1.62 V before any parasitic (section 7.3), so the nominal 56.9 mV is the
+most that the table allows; it is listed in signoff/pending.
+
+### 7.6 Kit-cell code sweep
+
+Every code was run on the kit-cell benches at the corners of their rows
+(`make codes3`, tools/codes3_sweep.py, 108 runs of one code each; its table,
+failures too, is doc/codes3.md). The run of 2026-12-25 06:27 to 07:20 UTC
+started from commit 53426c3 with the kit-cell benches not yet committed;
+ABC075's added ballast unit (doc/failures.md) reached the tree at 06:50,
+during the run, so the earlier runs (latch time at ss_cold) had one unit
+fewer on that gate. Every code latched right at every corner (schematic,
+sequencer as kit cells, mid-level 0.50 VDD):
+
+| figure | corner | over the 27 codes | worst code | limit |
+|---|---|---|---|---|
+| START to latched code | ss_cold, -40 C | 1.8495 us, every code within 0.1 ns | -13 (a tie, the lowest v taken) | 2 us |
+| START to latched code | ss_cold, 125 C | 1.8494 us, every code within 0.1 ns | -13 (a tie) | 2 us |
+| average supply current, START to latch | tt | 127.8 to 132.0 uA | +1 (A and B at mid, C at VDD) | 400 uA |
+| supply current after latch, powered down | ff_hot | 0.835 to 0.909 uA | +13 (every pin at VDD) | 2 uA |
+
+The CI rows latch3_time, avg3_current and quiescent3 run those worst codes,
+one a run; their figures are in section 7.4. A first sweep at a 5 ns print
+step lost one code at ff_hot to a kit flop's miscount in simulation
+(doc/failures.md); the benches now cap the step at 1 ns.
+
+### 7.7 Margin model on the three-pin table
+
+The margin model (section 6.10) takes the three-pin table as it takes the
+two-pin one (benches/model3.py): it reads every floating gate's
+capacitances from the netlist that signoff hands the bench, runs one block
+of each distinct stage circuit (B025, ABC075, SGN, MAG3, MAG2, MAG0; the
+other stages take the nearest of the same kind, scaled by their gate's
+capacitance) with the other stages present so that the phase lines carry
+their load, and compares with the whole decoder's four sixteen-state margin
+runs at tt. The CI run of section 7.4 (the model3 bench at tt, schematic, 370 s of
+CPU) gave these margins, in mV (ideal: the table's, before parasitics, at
+1.8 V; model: its worst mean over the 64 states; decoder: the transistors,
+no mismatch):
+
+| stage | ideal | model | model - 3 sigma | decoder |
+|---|---|---|---|---|
+| B025 | 110.40 | 103.30 | 102.04 | 103.20 |
+| B075 | 110.40 | 102.02 | 100.75 | 102.11 |
+| AB075 | 100.80 | 94.38 | 92.91 | 94.19 |
+| AB125 | 100.80 | 93.04 | 91.56 | 93.22 |
+| AB175 | 110.40 | 102.02 | 100.75 | 102.25 |
+| AC025 | 110.40 | 103.30 | 102.04 | 103.22 |
+| AC175 | 110.40 | 102.02 | 100.75 | 102.22 |
+| BC025 | 110.40 | 103.30 | 102.04 | 103.22 |
+| BC175 | 110.40 | 102.02 | 100.75 | 102.25 |
+| ABC075 | 88.94 | 83.71 | 81.87 | 83.56 |
+| ABC125 | 91.20 | 85.47 | 83.83 | 85.20 |
+| ABC225 | 100.80 | 93.04 | 90.97 | 93.35 |
+| SGN | 163.64 | 154.04 | 151.58 | 154.15 |
+| MAG3 | 97.41 | 91.62 | 89.46 | 91.50 |
+| MAG2 | 138.46 | 130.86 | 128.75 | 130.97 |
+| MAG1 | 72.00 | 67.61 | 65.56 | 67.75 |
+| MAG0 | 66.24 | 62.14 | 59.94 | 62.28 |
+
+Every stage agrees within 0.31 mV. MAG0's sigma is 0.73 mV (unit mismatch
+0.70 mV, noise 0.20 mV).
