@@ -301,7 +301,9 @@ model3 370 and the kit-cell rows 400; the runs took about 40 % more a run
 than alone, with every core busy. Of the drawn blocks alone, phase.toml
 took about 100 s and each of the others under 20 s. The wall time varies
 from machine to machine; on a machine with 2 cores, expect about four
-times as long.
+times as long. A second whole CI run, in a fresh clone of commit 6dbbdbe
+(which changes only documents), took 2490 s from 09:02 UTC on the same
+8 cores, every configuration SIGNOFF PASS with the same figures.
 
 ## Documents
 
