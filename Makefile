@@ -7,7 +7,13 @@ export TMPDIR := /tmp
 
 .PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic logic3 codes3 plots margin3-full clean
 
-all: seq check-arrays check-margin3 check-view gds lef
+all: build/requirements.stamp seq check-arrays check-margin3 check-view gds lef
+
+# ---- Python packages: requirements.txt on first use, then a stamp ----------------
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 seq: build/ls_seq.spice build/ls_seq.vvp
 
@@ -26,6 +32,8 @@ $(ROWS:%=build/gds/%.gds): build/gds/%.gds: layout/ls_leaf.py layout/kit.py ip/%
 	$(PYTHON) layout/ls_leaf.py $*
 $(OWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/kit.py ip/%.spice
 	$(PYTHON) layout/$*.py
+# the core places the other leaves by reference
+build/gds/ls_core.gds: $(filter-out build/gds/ls_core.gds,$(GDS))
 
 # ---- views for an integrator: GDS, LEF (Magic), extracted netlist (signoff) ----
 # CELL's own configuration: signoff/<CELL without ls_>.toml

@@ -18,23 +18,23 @@ set wr_singlescale
 set wr_vecnames
 * ---- phases and the nine floating gates --------------------------------------
 save v(xdut.xcore.en) v(xdut.xcore.az) v(xdut.xcore.ev) v(xdut.xcore.lat)
-+ v(xdut.xcore.xmsb.fg_ea) v(xdut.xcore.xmsb.fg_u025) v(xdut.xcore.xlsb.fg_u075)
-+ v(xdut.xcore.xlsb.fg_u125) v(xdut.xcore.xlsb.fg_u175) v(xdut.xcore.xmsb.fg_sgn)
-+ v(xdut.xcore.xmsb.fg_mag2) v(xdut.xcore.xmsb.fg_mag1) v(xdut.xcore.xlsb.fg_mag0)
++ v(xdut.xcore.xmsb_fg_ea) v(xdut.xcore.xmsb_fg_u025) v(xdut.xcore.xlsb_fg_u075)
++ v(xdut.xcore.xlsb_fg_u125) v(xdut.xcore.xlsb_fg_u175) v(xdut.xcore.xmsb_fg_sgn)
++ v(xdut.xcore.xmsb_fg_mag2) v(xdut.xcore.xmsb_fg_mag1) v(xdut.xcore.xlsb_fg_mag0)
 tran 1n 47.3u
 let en = v(xdut.xcore.en)
 let az = v(xdut.xcore.az)
 let ev = v(xdut.xcore.ev)
 let lat = v(xdut.xcore.lat)
-let fg_ea = v(xdut.xcore.xmsb.fg_ea)
-let fg_u025 = v(xdut.xcore.xmsb.fg_u025)
-let fg_u075 = v(xdut.xcore.xlsb.fg_u075)
-let fg_u125 = v(xdut.xcore.xlsb.fg_u125)
-let fg_u175 = v(xdut.xcore.xlsb.fg_u175)
-let fg_sgn = v(xdut.xcore.xmsb.fg_sgn)
-let fg_mag2 = v(xdut.xcore.xmsb.fg_mag2)
-let fg_mag1 = v(xdut.xcore.xmsb.fg_mag1)
-let fg_mag0 = v(xdut.xcore.xlsb.fg_mag0)
+let fg_ea = v(xdut.xcore.xmsb_fg_ea)
+let fg_u025 = v(xdut.xcore.xmsb_fg_u025)
+let fg_u075 = v(xdut.xcore.xlsb_fg_u075)
+let fg_u125 = v(xdut.xcore.xlsb_fg_u125)
+let fg_u175 = v(xdut.xcore.xlsb_fg_u175)
+let fg_sgn = v(xdut.xcore.xmsb_fg_sgn)
+let fg_mag2 = v(xdut.xcore.xmsb_fg_mag2)
+let fg_mag1 = v(xdut.xcore.xmsb_fg_mag1)
+let fg_mag0 = v(xdut.xcore.xlsb_fg_mag0)
 * ---- fg.data, read by benches/margin.py --------------------------------------
 wrdata fg.data en az ev lat fg_ea fg_u025 fg_u075 fg_u125 fg_u175 fg_sgn fg_mag2 fg_mag1 fg_mag0
 .endc

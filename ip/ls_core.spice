@@ -45,30 +45,4 @@ xlmag2 qb_mag2 lat latb MAG2 mag2_b VDD VSS ls_latch
 xlmag1 q_mag1  lat latb MAG1 mag1_b VDD VSS ls_latch
 xlmag0 q_mag0  lat latb MAG0 mag0_b VDD VSS ls_latch
 
-* ---- estimated wire loads ----------------------------------------------------
-* plate buses, 300 um metal2
-cw_pal pa_l VSS 30f
-cw_pah pa_h VSS 30f
-cw_pbl pb_l VSS 30f
-cw_pbh pb_h VSS 30f
-* phase lines, 400 um metal1
-cw_en   en   VSS 35f
-cw_enb  enb  VSS 35f
-cw_relb relb VSS 35f
-cw_smp  smp  VSS 35f
-cw_smpb smpb VSS 35f
-cw_az   az   VSS 35f
-cw_azb  azb  VSS 35f
-cw_ev   ev   VSS 35f
-cw_evb  evb  VSS 35f
-cw_lat  lat  VSS 35f
-cw_latb latb VSS 35f
-cw_cp   cp   VSS 35f
-cw_cn   cn   VSS 35f
-* D_U175 between the paths, 100 um metal2
-cw_d175  d_u175  VSS 8f
-cw_qsgn  qb_sgn  VSS 5f
-cw_qmag2 qb_mag2 VSS 5f
-cw_qmag1 q_mag1  VSS 5f
-cw_qmag0 q_mag0  VSS 5f
 .ends ls_core
