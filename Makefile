@@ -5,9 +5,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic logic3 codes3 plots margin3-full clean
+.PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic logic3 codes3 plots margin3-full wire-loads clean
 
-all: build/requirements.stamp seq check-arrays check-margin3 check-view gds lef
+all: build/requirements.stamp seq check-arrays check-margin3 check-view gds lef wire-loads
 
 # ---- Python packages: requirements.txt on first use, then a stamp ----------------
 build/requirements.stamp: requirements.txt
@@ -34,6 +34,18 @@ $(OWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/kit.py ip/%.spice
 	$(PYTHON) layout/$*.py
 # the core places the other leaves by reference
 build/gds/ls_core.gds: $(filter-out build/gds/ls_core.gds,$(GDS))
+
+# ---- leaf-bench line loads from the core's extraction ----------------------------
+# each bench includes build/wire_loads/BENCH.inc (tools/wire_loads.py)
+WL_BENCHES := sampler_residual phase_skew latch_hold msb_margin lsb_margin
+WL_CELLS   := ls_core ls_sampler ls_phase ls_latch ls_msb_path ls_lsb_path
+WL_INC     := $(WL_BENCHES:%=build/wire_loads/%.inc)
+
+wire-loads: $(WL_INC)
+build/extracted/ls_%.spice: build/gds/ls_%.gds ip/ls_%.spice signoff/%.toml
+	signoff extract signoff/$*.toml ls_$*
+$(WL_INC) &: tools/wire_loads.py ip/ls_core.spice $(WL_CELLS:%=build/extracted/%.spice) $(WL_BENCHES:%=benches/%.sp)
+	$(PYTHON) tools/wire_loads.py
 
 # ---- views for an integrator: GDS, LEF (Magic), extracted netlist (signoff) ----
 # CELL's own configuration: signoff/<CELL without ls_>.toml

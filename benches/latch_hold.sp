@@ -15,15 +15,8 @@ vlat lat_i 0 pwl(0 0 1800n 0 1800.3n {vdd} 1900n {vdd} 1900.3n 0 3000n 0) r=0
 vlo  lo    0 0
 xph  en_i lo lo az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn
 +    vdd 0 ls_phase
-* phase-line wiring, as in the decoder
-cw_en   en   0 35f
-cw_enb  enb  0 35f
-cw_az   az   0 35f
-cw_azb  azb  0 35f
-cw_ev   ev   0 35f
-cw_evb  evb  0 35f
-cw_lat  lat  0 35f
-cw_latb latb 0 35f
+* line wiring: the core's extraction less the latch's
+.include ../build/wire_loads/latch_hold.inc
 
 * ---- input: mid in AZ, a rail in EV through 1 kOhm ------------------------------
 * low in EV writes 1, high writes 0: 1 0 1 0
@@ -41,8 +34,6 @@ xu5  fg 0   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xu6  fg 0   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xu7  fg 0   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xst  fg q qb az azb ev evb en enb vdd 0 ls_fginv_main
-* decision line, as in the decoder
-cw_q q 0 5f
 
 * ---- latch, regulator input on its output -------------------------------------
 xlat q lat latb bit bitb vdd 0 ls_latch

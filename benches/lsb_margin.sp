@@ -27,31 +27,14 @@ vev  ev_i  0 pwl(0 0 1510n 0 1510.3n {vdd})
 vlo  lat_i 0 0
 xph  en_i rel_i smp_i az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn
 +    vdd 0 ls_phase
-* phase-line wiring, as in the decoder
-cw_en   en   0 35f
-cw_enb  enb  0 35f
-cw_relb relb 0 35f
-cw_smp  smp  0 35f
-cw_smpb smpb 0 35f
-cw_az   az   0 35f
-cw_azb  azb  0 35f
-cw_ev   ev   0 35f
-cw_evb  evb  0 35f
-cw_lat  lat  0 35f
-cw_latb latb 0 35f
-cw_cp   cp   0 35f
-cw_cn   cn   0 35f
+* line and bus wiring: the core's extraction less the LSB path's
+.include ../build/wire_loads/lsb_margin.inc
 
 * ---- samplers onto the plate buses -----------------------------------------------
 xsal pa pa_l smp smpb ev evb relb 0   vdd 0 ls_sampler
 xsah pa pa_h smp smpb ev evb relb vdd vdd 0 ls_sampler
 xsbl pb pb_l smp smpb ev evb relb 0   vdd 0 ls_sampler
 xsbh pb pb_h smp smpb ev evb relb vdd vdd 0 ls_sampler
-* bus wiring, as in the decoder
-cw_pal pa_l 0 30f
-cw_pah pa_h 0 30f
-cw_pbl pb_l 0 30f
-cw_pbh pb_h 0 30f
 * the other five stages' units, 9.2 fF each
 co_pal pa_l   0 221f
 co_pbl pb_l   0 74f
@@ -61,8 +44,6 @@ co_d   d_u175 0 92f
 
 * ---- the LSB path ----------------------------------------------------------------
 xl   pa_l pa_h pb_l pb_h cp cn az azb ev evb en enb d_u175 q_mag0 vdd 0 ls_lsb_path
-cw_d175 d_u175 0 16f
-cw_q0   q_mag0 0 5f
 
 * ---- blocks ----------------------------------------------------------------------
 .include ../ip/ls_phase.spice

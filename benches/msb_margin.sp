@@ -34,40 +34,20 @@ vev  ev_i  0 pwl(0 0 1510n 0 1510.3n {vdd})
 vlo  lat_i 0 0
 xph  en_i rel_i smp_i az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn
 +    vdd 0 ls_phase
-* phase-line wiring, as in the decoder
-cw_en   en   0 35f
-cw_enb  enb  0 35f
-cw_relb relb 0 35f
-cw_smp  smp  0 35f
-cw_smpb smpb 0 35f
-cw_az   az   0 35f
-cw_azb  azb  0 35f
-cw_ev   ev   0 35f
-cw_evb  evb  0 35f
-cw_lat  lat  0 35f
-cw_latb latb 0 35f
-cw_cp   cp   0 35f
-cw_cn   cn   0 35f
+* line and bus wiring: the core's extraction less the MSB path's
+.include ../build/wire_loads/msb_margin.inc
 
 * ---- samplers onto the plate buses -----------------------------------------------
 xsal pa pa_l smp smpb ev evb relb 0   vdd 0 ls_sampler
 xsah pa pa_h smp smpb ev evb relb vdd vdd 0 ls_sampler
 xsbl pb pb_l smp smpb ev evb relb 0   vdd 0 ls_sampler
 xsbh pb pb_h smp smpb ev evb relb vdd vdd 0 ls_sampler
-* bus wiring, as in the decoder
-cw_pal pa_l 0 30f
-cw_pah pa_h 0 30f
-cw_pbl pb_l 0 30f
-cw_pbh pb_h 0 30f
 
 * ---- the MSB path, its outputs into the latches ----------------------------------
 xm   pa_l pb_l pb_h cp az azb ev evb en enb d_u175 qb_sgn qb_mag2 q_mag1 vdd 0 ls_msb_path
 xlsgn  qb_sgn  lat latb sgn  sgn_b  vdd 0 ls_latch
 xlmag2 qb_mag2 lat latb mag2 mag2_b vdd 0 ls_latch
 xlmag1 q_mag1  lat latb mag1 mag1_b vdd 0 ls_latch
-cw_qsgn  qb_sgn  0 5f
-cw_qmag2 qb_mag2 0 5f
-cw_qmag1 q_mag1  0 5f
 
 * ---- the LSB path's share of the lines: its units, 9.2 fF each -------------------
 co_pal pa_l 0 74f
@@ -80,7 +60,6 @@ co_d   d_u175 0 37f
 * D_U175: U175's D driver; U175 decides 0 in all four states, DB stays high
 xdp  d_u175 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xdn  d_u175 vdd 0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cw_d175 d_u175 0 16f
 
 * ---- blocks ----------------------------------------------------------------------
 .include ../ip/ls_phase.spice

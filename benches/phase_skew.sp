@@ -23,20 +23,8 @@ xblat s_lat 0 0 vdd vdd lat_i sky130_fd_sc_hd__buf_1
 xdut en_i rel_i smp_i az_i ev_i lat_i en enb relb smp smpb az azb ev evb lat latb cp cn vdd 0 ls_phase
 
 * ---- line loads as in the decoder ----------------------------------------------
-* wiring, estimated
-cw_en   en   0 35f
-cw_enb  enb  0 35f
-cw_relb relb 0 35f
-cw_smp  smp  0 35f
-cw_smpb smpb 0 35f
-cw_az   az   0 35f
-cw_azb  azb  0 35f
-cw_ev   ev   0 35f
-cw_evb  evb  0 35f
-cw_lat  lat  0 35f
-cw_latb latb 0 35f
-cw_cp   cp   0 35f
-cw_cn   cn   0 35f
+* wiring: the core's extraction less the drivers'
+.include ../build/wire_loads/phase_skew.inc
 * gates driven, one device each, source and drain on the rail
 * enb: nine power-gate pfets 1.5/0.25, nine clamp nfets 0.42/0.15
 xg_enb1    vdd enb  vdd vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -21,31 +21,14 @@ vaz  az_i  0 pwl(0 {vdd} 1460n {vdd} 1460.3n 0)
 vlo  lo    0 0
 xph  en_i rel_i smp_i az_i lo lo en enb relb smp smpb az azb ev evb lat latb cp cn
 +    vdd 0 ls_phase
-* phase-line wiring, as in the decoder
-cw_en   en   0 35f
-cw_enb  enb  0 35f
-cw_relb relb 0 35f
-cw_smp  smp  0 35f
-cw_smpb smpb 0 35f
-cw_az   az   0 35f
-cw_azb  azb  0 35f
-cw_ev   ev   0 35f
-cw_evb  evb  0 35f
-cw_lat  lat  0 35f
-cw_latb latb 0 35f
-cw_cp   cp   0 35f
-cw_cn   cn   0 35f
+* line and bus wiring: the core's extraction less the samplers'
+.include ../build/wire_loads/sampler_residual.inc
 
 * ---- samplers: L bus to VSS, H bus to VDD --------------------------------------
 xsal pa pa_l smp smpb ev evb relb 0   vdd 0 ls_sampler
 xsah pa pa_h smp smpb ev evb relb vdd vdd 0 ls_sampler
 xsbl pb pb_l smp smpb ev evb relb 0   vdd 0 ls_sampler
 xsbh pb pb_h smp smpb ev evb relb vdd vdd 0 ls_sampler
-* bus wiring to VSS: 30 fF top level, both drawn paths' extraction
-cw_pal pa_l 0 235f
-cw_pah pa_h 0 97f
-cw_pbl pb_l 0 180f
-cw_pbh pb_h 0 142f
 
 * ---- plates: every stage's array on its gate, held in AZ -----------------------
 * pin units A_L 32, A_H 8, B_L 16, B_H 12; decision lines at their AZ levels

@@ -30,15 +30,19 @@ xcp  ev_i  CP    CN   VDD VSS ls_phase_pair
 * small: loads xb only
 xa_n m  IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xa_p m  IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* 50..250 fF: ns edges at ss_cold
-xb_n T  m   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xb_p T  m   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* two fingers: 100..300 fF lines, ns edges at ss_cold
+xb_n1 T m   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xb_n2 T m   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xb_p1 T m   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xb_p2 T m   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ---- complement path IN -> k -> C --------------------------------------------
 * always-on gate: delay of xa
 xt_n IN VDD k   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xt_p IN VSS k   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58
 * as xb
-xc_n C  k   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xc_p C  k   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xc_n1 C k   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xc_n2 C k   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xc_p1 C k   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xc_p2 C k   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58
 .ends ls_phase_pair

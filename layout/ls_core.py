@@ -22,9 +22,9 @@ YM     = 50.3          # MSB origin: three output lines in the gap below it
 XP, YP = 197.0, -17.5  # phase drivers
 XS     = -37.7         # sampler column, left of the plate buses
 YS     = {"xsal": 79.0, "xsah": 65.5, "xsbl": 52.0, "xsbh": 38.5}
-XL     = 232.5         # latch column
+XL     = 241.0         # latch column
 YL     = {"xlmag1": 50.3, "xlsgn": 60.3, "xlmag2": 70.3, "xlmag0": 80.3}
-XE     = 274.0         # right edge: sequencer side and outputs
+XE     = 282.5         # right edge: sequencer side and outputs
 P3     = 0.9           # m3 track pitch: 0.4 via pads, 0.5 space
 
 # ---- m3 tracks: x of each net's vertical ---------------------------------------
@@ -35,16 +35,16 @@ def tracks(x0, nets):
 # phase channel, right of the LSB path; EV between AZ and AZB, a free track each side
 V = tracks(180.2, ["cn", "cp", "smp", "smpb", "relb", "VSS", "VDD",
                    "enb", "en", "evb", None, "azb", "ev", "az", None])
-# right of the MSB path: to the MSB top channel and the latches
-R = tracks(227.0, ["cp", "lat", "latb", "q_mag0", "qb_sgn", "qb_mag2"])
+# right of the phase drivers: to the MSB top channel and the latches
+R = tracks(235.5, ["cp", "lat", "latb", "q_mag0", "qb_sgn", "qb_mag2"])
 # left edge: sampler phases, rails, pins
 C = tracks(-46.2, ["PA", "PB", "VSS", "VDD", "relb", "evb", "ev", "smpb", "smp"])
 # plate buses, VSS between the A pair and the B pair
 B = tracks(-5.6, ["pb_h", "pb_l", "VSS", "pa_h", "pa_l"])
-XR     = {"VSS": 272.5, "VDD": 273.4}           # right side of the ring
+XR     = {"VSS": 281.0, "VDD": 281.9}           # right side of the ring
 
 # ---- m2 lines ------------------------------------------------------------------
-YB     = {"smp": -11.9, "smpb": -12.5, "relb": -13.1}   # under the LSB path
+YB     = {"smp": -11.9, "smpb": -13.1, "relb": -14.9}   # under the LSB path, 0.9 apart: SMP and SMPB swing apart
 YG     = {"q_mag0": 37.2, "qb_sgn": 37.8, "qb_mag2": 38.4}  # gap under the MSB path
 XDROP  = {"qb_sgn": 110.0, "qb_mag2": 150.0}    # clear of the MSB path's m3
 XM0    = 177.6         # MAG0 riser: LSB right margin, no m3 there

@@ -49,5 +49,60 @@ class Table(unittest.TestCase):
                     dt.table("\n".join(bad), 1.8)
 
 
+# ---- what was simulated, from the run's netlist ------------------------------------
+def cell(name, kind=None, body="X0 a b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", children=()):
+    head = f"* {name}, {kind}" if kind else f"* {name}"
+    kids = [f".subckt {c} a b VSS\n{body}\n.ends {c}" for c in children]
+    return "\n".join([head, *kids, f".subckt {name} a b VSS", body, f".ends {name}", ""])
+
+
+def cells(*parts):
+    return "\n".join(["* The cells of bench decode", *parts])
+
+
+class Simulated(unittest.TestCase):
+    def test_core_extracted(self):
+        kinds = dt.simulated(cells(cell("ls_core", "extracted by Magic")))
+        self.assertEqual(kinds, {"ls_core": "extracted by Magic"})
+        self.assertEqual(dt.heading(kinds), "extracted by Magic: ls_core")
+
+    def test_leaves_extracted_name_no_schematic(self):
+        names = ["ls_phase", "ls_sampler", "ls_msb_path", "ls_lsb_path", "ls_latch"]
+        text = dt.heading(dt.simulated(cells(*[cell(n, "extracted by Magic") for n in names])))
+        self.assertEqual(text, "extracted by Magic: " + ", ".join(names))
+        self.assertNotIn("schematic", text)
+
+    def test_schematic_with_children_and_banners(self):
+        phase = cell("ls_phase", children=["ls_phase_pair"])
+        core = cell("ls_fginv_pre", children=["ls_fginv_core"]).replace(
+            ".subckt ls_fginv_pre", "* ====================\n* ---- gated outputs ----\n.subckt ls_fginv_pre")
+        kinds = dt.simulated(cells(phase, core))
+        self.assertEqual(kinds, {"ls_phase": "schematic", "ls_fginv_pre": "schematic"})
+        self.assertEqual(dt.heading(kinds), "schematic: ls_phase, ls_fginv_pre")
+
+    def test_mixed_and_kit_cells_in_either_order(self):
+        parts = [cell("ls_latch"), cell("sky130_fd_sc_hd__nand2_1"), cell("ls_lsb_path", "extracted by Magic"),
+                 cell("sky130_fd_sc_hd__dfrtp_1")]
+        for order in (parts, parts[::-1]):
+            with self.subTest(first=order[0].splitlines()[0]):
+                self.assertEqual(dt.heading(dt.simulated(cells(*order))),
+                                 "extracted by Magic: ls_lsb_path; schematic: ls_latch, 2 sky130_fd_sc_hd cells")
+
+    def test_other_extractor_named(self):
+        kinds = dt.simulated(cells(cell("ls_core", "extracted by the project")))
+        self.assertEqual(dt.heading(kinds), "extracted by the project: ls_core")
+
+    def test_missing_or_garbled_netlist_fails(self):
+        bad = {"empty": "",
+               "no header": ".subckt ls_core a b VSS\n.ends ls_core\n",
+               "header without its subckt": "* ls_latch, extracted by Magic\n" + cell("ls_core")
+                                            + ".subckt ls_latch a\n.ends ls_latch\n",
+               "two kinds of one cell": cells(cell("ls_core"), cell("ls_core", "extracted by Magic"))}
+        for what, text in bad.items():
+            with self.subTest(what):
+                with self.assertRaises(ValueError):
+                    dt.simulated(text)
+
+
 if __name__ == "__main__":
     unittest.main()

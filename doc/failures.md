@@ -334,3 +334,41 @@ quiescent3) cap the step at 1 ns, about 20 % more CPU at ss_cold; the
 sweep was run again at that step, every code right (doc/codes3.md). The
 two-pin kit-cell benches still run at 5 ns and pass at every code; they
 are listed in signoff/pending until they are moved to 1 ns.
+
+## Core layout: m3 notches and small pads
+Seen: KLayout's and Magic's decks on the first drawn core (signoff run
+signoff/core.toml) flagged m3.2 spacing beside two via2 of one net 0.6 um
+apart on a vertical track, and m3.6 least area on every substrate tap under
+the VSS ring.
+Cause: the tracks were 0.30 um wide under 0.40 um via pads, which left a
+0.2 um notch between two pads; a tap's via stack had only its 0.4 um pad on
+m3 (0.16 um2 against 0.24).
+Fix: every m3 track is as wide as its pads (0.40 um, pitch 0.90 um), and each
+tap stack carries a 0.6 um square of m3. A later move of the RELB line under
+the LSB path put its two vias 0.3 um apart (via2.2); that line now runs
+0.9 um below the driver's output.
+
+## Phase drivers: skew past 1 ns on the extracted core's lines
+Seen: with the line loads read from the core's first extraction (wiring less
+the drivers' own), phase_skew gave 1141.6 ps (CP/CN, rising input) and
+1064 ps (SMP/SMPB, falling input) at ss_cold, against 1000 ps; it had been
+779.9 ps on the 35 fF estimates (signoff sim signoff/phase.toml phase_skew
+--corner ss_cold, runs wl_phase_skew_before and wl_phase_skew).
+Cause: the lines that reach the sampler column carry 82 to 86 fF of wiring
+(about 270 um under the LSB path and up the left edge), and CP carries both
+paths' control plates, 150 fF against CN's 56 fF. One output finger a side
+(n 1/0.15, p 2/0.25) slews so slowly into those loads that the true and
+complement sides cross VDD/2 far apart, most where their loads differ.
+Fix: two output fingers a side in every pair (the first stages unchanged),
+590 ps on the schematic drivers with the same loads (the best of three sizes
+tried: two fingers with one input finger 590 ps, two with two 561 ps, three
+with two 306 ps, each about 10 um wider); the bus lines under the LSB path
+moved 0.9 um apart, since SMP and SMPB swing in opposite directions.
+
+## Decoder benches: hierarchical floating-gate names in a flat core
+Seen: the core's margin run stopped with "no such vector fg_ea".
+Cause: signoff extracts the drawn core flat and names each net after the
+schematic net LVS matched it to, with underscores for the hierarchy:
+xmsb_fg_ea inside ls_core, where the leaves' own extractions had kept
+xmsb.fg_ea.
+Fix: benches/margin.sp probes xdut.xcore.xmsb_fg_ea and the like.
