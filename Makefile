@@ -5,9 +5,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic logic3 codes3 plots margin3-full wire-loads clean
+.PHONY: all seq gds lef views png arrays check-arrays check-margin3 unit test signoff decode cpu crossings flow view check-view logic logic3 codes3 plots margin3-full wire-loads macro clean
 
-all: build/requirements.stamp seq check-arrays check-margin3 check-view gds lef wire-loads
+all: build/requirements.stamp seq check-arrays check-margin3 check-view gds lef wire-loads macro
 
 # ---- Python packages: requirements.txt on first use, then a stamp ----------------
 build/requirements.stamp: requirements.txt
@@ -47,6 +47,29 @@ build/extracted/ls_%.spice: build/gds/ls_%.gds ip/ls_%.spice signoff/%.toml
 $(WL_INC) &: tools/wire_loads.py ip/ls_core.spice $(WL_CELLS:%=build/extracted/%.spice) $(WL_BENCHES:%=benches/%.sp)
 	$(PYTHON) tools/wire_loads.py
 
+# ---- the macro: core and routed sequencer, layout/lockstrap.py -------------------
+# the flow's final files: the bench flow of lockstrap.toml reruns the same command
+FLOW_RUN := build/flow
+FLOW_RES := $(FLOW_RUN)/results/sky130hd/ls_seq/base
+MACRO    := build/gds/lockstrap.gds
+
+macro: $(MACRO) build/views/lockstrap.lef build/ls_seq_routed.spice
+
+$(FLOW_RES)/6_final.gds $(FLOW_RES)/6_final.def $(FLOW_RES)/6_final.v &: rtl/ls_seq.sv flow/ls_seq/config.mk flow/ls_seq/constraint.sdc tools/flow.py
+	$(PYTHON) tools/flow.py --run $(FLOW_RUN)
+
+$(MACRO): layout/lockstrap.py layout/kit.py build/gds/ls_core.gds $(FLOW_RES)/6_final.gds $(FLOW_RES)/6_final.def
+	$(PYTHON) layout/lockstrap.py --flow $(FLOW_RUN)
+
+# LVS schematic of the sequencer: the flow's final Verilog through Yosys JSON
+build/ls_seq_routed.json: $(FLOW_RES)/6_final.v tools/ls_seq_routed.ys
+	@mkdir -p build
+	yosys -q -s tools/ls_seq_routed.ys $<
+
+build/ls_seq_routed.spice: build/ls_seq_routed.json build/ls_seq.json $(FLOW_RES)/6_final.def tools/seq2spice.py
+	$(PYTHON) tools/seq2spice.py build/ls_seq_routed.json --def $(FLOW_RES)/6_final.def --ports-of build/ls_seq.json > $@.tmp
+	mv $@.tmp $@
+
 # ---- views for an integrator: GDS, LEF (Magic), extracted netlist (signoff) ----
 # CELL's own configuration: signoff/<CELL without ls_>.toml
 VIEWS   := build/views
@@ -61,14 +84,17 @@ $(VIEWS)/%.lef: build/gds/%.gds
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) > $*.magic.log 2>&1
 	@test -s $@ || { echo "views: Magic wrote no $@ (see $(VIEWS)/$*.magic.log)" >&2; exit 1; }
 
-views: $(LEF)
+# the macro first: lockstrap, signoff/macro.toml
+views: $(LEF) macro
+	signoff extract signoff/macro.toml lockstrap
+	cp build/extracted/lockstrap.spice $(VIEWS)/lockstrap.spice
 	@for c in $(PATHS) $(LEAVES); do \
 	  signoff extract signoff/$${c#ls_}.toml $$c || exit 1; \
 	  cp build/extracted/$$c.spice $(VIEWS)/$$c.spice || exit 1; done
 	@ls -l $(VIEWS)
 
-png: $(GDS) layout/plot_gds.py
-	@for c in $(PATHS) $(LEAVES); do $(PYTHON_EXE) layout/plot_gds.py build/gds/$$c.gds doc/$$c.png || exit 1; done
+png: $(GDS) $(MACRO) layout/plot_gds.py
+	@for c in $(PATHS) $(LEAVES) lockstrap; do $(PYTHON_EXE) layout/plot_gds.py build/gds/$$c.gds doc/$$c.png || exit 1; done
 
 # RTL for d_cosim; kit models give the timescale
 KIT_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

@@ -3,6 +3,7 @@
 # ==============================================================================
 # python3 tools/flow.py           run the flow in build/flow, print the figures
 # python3 tools/flow.py --reports only read the reports of the last run
+# python3 tools/flow.py --run DIR another run folder than build/flow
 import json
 import math
 import os
@@ -193,6 +194,14 @@ def figures(libs):
 
 
 def main(argv):
+    global RUN
+    argv = list(argv)
+    if "--run" in argv:
+        i = argv.index("--run")
+        if i + 1 >= len(argv):
+            raise FlowError("--run needs a folder")
+        RUN = (ROOT / argv.pop(i + 1)).resolve()
+        argv.pop(i)
     flow_home = os.environ.get("FLOW_HOME", "")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME (%r) holds no OpenROAD flow" % flow_home)
@@ -207,7 +216,8 @@ def main(argv):
     per_corner, flow_ws, drc, antenna = figures(libs)
     wall = time.time() - t0
 
-    print("flow: stock flow %s, sky130hd, %d cores, run folder build/flow" % (flow_home, CORES))
+    print("flow: stock flow %s, sky130hd, %d cores, run folder %s"
+          % (flow_home, CORES, os.path.relpath(RUN, ROOT)))
     for corner, (setup, hold) in per_corner.items():
         print("flow: %-4s %-24s setup %8.4f ns  hold %8.4f ns"
               % (corner, Path(libs[corner]).stem.split("__")[-1], setup, hold))

@@ -3,6 +3,8 @@
 # seq2spice: Yosys JSON netlist to a kit-cell SPICE subcircuit
 # ==============================================================================
 # usage: python3 tools/seq2spice.py build/ls_seq.json > build/ls_seq.spice
+#        python3 tools/seq2spice.py build/ls_seq_routed.json --def FINAL.def \
+#                --ports-of build/ls_seq.json > build/ls_seq_routed.spice
 import argparse
 import json
 import os
@@ -40,6 +42,40 @@ def read_kit_pins(path):
     if not cells:
         raise NetlistError(f"{path}: no .subckt found")
     return cells
+
+
+def read_kit_devices(path):
+    """Names of the kit cells that hold at least one device line."""
+    with open(path) as f:
+        lines = f.read().splitlines()
+    found, name = set(), None
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith(("*", "+")):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            name = words[1]
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        elif name is not None and words[0][0] in "XxMmRrCcDd":
+            found.add(name)
+    return found
+
+
+def read_def_components(path):
+    """[(instance, master)] of a DEF's COMPONENTS section."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise NetlistError(f"cannot read the DEF {path}: {e.strerror}")
+    m = re.search(r"^COMPONENTS (\d+) ;\s*$(.*?)^END COMPONENTS\s*$", text, re.M | re.S)
+    if not m:
+        raise NetlistError(f"{path}: no COMPONENTS section")
+    comps = re.findall(r"^\s*- (\S+) (\S+)[ ;]", m.group(2), re.M)
+    if len(comps) != int(m.group(1)):
+        raise NetlistError(f"{path}: COMPONENTS says {m.group(1)}, {len(comps)} read")
+    return [(inst.replace("\\", ""), master) for inst, master in comps]
 
 
 def read_top(path, top=None):
@@ -90,16 +126,52 @@ def net_names(module, path):
 
 
 # ---- writer --------------------------------------------------------------------
-def convert(netlist_path, kit_path, top=None):
+def port_order(path):
+    """Port names of the top module of another Yosys netlist, in its order."""
+    _, module = read_top(path)
+    return list(module["ports"])
+
+
+def convert(netlist_path, kit_path, top=None, def_path=None, ports_of=None):
+    kit = read_kit_pins(kit_path)
+    keep = port_order(ports_of) if ports_of is not None else None
+    physical = None
+    if def_path is not None:
+        physical = (read_def_components(def_path), read_kit_devices(kit_path), def_path)
     try:
-        return write(netlist_path, read_kit_pins(kit_path), kit_path, top)
+        return write(netlist_path, kit, kit_path, top, physical, keep)
     except (KeyError, TypeError, AttributeError) as e:
         raise NetlistError(f"{netlist_path}: garbled Yosys JSON netlist (at {e!r})") from None
 
 
-def write(netlist_path, kit, kit_path, top):
+def open_output(netlist_path, modules, ctype, pin, inst, taken):
+    """A routed netlist leaves some outputs open (CTS dummy loads): one node each."""
+    ports = modules.get(ctype, {}).get("ports", {})
+    if ports.get(pin, {}).get("direction") != "output":
+        raise NetlistError(f"{netlist_path}: pin {pin} of {inst} ({ctype}) is unconnected")
+    node = spice_name(f"{inst}_{pin}_open", None)
+    if node in taken:
+        raise NetlistError(f"{netlist_path}: open output {pin} of {inst}: node {node} is taken")
+    taken.add(node)
+    return node
+
+
+def physical_only(physical, kit, cells, netlist_path):
+    """DEF instances with power pins alone, which write_verilog leaves out."""
+    comps, with_devices, def_path = physical
+    logic = [(i, m) for i, m in comps if m not in kit or any(p not in POWER for p in kit[m])]
+    if len(logic) != len(cells):
+        raise NetlistError(f"{def_path}: {len(logic)} logic instances against "
+                           f"{len(cells)} cells in {netlist_path}: not the same run")
+    phys = [(i, m) for i, m in comps if (i, m) not in logic]
+    return [(i, m) for i, m in phys if m in with_devices], [m for i, m in phys if m not in with_devices]
+
+
+def write(netlist_path, kit, kit_path, top, physical=None, keep=None):
     mname, module = read_top(netlist_path, top)
     names = net_names(module, netlist_path)
+    with open(netlist_path) as f:
+        modules = json.load(f)["modules"] if physical is not None else {}
 
     def node(bits, where):
         if len(bits) != 1:
@@ -110,12 +182,26 @@ def write(netlist_path, kit, kit_path, top):
                                "map constants to tie cells (hilomap) first")
         return names[bits[0]]
 
-    header = [node([b], f"port {p}") for p, w in module["ports"].items()
+    ports = module["ports"]
+    if keep is not None:
+        if sorted(keep) != sorted(ports):
+            raise NetlistError(f"{netlist_path}: ports {' '.join(ports)} differ from "
+                               f"those whose order to keep, {' '.join(keep)}")
+        ports = {p: ports[p] for p in keep}
+    header = [node([b], f"port {p}") for p, w in ports.items()
               for b in reversed(w["bits"])]
     out = [f"* {mname}: generated by tools/seq2spice.py from {netlist_path} "
-           "(Yosys netlist of sky130_fd_sc_hd cells); do not edit",
-           f".subckt {mname} {' '.join(header)} VDD VSS"]
-    insts = set()
+           "(Yosys netlist of sky130_fd_sc_hd cells); do not edit"]
+    extra = []
+    if physical is not None:
+        extra, bare = physical_only(physical, kit, module["cells"], netlist_path)
+        kinds = sorted(set(m for _, m in extra))
+        out.append(f"* physical-only instances of {physical[2]}: {len(extra)} with devices"
+                   + (f" ({', '.join(kinds)})" if kinds else "")
+                   + f", {len(bare)} without ({', '.join(sorted(set(bare))) or 'none'}), "
+                   "power pins joined by name")
+    out.append(f".subckt {mname} {' '.join(header)} VDD VSS")
+    insts, taken = set(), set(names.values())
     for inst, cell in module["cells"].items():
         ctype, pins = cell["type"], cell["connections"]
         xname = "X" + spice_name(inst, None)
@@ -132,8 +218,16 @@ def write(netlist_path, kit, kit_path, top):
             if pin not in order:
                 raise NetlistError(f"{netlist_path}: {inst} ({ctype}) has no pin {pin}")
         conn = [POWER[pin] if pin in POWER else
+                open_output(netlist_path, modules, ctype, pin, inst, taken)
+                if physical is not None and not pins.get(pin) else
                 node(pins.get(pin, []), f"pin {pin} of {inst} ({ctype})") for pin in order]
         out.append(f"{xname} {' '.join(conn)} {ctype}")
+    for inst, ctype in extra:
+        xname = "X" + spice_name(inst, None)
+        if xname.lower() in insts:
+            raise NetlistError(f"{physical[2]}: two instances become {xname}")
+        insts.add(xname.lower())
+        out.append(f"{xname} {' '.join(POWER[pin] for pin in kit[ctype])} {ctype}")
     out.append(f".ends {mname}")
     return "\n".join(out) + "\n"
 
@@ -143,6 +237,9 @@ def main(argv=None):
     ap.add_argument("netlist", help="Yosys JSON netlist (build/ls_seq.json)")
     ap.add_argument("--kit-spice", help=f"the kit's cell SPICE file (default $PDK_ROOT/{KIT_SPICE})")
     ap.add_argument("--top", help="module to write (default: the one marked top)")
+    ap.add_argument("--def", dest="def_path",
+                    help="the routed block's DEF: adds its physical-only instances, allows open outputs")
+    ap.add_argument("--ports-of", help="another Yosys JSON netlist whose port order to keep")
     args = ap.parse_args(argv)
     kit = args.kit_spice
     if kit is None:
@@ -152,7 +249,7 @@ def main(argv=None):
             return 1
         kit = os.path.join(root, KIT_SPICE)
     try:
-        text = convert(args.netlist, kit, args.top)
+        text = convert(args.netlist, kit, args.top, args.def_path, args.ports_of)
     except NetlistError as e:
         print(f"seq2spice: error: {e}", file=sys.stderr)
         return 1
