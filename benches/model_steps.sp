@@ -1,5 +1,5 @@
 * ==============================================================================
-* model_steps: trip, injection, gain and pull-back of each stage
+* model_steps: trip, gain and pull-back of each stage
 * ==============================================================================
 .param vdd=1.8 d1=0.1 d2=0.2
 
@@ -27,15 +27,8 @@ vev  ev_i 0 pwl(0 0
 + 10.2u 0 10.2003u {vdd} 10.6u {vdd} 10.6003u 0
 + 12.4u 0 12.4003u {vdd} 12.8u {vdd} 12.8003u 0)
 xph  en_i lo lo az_i ev_i lo en enb relb smp smpb az azb ev evb lat latb cp cn vdd 0 ls_phase
-* phase-line wiring, as in the decoder
-cw_en  en  0 35f
-cw_enb enb 0 35f
-cw_az  az  0 35f
-cw_azb azb 0 35f
-cw_ev  ev  0 35f
-cw_evb evb 0 35f
-cw_cp  cp  0 35f
-cw_cn  cn  0 35f
+* wiring of the phase lines, path outputs and every FG: the core's extraction,
+* written into the run by benches/model.py
 
 * ---- plate drives: mid + s * VDD in EV, through 2 kOhm -----------------------
 .subckt ls_model_drive out vdd s0=0 s1=0 s2=0 s3=0 s4=0 s5=0
@@ -62,10 +55,8 @@ rcn  hi  cn_r  2k
 
 * ---- the LSB path ------------------------------------------------------------
 xl   pa_l pa_h pb_l pb_h cp_r cn_r az azb ev evb en enb d_u175 q_mag0 vdd 0 ls_lsb_path
-* MAG2 and MAG1 units on D_U175, wiring, latch input
+* MAG2 and MAG1 units on D_U175
 co_d    d_u175 0 92f
-cw_d175 d_u175 0 16f
-cw_q0   q_mag0 0 5f
 
 * ---- the MSB path, on buses of its own ---------------------------------------
 * A_L +-2d, B_H -+2d, B_L held: FG steps 75..200 mV; last pair: A_L +d,
@@ -75,10 +66,6 @@ xdmbl mpb_l   vdd ls_model_drive
 xdmbh mpb_h   vdd ls_model_drive s0={-2*d1} s1={-2*d2} s2={2*d1}  s3={2*d2}  s4={-2*d1} s5={-2*d2}
 xdmd  md_u175 vdd ls_model_drive s4={-4*d1} s5={-4*d2}
 xm   mpa_l mpb_l mpb_h cp_r az azb ev evb en enb md_u175 qb_sgn qb_mag2 q_mag1 vdd 0 ls_msb_path
-* latch inputs
-cw_qsgn  qb_sgn  0 5f
-cw_qmag2 qb_mag2 0 5f
-cw_qmag1 q_mag1  0 5f
 
 * ---- blocks ------------------------------------------------------------------
 .include ../ip/ls_phase.spice

@@ -22,14 +22,14 @@ TRUNK_P = 0.9          # met3 trunk pitch, left of the rows
 # ---- netlist -----------------------------------------------------------------
 LIB = subckts(ROOT / "ip" / f"{TOP}.spice")
 PORTS, PAIRS = LIB[TOP]
-PAIR_PORTS, PAIR_DEVS = LIB["ls_phase_pair"]
 
 
-def pair_devices(nets, prefix):
-    """MOS devices of one ls_phase_pair, nets mapped to the top; n side first."""
-    conn = dict(zip(PAIR_PORTS, nets))
+def pair_devices(pair, nets, prefix):
+    """MOS devices of one pair, nets mapped to the top; n side first."""
+    ports, insts = LIB[pair]
+    conn = dict(zip(ports, nets))
     devs = [device(prefix + inst, [conn.get(n, f"{prefix}{n}") for n in pos], model, par)
-            for inst, pos, model, par in PAIR_DEVS]
+            for inst, pos, model, par in insts]
     nd = [d for d in devs if "nfet" in d["model"]]
     pd = [d for d in devs if "pfet" in d["model"]]
     assert all(d["b"] == "VSS" for d in nd) and all(d["b"] == "VDD" for d in pd)
@@ -52,13 +52,13 @@ def build():
         shared[nets[0]] = shared.get(nets[0], 0) + 1
     for n in [n for n, k in shared.items() if k > 1]:
         trunks[n] = min(trunks.values()) - TRUNK_P
-    labelled, xw, xe, span = set(), None, 0.0, {}
+    labelled, span = set(), {}
     for r, (inst, nets, model, _) in enumerate(PAIRS):
-        assert model == "ls_phase_pair"
+        assert model.startswith("ls_phase_pair")
         y0 = r * ROW_P
-        nd, pd = pair_devices(nets, f"{inst}.")
+        nd, pd = pair_devices(model, nets, f"{inst}.")
         pins, xw, xr = row(nd, pd, y0)
-        xe = max(xe, xr)
+        rect("nwell", xw, y0 - 0.6, xr, y0 + 2.6)   # a well a row: rows differ in length
         order = list(dict.fromkeys(["VSS", "VDD"] + [n for _, _, n in pins]))
         ty = {n: y0 + TRK_Y - i * TRK_P for i, n in enumerate(order)}
         for px, py, n in pins:                     # pins down to their tracks
@@ -76,7 +76,6 @@ def build():
                 labelled.add(n)
     for n, x in trunks.items():                    # rails and shared inputs
         rect("m3", x - 0.2, min(span[n]) - 0.2, x + 0.2, max(span[n]) + 0.2)
-    rect("nwell", xw, -0.6, xe, (len(PAIRS) - 1) * ROW_P + 2.6)
     missing = set(PORTS) - labelled
     assert not missing, f"ports not labelled: {missing}"
 

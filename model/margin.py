@@ -24,6 +24,9 @@ MSB_STAGES  = ("EA", "U025", "SGN", "MAG2", "MAG1")
 # path -> (its stages, its instance in the block decks, prefix of its drives there)
 PATHS       = {LSB_CELL: (LSB_STAGES, "xl", ""),
                MSB_CELL: (MSB_STAGES, "xm", "m")}
+CORE_CELL   = "ls_core"
+CORE_INST   = {LSB_CELL: "xlsb", MSB_CELL: "xmsb"}   # the paths in ls_core
+CORE_DECK   = "xcore"                                # the core in the block decks
 EVAL        = {"ev": 1.0, "evb": -1.0}   # step in EV, / VDD
 PIN_NAMES   = weights.PINS3               # pins of either decoder
 
@@ -158,6 +161,13 @@ def line_of_net(net, lines):
     return None
 
 
+def line_at(net, nets, table=weights.TABLE):
+    """The line on a net: by the cell's own map (line -> net) where it has one."""
+    if nets:
+        return next((ln for ln, n in nets.items() if n == net), None)
+    return line_of_net(net, line_order(table))
+
+
 @dataclass
 class FgCaps:
     stage: str
@@ -169,6 +179,13 @@ class FgCaps:
     wire: dict           # net -> farads between FG and that net
     gates: list          # MOS instances whose gate is the FG
     table: tuple = weights.TABLE
+    nets: dict = None    # line -> its net in the cell; None: net_of or the line's name
+
+    def net(self, line):
+        return self.nets[line] if self.nets else net_of(line)
+
+    def line_of(self, net):
+        return line_at(net, self.nets, self.table)
 
     def wire_total(self):
         return sum(self.wire.values())
@@ -182,47 +199,88 @@ class FgCaps:
         order = line_order(self.table)
         inputs = set(weights.stage(self.stage, self.table).units()) | set(self.units)
         ok = lambda ln: ln in inputs or not ln.startswith("D")
-        have = set(self.units) | {line_of_net(n, order) for n in self.wire}
+        have = set(self.units) | {self.line_of(n) for n in self.wire}
         return [ln for ln in order if ln in have and ok(ln)]
 
     def line_cap(self, line, cu):
         """Units and wiring between the FG and one input line."""
-        return self.units.get(line, 0) * cu + self.wire.get(net_of(line), 0.0)
+        return self.units.get(line, 0) * cu + self.wire.get(self.net(line), 0.0)
 
     def extracted(self):
         return "extracted" in self.origin.lower()
 
     def path(self):
         """The path cell that holds the stage, or None for a stage on its own."""
-        return next((c for c, (st, _, _) in paths(self.table).items() if self.stage in st), None)
+        return path_of(self.stage, self.table)
 
 
-def fg_caps(stage, subs, table=weights.TABLE):
-    """Units and parasitics on one stage's FG, from an extracted path or its array."""
+def path_of(stage, table=weights.TABLE):
+    return next((c for c, (st, _, _) in paths(table).items() if stage in st), None)
+
+
+def core_nets(table=weights.TABLE):
+    """Line -> its net in the flat core: a pre-stage line that stays inside one path
+    carries that path's instance (D_EA -> xmsb_d_ea), every other line the core's name."""
+    out = {}
+    for line in line_order(table):
+        net = net_of(line)
+        if line.startswith("D"):
+            src = weights.line_source(line)[1]
+            users = {path_of(s.name, table) for s in table if line in s.pre}
+            home = path_of(src, table)
+            if users == {home}:
+                net = f"{CORE_INST[home]}_{net}"
+        out[line] = net
+    return out
+
+
+def core_fg(stage, table=weights.TABLE):
+    """A stage's FG net in the flat core: xmsb_fg_ea."""
+    return f"{CORE_INST[path_of(stage, table)]}_fg_{stage.lower()}"
+
+
+def flat_core(subs, table=weights.TABLE):
+    """The core's extraction, flat (it holds units of its own), or None."""
+    core = subs.get(CORE_CELL) if two_pin(table) else None
+    return core if core is not None and core.units else None
+
+
+def fg_caps(stage, subs, table=weights.TABLE, core=True):
+    """Units and parasitics on one stage's FG: from the flat core where the netlist
+    holds it (core=False: never), else from a drawn path or the stage's array."""
     weights.stage(stage, table)
-    fg = f"fg_{stage.lower()}"
-    drawn = [c for c in paths(table)
-             if c in subs and any(fg in (u[1], u[2]) for u in subs[c].units)]
-    if drawn:
-        cell = drawn[0]
-        sub = subs[cell]
+    flat = flat_core(subs, table) if core else None
+    nets = None
+    if flat is not None:
+        cell, sub, fg, nets = CORE_CELL, flat, core_fg(stage, table), core_nets(table)
+        if not any(fg in (u[1], u[2]) for u in sub.units):
+            raise ModelError(f"{stage}: no unit on {fg} in the flat {CORE_CELL}")
         gates = [m[0] for m in sub.mos if m[2] == fg]
     else:
-        cell = array_cell(stage, table)
-        sub = subs.get(cell)
-        if sub is None:
-            raise ModelError(f"{stage}: neither a drawn path nor {cell} holds its FG")
-        fg = sub.ports[0]
-        core = subs.get("ls_fginv_core")
-        if core is None:
-            raise ModelError(f"{stage}: ls_fginv_core missing from the netlist")
-        gates = [m[0] for m in core.mos if m[2] == core.ports[0]]
+        fg = f"fg_{stage.lower()}"
+        drawn = [c for c in paths(table)
+                 if c in subs and any(fg in (u[1], u[2]) for u in subs[c].units)]
+        if drawn:
+            cell = drawn[0]
+            sub = subs[cell]
+            gates = [m[0] for m in sub.mos if m[2] == fg]
+        else:
+            cell = array_cell(stage, table)
+            sub = subs.get(cell)
+            if sub is None:
+                raise ModelError(f"{stage}: neither the flat core, a drawn path nor {cell}"
+                                 " holds its FG")
+            fg = sub.ports[0]
+            core_cell = subs.get("ls_fginv_core")
+            if core_cell is None:
+                raise ModelError(f"{stage}: ls_fginv_core missing from the netlist")
+            gates = [m[0] for m in core_cell.mos if m[2] == core_cell.ports[0]]
     units, wl, wire = {}, set(), {}
     for name, a, b, w, l in sub.units:
         if fg not in (a, b) or a == b:
             continue
         other = b if a == fg else a
-        line = line_of_net(other, line_order(table))
+        line = line_at(other, nets, table)
         if line is None:
             raise ModelError(f"{stage}: unit {name} from the FG to {other}, no input line")
         units[line] = units.get(line, 0) + 1
@@ -237,7 +295,7 @@ def fg_caps(stage, subs, table=weights.TABLE):
         raise ModelError(f"{stage}: units of more than one size: {sorted(wl)}")
     if len(gates) != 2:
         raise ModelError(f"{stage}: {len(gates)} MOS gates on the FG, not the inverter's two")
-    return FgCaps(stage, cell, sub.origin, fg, units, wl.pop(), wire, gates, table)
+    return FgCaps(stage, cell, sub.origin, fg, units, wl.pop(), wire, gates, table, nets)
 
 
 def deck_prefix(stage, table=weights.TABLE):
@@ -249,7 +307,9 @@ def deck_prefix(stage, table=weights.TABLE):
 
 
 def noise_paths(caps, subs):
-    """ngspice paths of the FG's two gate devices in benches/model_noise.sp."""
+    """ngspice paths of the FG's two gate devices in the noise deck."""
+    if caps.cell == CORE_CELL:
+        return [f"m.{CORE_DECK}.{g}" for g in caps.gates]
     top = deck_prefix(caps.stage, caps.table)
     if caps.cell in paths(caps.table):
         return [f"m.{top}{g}" for g in caps.gates]
@@ -292,6 +352,11 @@ STEP_LINE = re.compile(r"^step\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 def fg_probe(stage, table=weights.TABLE):
     """FG as the block decks name it: the LSB path is their instance xl, the MSB path xm."""
     return deck_prefix(stage, table) + f"fg_{stage.lower()}"
+
+
+def core_probe(stage, table=weights.TABLE):
+    """FG as a deck around the flat core names it: xcore.xmsb_fg_ea."""
+    return f"{CORE_DECK}.{core_fg(stage, table)}"
 
 
 def parse_steps(text, stages=None, table=weights.TABLE, decodes=DECODES):
@@ -434,13 +499,49 @@ def parse_lines(text, decodes=DECODES):
     return out
 
 
+INJ_LINE = re.compile(r"^inj\s+(\S+)\s*=\s*(\S+)\s+mV\b")
+
+
+def parse_injection(text, table=weights.TABLE, probe=core_probe):
+    """'inj FG = X mV' lines of the core's injection run -> {stage: V}; each stage once, finite."""
+    by_probe = {probe(s.name, table): s.name for s in table}
+    got = {}
+    for ln in text.splitlines():
+        ln = ln.strip()
+        if not ln.startswith("inj "):
+            continue
+        m = INJ_LINE.match(ln)
+        if not m or m.group(1).lower() not in by_probe:
+            raise ModelError(f"garbled injection line: {ln!r}")
+        name = by_probe[m.group(1).lower()]
+        try:
+            v = float(m.group(2)) * 1e-3
+        except ValueError:
+            raise ModelError(f"injection line not numeric: {ln!r}") from None
+        if not math.isfinite(v):
+            raise ModelError(f"injection line not finite: {ln!r}")
+        if name in got:
+            raise ModelError(f"injection line repeated: {ln!r}")
+        got[name] = v
+    missing = [s.name for s in table if s.name not in got]
+    if missing:
+        raise ModelError(f"injection run: no step of {', '.join(missing)}")
+    return got
+
+
+def with_injection(blk, inj):
+    """A block whose injection comes from another run."""
+    return Block(blk.trip, inj, dict(blk.csum), dict(blk.pull), dict(blk.cdev))
+
+
 NOISE_RUN = re.compile(r"^noise_run\s+(\S+)\s*$")
 NOISE_ITEM = re.compile(r"^onoise_total(?:\.(\S+))?\s*=\s*(\S+)\s*$")
 
 
-def parse_noise(text, gates, table=weights.TABLE):
+def parse_noise(text, gates, table=weights.TABLE, probe=fg_probe):
     """Per stage: V2 of its inverter (gates: stage -> device paths) and of the whole loop.
 
+    probe names each stage's run (fg_probe, or core_probe for the core's deck).
     ngspice prints each integrated noise as V rms; powers add.
     """
     runs, cur = {}, None
@@ -464,7 +565,7 @@ def parse_noise(text, gates, table=weights.TABLE):
         raise ModelError("noise run: no stage asked for")
     out = {}
     for name, devices in gates.items():
-        r = runs.get(fg_probe(name, table))
+        r = runs.get(probe(name, table))
         if not r or "" not in r:
             raise ModelError(f"noise run: {name} has no onoise_total")
         inv = 0.0

@@ -332,6 +332,208 @@ class Netlist(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# The flat core
+# ------------------------------------------------------------------------------
+CASES = ROOT / "tests" / "cases"
+CORE = (CASES / "model_core_flat.spice").read_text()
+IP_CELLS = ("ls_fginv_core", "ls_fginv_pre", "ls_fginv_main", "ls_phase", "ls_lsb_path",
+            "ls_msb_path")
+
+
+def core_subs(core=CORE, more=NETLIST):
+    """The flat core beside the arrays, cores and extracted paths of NETLIST."""
+    return mm.parse_netlist(core + more)
+
+
+class CoreNetlist(unittest.TestCase):
+    def test_line_nets(self):
+        nets = mm.core_nets()
+        self.assertEqual(nets["A_H"], "pa_h")
+        self.assertEqual(nets["CN"], "cn")
+        self.assertEqual(nets["D_EA"], "xmsb_d_ea")        # EA and MAG1 both in the MSB path
+        self.assertEqual(nets["DB_U025"], "xmsb_db_u025")
+        self.assertEqual(nets["D_U075"], "xlsb_d_u075")
+        self.assertEqual(nets["DB_U125"], "xlsb_db_u125")
+        self.assertEqual(nets["D_U175"], "d_u175")         # U175 to MAG2, MAG1 and MAG0
+        self.assertEqual(nets["VSS"], "vss")
+
+    def test_reads_the_core_first(self):
+        subs = core_subs()
+        c = mm.fg_caps("EA", subs)
+        self.assertEqual((c.cell, c.fg), ("ls_core", "xmsb_fg_ea"))
+        self.assertTrue(c.extracted())
+        self.assertEqual(c.units, {"A_L": 4, "CP": 1, "VSS": 2})
+        self.assertEqual(c.unit_wl, (2.0, 2.0))
+        # 14 + 3.5 + 0.9 + 0.12 + 0.05 + 0.02 fF
+        self.assertAlmostEqual(c.wire_total() / FF, 18.59, places=9)
+        self.assertAlmostEqual(c.line_cap("A_L", CU) / FF, 43.5, places=9)
+        self.assertAlmostEqual(c.line_cap("CP", CU) / FF, 10.9, places=9)
+        # its own D line and the AZ line are no inputs
+        self.assertEqual(c.lines(), ["A_L", "CP", "VSS"])
+        self.assertEqual(sorted(c.gates), ["x8", "x9"])           # not the reset switch x10
+        self.assertEqual(sorted(mm.noise_paths(c, subs)), ["m.xcore.x8", "m.xcore.x9"])
+        self.assertEqual(mm.core_probe("EA"), "xcore.xmsb_fg_ea")
+        self.assertEqual(mm.core_probe("MAG0"), "xcore.xlsb_fg_mag0")
+        # the extracted path beside it holds fg_mag0 too: the core wins
+        self.assertEqual(mm.fg_caps("MAG0", subs).cell, "ls_core")
+
+    def test_without_the_core(self):
+        subs = core_subs()
+        self.assertEqual(mm.fg_caps("EA", subs, core=False).cell, "ls_arr_ea")
+        self.assertEqual(mm.fg_caps("MAG0", subs, core=False).cell, "ls_lsb_path")
+        # a schematic core has no units of its own: the arrays are read
+        hier = (".subckt ls_core PA PB VDD VSS\nxmsb PA PB VDD VSS ls_msb_path\n"
+                ".ends ls_core\n")
+        self.assertEqual(mm.fg_caps("EA", core_subs(hier)).cell, "ls_arr_ea")
+
+    def test_inner_and_crossing_lines(self):
+        c = mm.fg_caps("MAG1", core_subs())
+        self.assertEqual(c.units, {"A_L": 1, "CP": 1, "D_EA": 2, "DB_U025": 1, "D_U175": 1})
+        self.assertAlmostEqual(c.line_cap("D_EA", CU) / FF, 23.4, places=9)
+        self.assertAlmostEqual(c.line_cap("D_U175", CU) / FF, 11.7, places=9)   # continuation
+        self.assertAlmostEqual(mm.ev_charge(c, VDD), 0.01 * FF * VDD, places=24)
+        m0 = mm.fg_caps("MAG0", core_subs())
+        self.assertAlmostEqual(m0.line_cap("D_U075", CU) / FF, 24.3, places=9)
+        # wiring to B_H, a line MAG0 has no unit on, steps with it
+        self.assertEqual(m0.lines(), ["A_L", "B_L", "B_H", "CP", "D_U075", "DB_U125", "D_U175"])
+
+    def test_margins_by_hand(self):
+        subs = core_subs()
+        # EA, A at 0.48 VDD: q = 43.5 fF * -0.864 V + 10.9 fF * 1.8 V = -17.964 fC;
+        # dV = -1 mV - 17.964 fC / 100 fF + 1 mV = -179.64 mV
+        _, _, _, dv = mm.stage_margin("EA", mm.fg_caps("EA", subs), blk(c_fall=100 * FF),
+                                      quiet(), CU, VDD, 27.0, {"A": 0.48, "B": 0.0}, {}, +1.0)
+        self.assertAlmostEqual(dv, -0.17964, places=9)
+        # MAG1, pins at 0, EA 1 (D_EA up), U025 1 (DB_U025 down), U175 0:
+        # q = 10 fF * 1.8 + 23.4 fF * 1.8 - 10 fF * 1.8 + 0.01 fF * 1.8 (EV) = 42.138 fC;
+        # dV = -1 mV + 42.138 fC / 100 fF - 2 mV = 418.38 mV
+        _, _, _, dv = mm.stage_margin("MAG1", mm.fg_caps("MAG1", subs), blk(c_rise=100 * FF),
+                                      quiet(), CU, VDD, 27.0, {"A": 0.0, "B": 0.0},
+                                      {"EA": True, "U025": True, "U175": False}, -1.0)
+        self.assertAlmostEqual(dv, 0.41838, places=9)
+
+    def test_missing_fg_fails(self):
+        # the core holds no U025; its array beside the core must not stand in
+        arr = (".subckt ls_arr_u025 FG A_L B_L CP VSS\n"
+               "xa0 FG A_L sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends ls_arr_u025\n")
+        subs = core_subs(more=NETLIST + arr)
+        self.assertEqual(mm.fg_caps("U025", subs, core=False).cell, "ls_arr_u025")
+        with self.assertRaises(mm.ModelError):
+            mm.fg_caps("U025", subs)
+
+    def test_garbled_lines_fail(self):
+        for old, new in (("Cw1 pa_l xmsb_fg_ea 3.5e-15", "Cw1 pa_l xmsb_fg_ea 3.5e-1x5"),
+                         ("Cw1 pa_l xmsb_fg_ea 3.5e-15", "Cw1 pa_l xmsb_fg_ea"),
+                         ("X4 xmsb_fg_ea cp sky130_fd_pr__cap_mim_m3_1 l=2 w=2",
+                          "X4 xmsb_fg_ea cp sky130_fd_pr__cap_mim_m3_1 l=2"),
+                         ("X8 VSS xmsb_fg_ea xmsb_xea_out VSS", "X8 VSS xmsb_fg_ea xmsb_xea_out"),
+                         (".ends ls_core", "")):
+            with self.assertRaises(mm.ModelError, msg=new):
+                mm.fg_caps("EA", core_subs(CORE.replace(old, new)))
+
+    def test_unknown_nets_fail(self):
+        for old, new in (("X4 xmsb_fg_ea cp", "X4 xmsb_fg_ea xmsb_nowhere"),
+                         ("X4 xmsb_fg_ea cp", "X4 xmsb_fg_ea CP_R"),
+                         ("X4 xmsb_fg_ea cp", "X4 xmsb_fg_ea a_l"),     # an array's name
+                         ("X0 xmsb_fg_ea pa_l sky130_fd_pr__cap_mim_m3_1 l=2 w=2",
+                          "X0 xmsb_fg_ea pa_l sky130_fd_pr__cap_mim_m3_1 l=3 w=3"),
+                         ("X10 xmsb_xea_out az xmsb_fg_ea", "X10 xmsb_xea_out xmsb_fg_ea az")):
+            with self.assertRaises(mm.ModelError, msg=new):
+                mm.fg_caps("EA", core_subs(CORE.replace(old, new)))
+
+    def test_noise_of_the_core(self):
+        gates = {"EA": ["m.xcore.x8", "m.xcore.x9"]}
+        text = "\n".join(["noise_run xcore.xmsb_fg_ea", "onoise_total = 2.5e-04",
+                          "onoise_total.m.xcore.x8.msky130_fd_pr__nfet_01v8_lvt = 1.2e-04",
+                          "onoise_total.m.xcore.x9.msky130_fd_pr__pfet_01v8_lvt = 1.6e-04",
+                          "onoise_total.m.xcore.x80.msky130_fd_pr__nfet_01v8 = 9.0e-04"])
+        got = mm.parse_noise(text, gates, probe=mm.core_probe)
+        self.assertAlmostEqual(math.sqrt(got["EA"].inv_v2) * 1e6, 200.0, places=6)
+        self.assertAlmostEqual(got["EA"].total_v2, 6.25e-8, places=15)
+        with self.assertRaises(mm.ModelError):                     # the path decks' probe
+            mm.parse_noise(text, gates)
+
+
+def inj_text(skip=None, extra=""):
+    out = [f"inj {mm.core_probe(s.name)} = {-0.4 - 0.01 * i:.4f} mV (trip 0.794993 V)"
+           for i, s in enumerate(w.TABLE) if s.name != skip]
+    return "ngspice output\ninj_mv = 0.44\n" + "\n".join(out) + "\n" + extra
+
+
+class Injection(unittest.TestCase):
+    def test_read(self):
+        got = mm.parse_injection(inj_text())
+        self.assertEqual(list(got), [s.name for s in w.TABLE])
+        self.assertAlmostEqual(got["EA"], -0.4e-3, places=12)
+        self.assertAlmostEqual(got["MAG0"], -0.48e-3, places=12)
+        # a block takes it whole; its capacitance and pull-back stay
+        b = mm.with_injection(blk(inj=-1e-3), got["MAG0"])
+        self.assertAlmostEqual(b.inj, -0.48e-3, places=12)
+        self.assertAlmostEqual(b.pull["fall"], 1e-3, places=12)
+
+    def test_missing_or_garbled_fails(self):
+        for bad in (inj_text(skip="U025"),
+                    inj_text(extra="inj xcore.xmsb_fg_ea = -0.4 mV (trip 0.79 V)"),
+                    inj_text(skip="SGN", extra="inj xcore.xmsb_fg_sgn = -0.4x mV"),
+                    inj_text(skip="SGN", extra="inj xcore.xmsb_fg_sgn = nan mV"),
+                    inj_text(skip="SGN", extra="inj xcore.xmsb_fg_sgn = -0.4 V"),
+                    inj_text(skip="SGN", extra="inj xm.fg_sgn = -0.4 mV")):    # a path deck's
+            with self.assertRaises(mm.ModelError, msg=bad[-60:]):
+                mm.parse_injection(bad)
+
+    def test_deck_names_every_stage(self):
+        lines = deck_lines(BENCHES / "injection.sp")
+        probes = [p for ln in lines if ln.startswith("foreach st") for p in ln.split()[2:]]
+        self.assertEqual(sorted(probes), sorted(mm.core_probe(s.name) for s in w.TABLE))
+        noise = next(ln for ln in deck_lines(BENCHES / "model_noise.sp")
+                     if ln.startswith("foreach st")).split()[2:]
+        self.assertEqual(noise, [mm.core_probe(s.name) for s in w.TABLE])
+
+
+# ---- the core's wiring written into the block run --------------------------------
+def wiring_subs(core=CORE):
+    text = core + "".join((ROOT / "ip" / f"{c}.spice").read_text() for c in IP_CELLS)
+    return mm.parse_netlist(text)
+
+
+def wiring(core=CORE):
+    subs = wiring_subs(core)
+    caps = {n: mm.fg_caps(n, subs) for n in ("EA", "MAG1", "MAG0")}
+    out = bench.block_wiring(caps, subs, bench.STEPS)
+    return {f[1] + " " + f[2]: mm.spice_value(f[3])
+            for f in (ln.split() for ln in out if not ln.startswith("*"))}
+
+
+class BlockWiring(unittest.TestCase):
+    def test_fg_wiring_at_the_run_nodes(self):
+        got = wiring()
+        want = {"xm.fg_ea 0": 14.0, "xm.fg_ea mpa_l": 3.5, "xm.fg_ea cp_r": 0.9,
+                "xm.fg_ea xm.xea.out": 0.12, "xm.fg_ea xm.d_ea": 0.05, "xm.fg_ea az": 0.02,
+                "xm.fg_mag1 xm.d_ea": 3.4, "xm.fg_mag1 md_u175": 1.7, "xm.fg_mag1 ev": 0.01,
+                "xm.fg_mag1 q_mag1": 0.05,
+                "xl.fg_mag0 xl.d_u075": 4.3, "xl.fg_mag0 pb_h": 0.2, "xl.fg_mag0 d_u175": 3.5,
+                "xl.fg_mag0 az": 0.03}
+        for key, ff in want.items():
+            self.assertAlmostEqual(got.pop(key) / FF, ff, places=9, msg=key)
+        # lumps: a line's wiring in the core less what the FGs' wiring puts on that node
+        self.assertAlmostEqual(got.pop("az 0") / FF, 72.0, places=9)        # 72.05 - 0.05
+        self.assertAlmostEqual(got.pop("d_u175 0") / FF, 161.7, places=9)   # 165.2 - MAG0's 3.5
+        self.assertAlmostEqual(got.pop("cp 0") / FF, 150.9, places=9)       # EA's 0.9 is on cp_r
+        self.assertAlmostEqual(got.pop("q_mag1 0") / FF, 11.0, places=9)
+        self.assertEqual(sorted(k.split()[0] for k in got),
+                         sorted(["en", "enb", "relb", "smp", "smpb", "azb", "ev", "evb", "lat",
+                                 "latb", "cn", "q_mag0", "qb_sgn", "qb_mag2"]))
+
+    def test_net_the_run_lacks_fails(self):
+        # the MSB path's run has no A_H bus, nor EA an inner net of that name
+        for old, new in (("Cw2 cp xmsb_fg_ea", "Cw2 pa_h xmsb_fg_ea"),
+                         ("Cw3 xmsb_fg_ea xmsb_xea_out", "Cw3 xmsb_fg_ea xmsb_xea_nonet"),
+                         ("Cw27 cn VSS 5.6e-14", "")):
+            with self.assertRaises(bench.BenchError, msg=new):
+                wiring(CORE.replace(old, new))
+
+
+# ------------------------------------------------------------------------------
 # Block-run text
 # ------------------------------------------------------------------------------
 def steps_text(skip=None, extra=""):
