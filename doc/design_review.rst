@@ -14,7 +14,9 @@ and its flow. Rows C1 to C4 are the repairs that a review of the signed-off
 release asked for; rows D1 to D5 are the findings of the review of the plans
 for the drawn decoder and the three-pin mode (D1 and D2 bear on the
 three-pin mode, judged by ``signoff run signoff/lockstrap3.toml`` on the
-schematic); rows L1 onwards were met while drawing the blocks.
+schematic); rows L1 onwards were met while drawing the blocks; rows M1 to
+M7 are the findings of the review of the plan for the core drawn whole and
+the macro.
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run
@@ -384,3 +386,80 @@ signoff/lockstrap.toml`` (its table is in the README).
        the path script draws from the netlists: mag1_ea_polarity gives 5
        codes of 9 at tt, reset_switch_wide 4.27 mV of injection at tt.
      - the faults check of ``signoff run signoff/lockstrap.toml``
+   * - M1
+     - ls_core listed with its layout in the shared cell list: a listed
+       parent hides its children's layouts, so a bench that instantiates a
+       leaf alone beside it can fall back to the leaf's schematic while the
+       run reads as extracted; left unlisted, the core with its estimates
+       removed would run with bare wires.
+     - serious
+     - ip/cells.toml names ls_core with its layout and no leaf inside it
+       with a layout of its own; the leaf configurations keep their own
+       lists. The model reads every floating gate from the core's
+       extraction. The netlists of ``signoff sim`` runs were read: decode,
+       margin, injection and the model's decoder and noise runs received
+       the extracted core; the model's block run (model_steps) received the
+       paths' schematics, and takes each gate's wiring from the core's
+       extraction instead (doc/failures.md).
+     - the run folders' netlists (cells.spice) of ``signoff sim
+       signoff/lockstrap.toml``; tests/test_model.py
+   * - M2
+     - CPU: a core margin row at three corners and a nine-code macro decode
+       at two corners, with the core extracted in three configurations,
+       leave little of the 30 minutes on 8 cores.
+     - serious
+     - Timed first: the core's extraction 3 to 4 s; a nine-decode d_cosim
+       run of the extracted core at ss_cold 50 core-seconds; one kit-cell
+       decode of the extracted macro at tt 126 core-seconds. The core's row
+       is one sixteen-state run at ss_cold (about 110 s); both layout
+       faults are caught by LVS, rerunning no row; the macro's row is one
+       three-code run at tt and one at ff_hot. Budgets: core.toml about
+       150 core-seconds, macro.toml 1200.
+     - CI wall time with core count, README
+   * - M3
+     - The plan read 0.8 pF as a bus's load and 50 fF more as under
+       0.2 mV; it is about 0.3 mV on a 2.2 mV residual. Matching A_H's
+       length to A_L's adds wire for nothing.
+     - minor
+     - Each bus runs only as far as its loads (PA_H ends at its sampler,
+       the LSB path being its only path); the top-level part of each bus is
+       under 50 fF (doc/wire_loads.md gives each). The sampler's residual on
+       the extracted loads is 1.959 mV against 3 mV.
+     - row residual of ``signoff run signoff/sampler.toml`` on the core's
+       extracted loads
+   * - M4
+     - Every ground taps the one substrate, so a dropped strap between the
+       routed sequencer's VGND and the macro's VSS still matches in LVS and
+       simulates with capacitance only.
+     - minor
+     - The routed block's substrate is marked as its own node (81/53) in
+       layout/lockstrap.py; tests/faults/macro_vss_joint.patch leaves out
+       the sequencer's VSS straps and is caught by LVS (its substrate comes
+       out as a net of its own). signoff's LVS also reports a device that
+       reaches its net only through the substrate, so it would catch the
+       fault without the marker too.
+     - the faults check of ``signoff run signoff/macro.toml``
+   * - M5
+     - Leaf benches given the core's extracted line loads as typed figures
+       keep them when the core's layout changes.
+     - minor
+     - ``make wire-loads`` (in ``make all``) writes each bench's include
+       from ``signoff extract`` of the core and of the bench's leaf
+       (tools/wire_loads.py); no figure is typed into a bench. It stops on
+       a net it cannot find and on any line it cannot read.
+     - tests/test_wire_loads.py; the five leaf configurations' runs
+   * - M6
+     - The README's schematic column, rerun after the estimates leave
+       ls_core, would run the decoder with no top-level wiring at all.
+     - minor
+     - The schematic column is frozen at its last run with estimates and
+       labelled so; it is not rerun.
+     - README and datasheet tables
+   * - M7
+     - The idle budget said 0.7 uA for 13 flops at 70 nA each; the routed
+       sequencer adds buffers and delay cells that no row counts.
+     - minor
+     - The budget counts the simulated 0.279 uA of the sequencer
+       (datasheet, section 4); the macro's ff_hot run prints its idle
+       current with the routed sequencer, row macro_idle, held to 2 uA.
+     - row macro_idle of ``signoff run signoff/macro.toml``

@@ -20,6 +20,16 @@ PHASES = ["en", "enb", "relb", "smp", "smpb", "az", "azb", "ev", "evb", "lat", "
 BUSES  = ["pa_l", "pa_h", "pb_l", "pb_h"]
 QS     = ["qb_sgn", "qb_mag2", "q_mag1", "q_mag0"]
 
+# ---- the split table's nets and blocks (--table) ------------------------------
+TABLE_NETS = PHASES + BUSES + ["d_u175"] + QS
+GROUPS     = [("drivers",  "ls_phase"),
+              ("samplers", "ls_sampler"),
+              ("MSB path", "ls_msb_path"),
+              ("LSB path", "ls_lsb_path"),
+              ("latches",  "ls_latch")]
+# fF, the cw_ estimates that ls_core carried before it was drawn
+ESTIMATE   = {**{n: 35 for n in PHASES}, **{n: 30 for n in BUSES}, "d_u175": 8, **{n: 5 for n in QS}}
+
 
 @dataclass
 class Bench:
@@ -254,6 +264,71 @@ def include(bench, items, sources):
     return "\n".join(out) + "\n"
 
 
+# ---- the split table -----------------------------------------------------------
+@dataclass
+class Split:
+    net: str             # the extraction's name
+    core: float          # F, its wiring in the core's extraction
+    own: dict            # F by group, the leaves' own wiring on it
+
+    @property
+    def rest(self):
+        return self.core - sum(self.own.values())
+
+
+def split(net, core, taps, leaves, groups=GROUPS):
+    """A net's wiring in the core: each group's leaves' own, from their own extractions."""
+    name = core_net(core, net, taps)
+    total = core.wiring([name])
+    if total <= 0:
+        raise LoadError(f"net {name} carries no wiring in the core's extraction")
+    group = {cell: g for g, cell in groups}
+    on = {}
+    for inst, cell, port in taps[net]:
+        if cell not in group:
+            raise LoadError(f"net {net}: {inst} is a {cell}, which no group of the table holds")
+        on.setdefault((inst, cell), []).append(port)
+    own = {}
+    for (inst, cell), ports in on.items():
+        lf = leaves[cell]
+        for p in ports:
+            if p.lower() not in {q.lower() for q in lf.ports}:
+                raise LoadError(f"{cell}: port {p} is not a port of its extraction")
+            if lf.wiring([p]) <= 0:
+                raise LoadError(f"{cell}: port {p} carries no wiring in its extraction")
+        own[group[cell]] = own.get(group[cell], 0.0) + lf.wiring(ports)
+    s = Split(name, total, own)
+    if s.rest < 0:
+        raise LoadError(f"net {name}: the leaves' own {sum(own.values()) * 1e15:.2f} fF is more than"
+                        f" the core's {total * 1e15:.2f} fF")
+    return s
+
+
+def table(splits, groups=GROUPS, estimate=ESTIMATE):
+    """The split as a markdown table, fF."""
+    def ff(x):
+        return f"{x * 1e15:.1f}"
+    names = [g for g, _ in groups]
+    out = ["| net | in " + CORE_CELL + " | " + " | ".join(names) + " | rest | estimate before |",
+           "|---" * (len(names) + 4) + "|"]
+    for s in splits:
+        cells = [ff(s.own[g]) if g in s.own else "-" for g in names]
+        est = estimate.get(s.net)
+        out.append(f"| {s.net} | {ff(s.core)} | " + " | ".join(cells)
+                   + f" | {ff(s.rest)} | {est if est is not None else '-'} |")
+    return "\n".join(out) + "\n"
+
+
+def build_table(extracted_dir=EXTRACTED, core_ip=CORE_IP, nets=TABLE_NETS, groups=GROUPS):
+    """Each net's split, in the order given."""
+    core, taps, _ = core_world(extracted_dir, core_ip)
+    leaves = {}
+    for _, cell in groups:
+        lp = extracted_dir / f"{cell}.spice"
+        leaves[cell] = extracted(read(lp), cell, rel(lp))
+    return [split(n, core, taps, leaves, groups) for n in nets]
+
+
 def read(path):
     if not path.is_file():
         raise LoadError(f"{rel(path)}: missing")
@@ -264,15 +339,20 @@ def rel(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def build(extracted_dir=EXTRACTED, benches_dir=ROOT / "benches", core_ip=CORE_IP, benches=BENCHES):
-    """Each bench's include text and its loads, by bench name."""
+def core_world(extracted_dir, core_ip):
+    """The core's extraction, the taps of its schematic's nets, the extraction's path."""
     core_path = extracted_dir / f"{CORE_CELL}.spice"
     core = extracted(read(core_path), CORE_CELL, rel(core_path))
     schem = read(core_ip)
     ports = {}
     for inc in re.findall(r"^\.include\s+(\S+)", schem, re.M | re.I):
         ports.update(subckt_ports(read(core_ip.parent / inc)))
-    taps = core_taps(schem, ports)
+    return core, core_taps(schem, ports), core_path
+
+
+def build(extracted_dir=EXTRACTED, benches_dir=ROOT / "benches", core_ip=CORE_IP, benches=BENCHES):
+    """Each bench's include text and its loads, by bench name."""
+    core, taps, core_path = core_world(extracted_dir, core_ip)
     out = {}
     for b in benches:
         lp = extracted_dir / f"{b.leaf}.spice"
@@ -284,8 +364,16 @@ def build(extracted_dir=EXTRACTED, benches_dir=ROOT / "benches", core_ip=CORE_IP
 
 
 def main(argv):
+    if argv[1:] == ["--table"]:
+        try:
+            print(table(build_table()), end="")
+        except LoadError as e:
+            print(f"wire_loads: {e}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) > 1:
-        print("usage: wire_loads.py (reads build/extracted, writes build/wire_loads)", file=sys.stderr)
+        print("usage: wire_loads.py (reads build/extracted, writes build/wire_loads)\n"
+              "       wire_loads.py --table (prints each net's split, writes nothing)", file=sys.stderr)
         return 2
     try:
         texts = build()

@@ -379,32 +379,37 @@ pin at VDD (2026-12-24 23:45 UTC, bus wiring of an earlier extraction).
 The sampler is drawn by `layout/ls_leaf.py ls_sampler` in 407.05 um2: one row of nfets and one of pfets in its well, taps at both ends of each, one metal2 track a net, every port labelled; zero DRC errors and an LVS match in the same run.
 ### 6.5 Phase drivers (ls_phase)
 
-Every phase line comes as a true and complement pair from one cell,
-ls_phase_pair: the true output through two inverters, the complement
-through an always-on transmission gate and one inverter, so that the gate's
-delay stands in for the first inverter and the two edges cross together.
-This matters most on AZ and AZB: the n and p halves of each reset switch
-then inject opposite charges into the floating gate at the same moment.
-The loads are 50 to 250 fF of gates and wiring; the last stages (n 1/0.15,
-p 2/0.25 um) give 10-90 % edges of 0.2 to 1.8 ns at ss_cold (AZ falls in
-0.19 ns, AZB rises in 0.82 ns, SMPB in 1.7 ns, CP in 1.8 ns; schematic,
-2026-12-24), short against the 50 ns clock. The cells stay powered in idle, where their leakage counts against
-2 uA at ff_hot, so every pfet is 0.25 um long. CP steps from VSS to VDD in
-EV and CN from VDD to VSS; each has one unit a stage, and its own driver
-keeps it a clean rail. The true output of the REL pair is not used.
+Every phase line comes as a true and complement pair from one cell: the
+true output through two inverters, the complement through an always-on
+transmission gate and one inverter, so that the gate's delay stands in for
+the first inverter and the two edges cross together. This matters most on
+AZ and AZB: the n and p halves of each reset switch then inject opposite
+charges into the floating gate at the same moment. The lines carry 40 to
+150 fF of extracted wiring besides the gates they drive (doc/wire_loads.md).
+Six pairs (ls_phase_pair: EN, REL, SMP, EV, LAT, CP) drive each line through
+two output fingers (n 2 x 1/0.15, p 2 x 2/0.25 um); the reset-switch pair
+(ls_phase_pair_az) keeps one finger, since a faster AZ edge moves the reset
+switch's charge split (doc/failures.md). The cells stay powered in idle, where
+their leakage counts against 2 uA at ff_hot, so every pfet is 0.25 um long.
+CP steps from VSS to VDD in EV and CN from VDD to VSS; each has one unit a
+stage, and its own driver keeps it a clean rail. The true output of the REL
+pair is not used.
 
-The drivers are drawn by layout/ls_phase.py in 1730.2 um2, a row a pair with taps at both ends of each row, one n-well, metal3 trunks for the supplies, every port labelled; zero DRC errors and an LVS match (`signoff run signoff/phase.toml`, 2026-12-25 00:47 UTC). The true and complement
-edges of a pair part most on SMP and SMPB, whose drivers are alike but whose
-loads are not (SMPB drives 16 um2 of lvt pfet gate, SMP 8 um2).
+The drivers are drawn by layout/ls_phase.py in 2334.0 um2, a row a pair with
+taps at both ends of each row and a well a row (the rows differ in length),
+metal3 trunks for the supplies, every port labelled; zero DRC errors and an
+LVS match (`signoff run signoff/phase.toml`, 2026-12-25 11:25 UTC).
 
 Row phase_skew of that run, the worst time between a true line's and its
 complement's crossings of VDD/2 over six pairs and both edges, each line
-loaded by the gates it drives in the decoder and 35 fF of wiring, held to
-1 ns (under it the two halves of every switch release together, short
-against the AZ loop's 41 ns settling at ss_cold and the 50 ns between phase
-edges): 441 ps at tt, 780 ps at ss_cold and 291 ps at ff_hot, extracted
-(SMP and SMPB each time); 517, 925 and 336 ps on the schematic (2026-12-24
-23:24 UTC).
+loaded by the gates it drives in the decoder and its wiring from the core's
+extraction, held to 1 ns (under it the two halves of every switch release
+together, short against the AZ loop's 41 ns settling at ss_cold and the
+50 ns between phase edges): 292.1 ps at tt, 412.4 ps at ss_cold (AZ and AZB,
+falling input) and 294.9 ps at ff_hot, extracted. With one output finger in
+every pair and the 35 fF estimates it had been 441, 780 and 291 ps
+(2026-12-25 00:47 UTC); the same drivers on the core's extracted loads gave
+1141.6 ps at ss_cold (CP and CN), which the second finger fixed.
 
 ### 6.6 Output latch (ls_latch)
 
@@ -426,23 +431,27 @@ the schematic.
 
 ### 6.7 Wire loads (ls_core)
 
-Every leaf is drawn and simulated from its extraction, so the estimated wire
-loads that remain are those of the routes between the blocks, in ls_core
-(doc/wire_loads.md gives the geometry assumed). The table below lists them.
+No estimated wire load remains in the decoder: the arrays, the paths and,
+since the core is drawn whole (section 6.13), the wiring between the blocks
+come from Magic's extraction, capacitance only. Until the core was drawn,
+ls_core carried the estimates below; they left it with the drawn core, and
+the schematic column of section 3 is the last run made with them.
 
-| nets | wire | load a net |
+| nets | wire | load a net (estimate, gone) |
 |---|---|---|
 | plate buses PA_L, PA_H, PB_L, PB_H | about 300 um of metal2 from the samplers to the paths | 30 fF |
 | phase lines EN..CN, both polarities | about 400 um of metal1 across the two paths | 35 fF |
 | decision line D_U175, LSB path to MSB path | about 100 um of metal2 | 8 fF |
 | main outputs into the latches | - | 5 fF |
 
-No array carries an estimate any more: the floating gates' wiring and the
-bottom plates' wiring come from the paths' extraction. A path simulated from
-its schematic (`signoff sim ... --schematic`) therefore holds only its units
-and devices on each floating gate, which is why this datasheet keeps the
-schematic figures of the earlier run (section 3), made while the arrays still
-carried their estimates.
+Five leaf benches stand in for the rest of the decoder around one drawn
+block (sampler_residual, phase_skew, latch_hold, msb_margin, lsb_margin).
+Their line and bus loads are written by the build from the core's extraction
+(`make wire-loads`, tools/wire_loads.py: each net's wiring in the extracted
+core less the bench's own extracted leaf's, lumped to VSS), so a new layout
+of the core changes them at the next build; doc/wire_loads.md gives the
+figures and the run. A path simulated from its schematic (`signoff sim ...
+--schematic`) holds only its units and devices on each floating gate.
 
 ### 6.8 Path layouts (ls_lsb_path, ls_msb_path)
 
@@ -731,6 +740,80 @@ load each output with 20 fF for the phase drivers' inputs and wiring.
 `make cpu` runs one decode at ss_cold (pins at supply and mid, 2.3 us)
 twice, with the sequencer as kit cells and as RTL, and prints the transient
 analysis time of each, which leaves out the kit's 12 s model load.
+
+### 6.13 Layout of the core and the macro (ls_core, lockstrap)
+
+The core is drawn by layout/ls_core.py: it places the drawn leaves of the
+same build by reference and adds straight tracks, with no router. Its
+floorplan is in the table below (origins in um, leaf sizes from their GDS).
+
+| leaf | w x h (um) | count | place | origin |
+|---|---|---|---|---|
+| ls_lsb_path | 180 x 48 | 1 | lower row | 0, 0 |
+| ls_msb_path | 226 x 46 | 1 | upper row, left-aligned over the LSB path | 0, 50.3 |
+| ls_sampler | 32 x 13 | 4 | column at the left edge, A_L, A_H, B_L, B_H from the top | -37.7, 79.0 to 38.5 |
+| ls_phase | 40 x 58 | 1 | right of the LSB path, under the MSB path's end | 197.0, -17.5 |
+| ls_latch | 38 x 10 | 4 | right of the phase drivers: MAG1, SGN, MAG2, MAG0 from the bottom | 241.0, 50.3 to 80.3 |
+
+The core is 328.9 x 115.0 um (37824 um2). PA and PB enter at the left edge
+on metal3; en_i..lat_i and SGN..MAG0 leave at the right edge on metal2; VDD
+and VSS are labelled on the ring's right side. Every top-level track is
+metal2 (horizontal) or metal3 (vertical), 0.3 and 0.4 um wide; metal3 tracks
+sit 0.9 um apart, as wide as their via pads.
+
+- Plate buses: a metal3 channel between the sampler column and the paths'
+  left ends, PB_H, PB_L, VSS, PA_H, PA_L from the left, so VSS lies between
+  the A pair and the B pair. Each bus runs from the LSB path's track to its
+  farthest load: PA_H ends at its sampler (the LSB path is its only path),
+  PA_L, PB_L and PB_H at the MSB path's top channel.
+- Phase lines: a metal3 channel right of the LSB path (CN, CP, SMP, SMPB,
+  RELB, VSS, VDD, ENB, EN, EVB, a free track, AZB, EV, AZ, a free track), so
+  EV lies between AZ and AZB with a free track beside the group. The LSB
+  path's channel tracks run on 0.8 to 12.5 um in metal2; the MSB path's
+  tracks are landed on from below, through its bottom margin, which has no
+  metal3. AZ's top-level run is about 72 um and crosses no floating-gate
+  wiring (that stays inside the paths, on metal4). CP reaches the MSB path's
+  top channel up a second channel right of the phase drivers, which also
+  carries LAT, LATB and three decision lines to the latches.
+- Sampler lines: SMP, SMPB and RELB run under the LSB path to the left edge,
+  0.9 um or more apart, since SMP and SMPB swing in opposite directions;
+  the samplers take EV and EVB from the LSB path's channel at its left end.
+- Decision lines: MAG0 rises through the LSB path's right margin (no
+  metal3 there); SGN and MAG2 drop through the MSB path's bottom channel
+  into a 2.6 um gap under it and run right to their latches; MAG1 runs
+  straight into its latch; D_U175 runs from the LSB path's top channel up the
+  MSB path's right margin, about 90 um.
+- Supplies: a ring of 1 um metal4 lines top and bottom and metal3 sides,
+  strapped to every leaf's rails (both paths at both channels, the samplers,
+  latches and drivers), with 15 substrate taps along the bottom VSS line,
+  20 um apart.
+
+The core passes DRC in KLayout's and Magic's decks and matches its
+schematic in LVS, and its LEF passes signoff's check; row core_margin, the
+worst nominal floating-gate margin over the sixteen pin states at ss_cold
+with no mismatch, is 75.41 mV against 30 mV (`signoff run
+signoff/core.toml`, extracted). A planted fault,
+tests/faults/core_cn_via_dropped.patch (the CN line drawn onto the LSB
+path's CN track without its via), is caught by LVS.
+
+![ls_core: samplers left, LSB path below the MSB path, phase drivers and latches right, ring around](ls_core.png)
+
+The macro lockstrap is drawn by layout/lockstrap.py: ls_core and the
+sequencer's routed block (the final GDS of tools/flow.py, a 70 x 70 um die),
+turned half a turn so that its output side faces the core, with every kit
+cell taken from the kit's own GDS. Seven tracks join the sequencer's
+outputs to the phase drivers' inputs; its ports and the core's outputs
+leave at the right edge, PA and PB at the left. The routed block's substrate
+is marked as a node of its own (layer 81/53), so that its ground joint to
+the macro's VSS is checked by LVS rather than made through the substrate.
+The macro is 408.2 x 118.5 um (48372 um2); its pins are the ports of
+lockstrap (VDD VSS PA PB CLK RST_N START SGN MAG2 MAG1 MAG0 VALID),
+labelled on metal in the top cell. Its LVS schematic is the flow's final
+netlist (read by Yosys, converted by tools/seq2spice.py), since the flow
+resizes and buffers the synthesised cells; the flow places no decap, and its
+266 fill and tap cells carry no devices.
+
+![lockstrap: the core and, at the right, the routed sequencer](lockstrap.png)
 
 ## 7 Three-pin mode (lockstrap3)
 

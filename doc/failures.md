@@ -372,3 +372,73 @@ schematic net LVS matched it to, with underscores for the hierarchy:
 xmsb_fg_ea inside ls_core, where the leaves' own extractions had kept
 xmsb.fg_ea.
 Fix: benches/margin.sp probes xdut.xcore.xmsb_fg_ea and the like.
+
+## Charge injection past 1 mV at ff_hot with faster reset-switch edges
+Seen: with two output fingers in every pair of the phase drivers, the
+floating-gate step when AZ opens reached 1.1446 mV at ff_hot on the extracted
+core (EA; U075, U125, U175 and MAG0 0.87 to 1.09 mV), against 1 mV; 0.1988 mV
+at tt and 0.2468 mV at ss_cold (signoff sim signoff/lockstrap.toml injection,
+run mc_injection). With one finger it had been 0.083 mV at ff_hot.
+Cause: the faster AZ and AZB edges move the reset switch's charge split
+towards its p side (0.84/0.5 um on AZB); the switch was balanced on the
+slower edges. This is read from the sign and the corner of the step, not from
+a separate experiment.
+Fix: the AZ pair keeps one output finger (ls_phase_pair_az); its lines carry
+70 fF and it meets the skew limit with it. 0.5475 mV at tt, 0.4277 mV at
+ss_cold, 0.1059 mV at ff_hot (runs inj_tt, inj_ss_cold, inj_ff_hot). The
+phase drivers' rows now differ in length, so each row has a well of its own;
+one well drawn to the last row's edge had left the AZ row's VDD taps outside
+it (LVS: VDD shorted to the substrate's VSS).
+
+## Margin model: block run on the paths' schematics
+Seen: with ls_core listed with its layout, benches/model_steps.sp, which
+instantiates ls_lsb_path, ls_msb_path and ls_phase, receives their schematics
+and the nine arrays (run mc_model, netlists/*.schematic.spice).
+Cause: the block run drives each plate bus from a source of its own, gives
+the MSB path buses of its own and forces D_U175; in the core the samplers can
+only put a pin's level or its rail on a bus, and D_U175 is U175's own
+decision. Moved onto ls_core, the run would measure something else.
+Fix: the run stays on the schematics, and benches/model.py writes into it
+each floating gate's wiring from the core's extraction, and the phase lines'
+and path outputs' wiring as lumps to VSS. The model's capacitances, its noise
+run and its injection run take the extracted core itself.
+
+## Margin model: the decoder read inside edge transients
+Seen: model_agreement rose from 0.12 to 3.56 mV at tt once the decoder ran on
+the extracted core with faster phase edges (model 80.20 mV, decoder 83.76 mV,
+MAG0; run mc_model, before the AZ pair went back to one finger).
+Cause: benches/margin.py reads each floating gate at AZ's 0.9 VDD crossing and
+at LAT's 0.5 VDD crossing; in the drawn core both instants fall inside the
+edges' coupling transients (+1.3 to +1.8 mV at AZ, up to 3 mV at LAT). Read
+5 ns before AZ and 3 ns before LAT falls, the same run agrees within 0.37 mV
+(a scratch read of the run's fg.data, not committed).
+Fix: none; the row is met, and the margin's reading instants are those the
+margin rows were signed off with.
+
+## Macro: a kit cell that fails Magic's DRC in the routed block
+Seen: Magic reported 16 licon.8a errors inside clkdlybuf4s15_1 of the routed
+sequencer.
+Cause: the flow's GDS carries the platform's own copy of that cell, which
+differs from the kit's in poly and licon; the other 36 cells are the same
+shapes.
+Fix: layout/lockstrap.py points every kit-cell reference at the layout under
+$PDK_ROOT.
+
+## Macro: every sequencer port open in LVS
+Seen: LVS of the first macro found each of the sequencer's ports open.
+Cause: the flow labels its pins on the pin shapes at its die edge; signoff
+reads labels from the top cell only and drops pin-purpose layers.
+Fix: the macro labels its own ports in its top cell, and each track runs onto
+the pin's inner end, over the wire's drawn metal.
+
+## Macro: the routed netlist refused by the converter
+Seen: tools/seq2spice.py stopped on the flow's final netlist: an output left
+open, ports in another order, and no physical-only cell.
+Cause: the clock tree's dummy load clkload0 leaves its output open; the flow
+writes ports alphabetically; it writes the netlist with
+`-remove_cells [find_physical_only_masters]`, so taps, fill and decaps are
+dropped, not kept without pins.
+Fix: with `--def` an open output gets a node of its own (an open input still
+fails), `--ports-of build/ls_seq.json` keeps the RTL's port order, and the
+DEF's physical-only instances that carry devices are added with their power
+pins joined by name; this flow places none (266 fill and tap cells, no decap).
