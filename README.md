@@ -288,6 +288,17 @@ the same transistor phase drivers, 5.0 s a decode at ss_cold. The timing,
 current and quiescent benches keep the sequencer as kit cells, so their
 supply currents include it.
 
+With the core drawn, each configuration that lists it extracts it once, in
+3 to 4 s. A nine-decode d_cosim run of the extracted core at ss_cold takes
+about 50 core-seconds (`signoff sim signoff/lockstrap.toml decode --corner
+ss_cold -j 1`, seven runs in 376 s, 2026-12-25), and one kit-cell decode of
+the extracted macro at tt 126 core-seconds (the quiescent deck's 3.0 us run
+for one code). From those: core.toml runs one sixteen-state margin run at
+ss_cold, about 150 core-seconds with its checks and the fault (112 s wall);
+macro.toml runs two three-code kit-cell runs, budget 1200 core-seconds (995
+measured with -j 2, 535 s wall, 2026-12-25 11:25 to 11:34 UTC). Both planted
+layout faults are caught by LVS, so neither reruns a row.
+
 The three-pin mode costs more a decode: `make cpu` gives 73.0 s at ss_cold
 with the sequencer as kit cells and 5.5 s by d_cosim (one 2.3 us decode,
 transient analysis only, 2026-12-25). Its configuration's budget, set from that

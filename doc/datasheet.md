@@ -813,6 +813,19 @@ netlist (read by Yosys, converted by tools/seq2spice.py), since the flow
 resizes and buffers the synthesised cells; the flow places no decap, and its
 266 fill and tap cells carry no devices.
 
+The macro passes DRC in both decks, LVS (the routed kit cells matched at the
+first attempt) and its LEF check (`signoff run signoff/macro.toml`,
+2026-12-25 11:34 UTC, SIGNOFF PASS, extracted, the sequencer's kit cells
+from the routed layout). Row macro_decode, one three-code run at tt and one
+at ff_hot (pin A at VDD, each code held through power-down with VALID
+high), latched 3 codes of 3 at each. Row macro_idle, the supply current
+after the latch at ff_hot with CLK running, which counts the routed
+sequencer's buffers and hold-delay cells, is 1.015 uA against 2 uA (0.379 uA
+at tt; 0.888 uA in the whole decoder's all-drawn run with the synthesised
+sequencer). A planted fault, tests/faults/macro_vss_joint.patch (the
+sequencer's VSS straps left out), is caught by LVS: the marked substrate
+comes out as a net of its own.
+
 ![lockstrap: the core and, at the right, the routed sequencer](lockstrap.png)
 
 ## 7 Three-pin mode (lockstrap3)
