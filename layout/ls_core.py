@@ -17,7 +17,7 @@ if len(sys.argv) != 1:
 
 # ---- floorplan (um) ----------------------------------------------------------
 # LSB path at the origin, MSB path above it; phase drivers right of the
-# LSB path under the MSB path's end; latches right of the MSB path
+# LSB path under the MSB path's end; latches right of the phase drivers
 YM     = 50.3          # MSB origin: three output lines in the gap below it
 XP, YP = 197.0, -17.5  # phase drivers
 XS     = -37.7         # sampler column, left of the plate buses
@@ -44,7 +44,7 @@ B = tracks(-5.6, ["pb_h", "pb_l", "VSS", "pa_h", "pa_l"])
 XR     = {"VSS": 281.0, "VDD": 281.9}           # right side of the ring
 
 # ---- m2 lines ------------------------------------------------------------------
-YB     = {"smp": -11.9, "smpb": -13.1, "relb": -14.9}   # under the LSB path, 0.9 apart: SMP and SMPB swing apart
+YB     = {"smp": -11.9, "smpb": -13.1, "relb": -14.9}   # under the LSB path, spread: SMP and SMPB swing apart
 YG     = {"q_mag0": 37.2, "qb_sgn": 37.8, "qb_mag2": 38.4}  # gap under the MSB path
 XDROP  = {"qb_sgn": 110.0, "qb_mag2": 150.0}    # clear of the MSB path's m3
 XM0    = 177.6         # MAG0 riser: LSB right margin, no m3 there

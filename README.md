@@ -78,93 +78,99 @@ PC CLK RST_N START SGN MAG3 MAG2 MAG1 MAG0 VALID, with the same timing.
 
 ## Results
 
-Every analog row of the whole decoder has been run three times, each column
-below naming its run. Each figure is the worst over the corners run, with its
-corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
-ff_hot (ff, 1.98 V, 125 C, res and cap low).
+The table gives two figure columns, each naming its run. Each figure is the
+worst over the corners run, with its corner: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low).
 
-- schematic: every block's schematic, with the estimated wire loads that the
-  arrays then carried (`signoff sim signoff/lockstrap.toml decode margin
-  timing current quiescent stability startup injection --schematic`,
-  2026-12-24 16:40 UTC, commit c306e32). The arrays carry no estimates any
-  more (every stage is drawn), so this column is not run again.
-- LSB path extracted: the release of that day (`signoff run
-  signoff/lockstrap.toml --release`, 2026-12-24 17:37 UTC, SIGNOFF PASS),
-  the other blocks from their schematics with estimated wire loads.
-- all drawn: every analog leaf from its extracted layout (both paths,
-  samplers, latches, phase drivers), only the wiring between the blocks
-  estimated: `signoff run signoff/lockstrap.toml` in the clean-clone CI run
-  of commit b813907 (2026-12-25 01:35 to 02:02 UTC, SIGNOFF PASS). An
-  earlier run on commit 5b64f72 (00:33 UTC, which the datasheet's curves
-  come from) gave the same figures but for two changes made since: the
-  stage benches az_stability and az_startup now carry the paths' extracted
-  floating-gate wiring (19 to 24 fF a gate), and the model bench lists its
-  figure as printed, which signoff had taken for one lacking a prefix
-  (0.123 mV against 10 mV).
+- schematic, frozen: every block's schematic with the estimated wire loads
+  of that day (`signoff sim signoff/lockstrap.toml decode margin timing
+  current quiescent stability startup injection --schematic`, 2026-12-24
+  16:40 UTC, commit c306e32). The estimates have since left the arrays and
+  the core, so this column is not run again: rerun now, it would simulate
+  the decoder with no wiring between the blocks at all.
+- core extracted: the core drawn whole and extracted by Magic, every net of
+  the decoder from the extraction (`signoff run signoff/lockstrap.toml -j 6`
+  on commit 5026b10, 2026-12-25 11:24 to 11:50 UTC, SIGNOFF PASS).
 
+The datasheet, section 3, keeps the runs between these two: the LSB path
+extracted, and every leaf extracted with the wiring between them estimated.
 The decode and margin benches run the RTL sequencer by d_cosim; latch_time,
-avg_current and quiescent run it as kit cells. signoff prints the rows that
-name no cell "met on the schematic"; in the all-drawn run every leaf with a
-layout was simulated from its extraction.
+avg_current and quiescent run it as kit cells. signoff prints "met on the
+schematic" for the rows that name no cell; in the core-extracted run every
+deck of the whole decoder received the extracted core (each run's
+cells.spice says "ls_core, extracted by Magic"), and the stage benches
+(az_stability, az_startup) one stage with its array from their schematics.
 
-| row | limit | schematic | LSB path extracted | all drawn | status |
-|---|---|---|---|---|---|
-| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | 9 (tt) | met |
-| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | 9 in all 18 runs | met |
-| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | 72.1 mV (ss_cold, MAG0) | met |
-| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | 72.1 mV | met |
-| latch_time, latch_time_codes (own): START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold) | met |
-| avg_current, avg_current_codes (own): START to latch | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | 73.8 uA (tt) | met |
-| quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | 0.888 uA (ff_hot) | met |
-| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | met |
-| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold) | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2) | met |
-| model_agreement: numpy model against the decoder, worst margin at tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | 0.12 mV (model 80.55, decoder 80.43 mV, MAG0) | met |
-| logic_bench: failed checks of the Verilog view's bench, Icarus | 0 | - | 0 (RTL, RTL with power pins, Yosys netlist) | 0 | met |
-| logic_reset: outputs unknown after reset | 0 | - | 0 (RTL and Yosys netlist) | 0 | met |
-| flow_setup, flow_hold: routed sequencer, stock OpenROAD flow, 5 % derate | >= 0 ns | - | setup 21.91 ns, hold 0.298 ns | setup 21.91 ns (ss_n40C_1v60), hold 0.298 ns (ff_n40C_1v95) | met |
-| flow_drc: detailed-route and antenna violations | 0 | - | 0 | 0 | met |
-| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | -0.004 V (ss_cold, SGN) | met |
-| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | -0.191 V (ss_cold, U175) | met |
-| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | 8 in all 18 runs | met |
-| cells_decode_* (own): codes right, sequencer as kit cells | 3 a run | 9 of 9 at tt and at ff_hot | 9 of 9 at tt and at ff_hot | 9 of 9 at tt and at ff_hot | met |
-| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | 0.75 mV (tt) | met |
+| row | limit | schematic, frozen | core extracted | status |
+|---|---|---|---|---|
+| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | met |
+| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 74.8 mV (ss_cold, MAG0) | met |
+| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 74.8 mV | met |
+| latch_time, latch_time_codes (own): START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | met |
+| avg_current, avg_current_codes (own): START to latch | <= 400 uA | 72.3 uA (tt) | 74.0 uA (tt) | met |
+| quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.894 uA (ff_hot) | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2) | met |
+| model_agreement: numpy model against the decoder, worst margin at tt | <= 10 mV | - | 2.44 mV (model 80.72, decoder 83.16 mV, MAG0) | met |
+| logic_bench: failed checks of the Verilog view's bench, Icarus | 0 | - | 0 (RTL, RTL with power pins, Yosys netlist) | met |
+| logic_reset: outputs unknown after reset | 0 | - | 0 (RTL and Yosys netlist) | met |
+| flow_setup, flow_hold: routed sequencer, stock OpenROAD flow, 5 % derate | >= 0 ns | - | setup 21.91 ns (ss_n40C_1v60), hold 0.298 ns (ff_n40C_1v95) | met |
+| flow_drc: detailed-route and antenna violations | 0 | - | 0 | met |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.005 V (ss_cold) | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.191 V (ss_cold) | met |
+| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | met |
+| cells_decode_* (own): codes right, sequencer as kit cells | 3 a run | 9 of 9 at tt and at ff_hot | 9 of 9 at tt and at ff_hot | met |
+| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.55 mV (tt) | met |
 
-Rows that moved by more than 2 mV or 5 % from the LSB-path-extracted run:
-margin rose 3.5 mV, since the floating-gate wiring that attenuates each step
-fell with the paths' new routing (MAG0 from 11.96 to 7.46 fF; datasheet,
-section 6.8), and MAG0 still sets it. model_agreement fell from 1.33 to
-0.12 mV; the worst pin state moved (pin A at 0.48 VDD and B at VDD before,
-A at ground and B at 0.48 VDD now), and every stage agrees within 0.34 mV.
-az_injection fell by 10 %: AZ and AZB now run with EV between them and free
-tracks beside them, and the phase drivers are drawn. az_startup rose by 7 %,
-since the stage benches now carry 19 to 24 fF of extracted wiring on each
-gate against 5.6 to 6.7 fF estimated before. The kit-cell benches run three
-codes a run, pin A at one level; the locked rows run one level, and the rows
-marked own run the other two under the same limit.
+Three rows moved by more than 2 mV or 5 % from the run with every leaf
+extracted and the wiring between them estimated (datasheet, section 3). The
+margin rose 2.7 mV (72.1 to 74.8 mV, MAG0): the plate buses' top-level wiring
+came out at 8 to 13 fF against 30 fF estimated, so less of each step is
+lost (read from the extraction; no run separates it from the other
+changes). model_agreement rose from 0.12 to 2.44 mV: the margin bench reads each
+floating gate at AZ's and LAT's crossings, which in the drawn core fall
+inside the edges' coupling transients (doc/failures.md); the model agrees
+within 0.37 mV with the gates read a few ns before those edges.
+az_injection fell from 0.75 to 0.55 mV: its bench now runs the whole
+extracted core, the plate buses held at the pins by the samplers, instead of
+the leaves with 35 fF estimated lines. The kit-cell benches run three codes
+a run, pin A at one level; the locked rows run one level, and the rows marked
+own run the other two under the same limit.
 
-Each drawn leaf is judged alone by its own configuration, on its extracted
+Each drawn block is judged alone by its own configuration, on its extracted
 layout, with zero DRC errors in KLayout's and Magic's decks, an LVS match
-and its LEF checked; each passed before it took its layout in ip/cells.toml,
-the cell list that lockstrap.toml and the crossings include. The table below
-gives the runs of 2026-12-25 (`signoff run signoff/NAME.toml -j 2`, 00:42 to
-00:49 UTC, all SIGNOFF PASS).
+and its LEF checked; each passed before it took its layout in ip/cells.toml
+(the core, with no leaf inside it listed with a layout of its own) or, for
+the macro, before its views were named first below. The five leaf benches
+take their line and bus loads from the core's extraction (`make
+wire-loads`). The table below gives the runs of 2026-12-25 (`signoff run
+signoff/NAME.toml`, 11:25 to 11:57 UTC, all SIGNOFF PASS, on the core and
+drivers of commit 5026b10).
 
 | block | configuration | drawn by | area | row | worst, extracted | limit |
 |---|---|---|---|---|---|---|
-| ls_lsb_path | lsb_path.toml | layout/ls_path.py ls_lsb_path | 8565.1 um2 | mag0_margin: MAG0 on its three hardest pin states | 73.28 mV (ss_cold) | >= 30 mV |
-| ls_msb_path | msb_path.toml | layout/ls_path.py ls_msb_path | 10487 um2 | msb_margin: EA, U025, SGN, MAG2, MAG1 on their hardest pin states | 73.99 mV (ss_cold, MAG2) | >= 30 mV |
-| ls_sampler | sampler.toml | layout/ls_leaf.py ls_sampler | 407.05 um2 | residual: source less bus at AZ opening, pin at VDD, 0.48 and 0.52 VDD | 2.184 mV (ss_cold, pin at VDD) | <= 3 mV |
+| lockstrap (macro) | macro.toml | layout/lockstrap.py | 48372 um2 (408.2 x 118.5 um) | macro_decode: codes right, routed sequencer's kit cells; macro_idle: supply current after the latch | 3 of 3 at tt and at ff_hot; 1.015 uA (ff_hot) | >= 3; <= 2 uA |
+| ls_core | core.toml | layout/ls_core.py | 37824 um2 (328.9 x 115.0 um) | core_margin: worst nominal FG margin, sixteen pin states, no mismatch | 75.43 mV (ss_cold, MAG0) | >= 30 mV |
+| ls_lsb_path | lsb_path.toml | layout/ls_path.py ls_lsb_path | 8565.1 um2 | mag0_margin: MAG0 on its three hardest pin states | 73.27 mV (ss_cold) | >= 30 mV |
+| ls_msb_path | msb_path.toml | layout/ls_path.py ls_msb_path | 10487 um2 | msb_margin: EA, U025, SGN, MAG2, MAG1 on their hardest pin states | 73.93 mV (ss_cold, MAG2) | >= 30 mV |
+| ls_sampler | sampler.toml | layout/ls_leaf.py ls_sampler | 407.05 um2 | residual: source less bus at AZ opening, pin at VDD, 0.48 and 0.52 VDD | 1.959 mV (ss_cold, pin at VDD) | <= 3 mV |
 | ls_latch | latch.toml | layout/ls_leaf.py ls_latch | 362.6 um2 | hold: bits written in LAT and held through power-down | 4 of 4 (every corner) | >= 4 |
-| ls_phase | phase.toml | layout/ls_phase.py | 1730.2 um2 | phase_skew: true against complement at VDD/2 | 780 ps (ss_cold) | <= 1000 ps |
+| ls_phase | phase.toml | layout/ls_phase.py | 2334.0 um2 | phase_skew: true against complement at VDD/2 | 412 ps (ss_cold, AZ/AZB) | <= 1000 ps |
 
 Over the whole range, each of tt, ss, ff, sf and fs at 1.62 and 1.98 V and
 at -40 and 125 C, and four corners of passives against transistors, the
-short benches pass in `make crossings` (signoff run of
-crossings/crossings.toml, 2026-12-25 01:19 to 01:33 UTC, commit bac2748,
-SIGNOFF PASS, no mismatch, every leaf extracted): nine codes right in all 48
-decode runs, worst nominal margin 70.96 mV (MAG0, ss, 1.62 V, -40 C, res and
-cap low; 71.03 mV at ff, 1.62 V, -40 C among the range corners), floating
-gates more than 50 mV inside their bounds (doc/crossings.md).
+short benches pass in `make crossings` on the extracted core (signoff run of
+crossings/crossings.toml, 2026-12-25 11:51 to 12:04 UTC, commit cdbeab0,
+SIGNOFF PASS, no mismatch): nine codes right in all 48 decode runs, worst
+nominal margin 73.40 mV (MAG0, ss, 1.62 V, -40 C, res and cap low; 73.46 mV
+at ff, 1.62 V, -40 C among the range corners), floating gates more than
+50 mV inside their bounds (doc/crossings.md). The full run was made because
+the two worst corners, run first alone on the extracted core (`signoff sim
+crossings/crossings.toml decode margin stability startup --corner
+ss_cold_rc_low` and `--corner ff_1v62_cold`), had moved by 2.4 mV from the
+run with every leaf extracted and the wiring between them estimated (70.96
+and 71.03 mV).
 
 The floating-gate wiring of both paths, split into the fringe to each
 stage's own lines and the rest that attenuates its steps, is in the
@@ -181,7 +187,14 @@ which the layout script draws from the patched netlists.
 tests/faults/valid_not_cleared.patch leaves VALID set after an accepted
 START and is caught by logic_bench; tests/faults/lsb_via2_slip.patch lands
 the via of each array's centre unit on the neighbouring bus and is caught by
-LVS in lsb_path.toml. signoff/pending holds no open item of lockstrap.toml; it lists two of the project's own: the three-pin stretch goal and the two-pin kit-cell benches' 5 ns print step.
+LVS in lsb_path.toml. Two layout faults guard the core and the macro, each
+caught by LVS so that no row is rerun: tests/faults/core_cn_via_dropped.patch
+draws the CN line onto the LSB path's CN track without its via (core.toml),
+and tests/faults/macro_vss_joint.patch leaves out the routed sequencer's VSS
+straps, whose marked substrate then comes out as a net of its own
+(macro.toml). signoff/pending holds no open item of lockstrap.toml, core.toml
+or macro.toml; it lists two of the project's own: the three-pin stretch goal
+and the two-pin kit-cell benches' 5 ns print step.
 
 ### Three-pin mode
 

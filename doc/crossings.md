@@ -11,9 +11,9 @@ without mismatch, and signoff judged each row against the sign-off limit.
 | item | value |
 |---|---|
 | command | `signoff run crossings/crossings.toml -j 8` |
-| tree at the start | commit bac2748 |
-| started | 2026-12-25 01:19 UTC |
-| finished | 2026-12-25 01:33 UTC |
+| tree at the start | commit cdbeab0 |
+| started | 2026-12-25 11:51 UTC |
+| finished | 2026-12-25 12:04 UTC |
 | verdict | SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults (exit 0) |
 | schematics | ls_arr_ea, ls_fginv_pre, ls_arr_u025, ls_arr_u075, ls_arr_u125 and 6 more; every other block with a layout, extracted |
 | every figure | build/signoff/crossings/spec/values.csv |
@@ -26,11 +26,11 @@ The table is signoff's: each row's worst figure over every corner, and where.
 |---|---|---|---|---|---|---|---|
 | pin combinations decoded correctly of nine, mid-level at 0.48 and 0.52 VDD | at least 9 | 9 | codes | tt_1v62_cold mid=0.48 | 9 | 9 | met |
 | VALID low 100 ns after each of the eight later START edges, from the decode runs | at least 8 | 8 | edges | tt_1v62_cold mid=0.48 | 8 | 8 | met |
-| worst floating-gate margin over the sixteen pin states, nominal devices, no mismatch | at least 30 | 70.962 | mV | ss_cold_rc_low | 70.962 | 90.171 | met |
-| lowest floating gate over EV and power-down, sixteen pin states | at least -0.2 | -0.1037 | V | sf_1v98_cold | -0.1037 | -0.0022 | met |
-| highest floating gate over EV and power-down less VDD, sixteen pin states | at most 0.2 | -0.0837 | V | fs_1v62_hot | -0.3568 | -0.0837 | met |
-| lowest floating gate, held 50 mV inside the -0.2 V bound | at least -0.15 | -0.1037 | V | sf_1v98_cold | -0.1037 | -0.0022 | met (stretch) |
-| highest floating gate less VDD, held 50 mV inside the 0.2 V bound | at most 0.15 | -0.0837 | V | fs_1v62_hot | -0.3568 | -0.0837 | met (stretch) |
+| worst floating-gate margin over the sixteen pin states, nominal devices, no mismatch | at least 30 | 73.401 | mV | ss_cold_rc_low | 73.401 | 93.004 | met |
+| lowest floating gate over EV and power-down, sixteen pin states | at least -0.2 | -0.1067 | V | sf_1v98_cold | -0.1067 | -0.0026 | met |
+| highest floating gate over EV and power-down less VDD, sixteen pin states | at most 0.2 | -0.0834 | V | fs_1v62_hot | -0.3562 | -0.0834 | met |
+| lowest floating gate, held 50 mV inside the -0.2 V bound | at least -0.15 | -0.1067 | V | sf_1v98_cold | -0.1067 | -0.0026 | met (stretch) |
+| highest floating gate less VDD, held 50 mV inside the 0.2 V bound | at most 0.15 | -0.0834 | V | fs_1v62_hot | -0.3562 | -0.0834 | met (stretch) |
 | phase margin of the worst floating-gate inverter in its closed auto-zero loop | at least 45 | 79.249 | deg | fs_1v62_cold | 79.249 | 91.514 | met on the schematic |
 | auto-zero of the slowest floating gate, from either rail, to within 1 mV of its trip point | at most 300 | 43.962 | ns | ss_1v62_cold | 10.935 | 43.962 | met on the schematic |
 

@@ -46,7 +46,7 @@ edge during a decode is ignored, and START held high gives one decode.
 
 ## 3 Specification table
 
-Each analog row below has been run three times. "schematic": every block's
+Each analog row below has been run four times. "schematic": every block's
 schematic with the estimated wire loads that the arrays then carried
 (`signoff sim signoff/lockstrap.toml ... --schematic`, 2026-12-24 16:40
 UTC, commit c306e32); the arrays carry none any more, so this column is not
@@ -59,31 +59,35 @@ run of commit b813907, 2026-12-25 01:35 to 02:02 UTC, SIGNOFF PASS; the
 same figures as a run on commit 5b64f72 at 00:33 UTC but for az_stability
 and az_startup, whose stage benches have since carried the paths' extracted
 floating-gate wiring, and model_agreement, whose figure that run took for
-one lacking a prefix). Each figure is the worst over the corners, with its corner: tt
+one lacking a prefix). "core drawn": the core drawn whole and extracted, so
+that every net of the decoder comes from the extraction (`signoff run
+signoff/lockstrap.toml -j 6` on commit 5026b10, 2026-12-25 11:24 to 11:50
+UTC, SIGNOFF PASS); the estimates left ls_core with it, so the schematic
+column is not run again. Each figure is the worst over the corners, with its corner: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
 1.98 V, 125 C, res and cap low).
 
-| row | limit | schematic | LSB path extracted | all drawn | sequencer | status |
-|---|---|---|---|---|---|---|
-| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | 9 (tt) | RTL by d_cosim | met |
-| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | 9 in all 18 runs | RTL by d_cosim | met |
-| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | 72.1 mV (ss_cold, MAG0) | RTL by d_cosim | met |
-| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | 72.1 mV | RTL by d_cosim | met |
-| latch_time: START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | kit cells | met |
-| avg_current: START to latch, worst of nine codes | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | 73.8 uA (tt) | kit cells | met |
-| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | 0.888 uA (ff_hot) | kit cells | met |
-| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | - (stage bench) | met |
-| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold, MAG2 from VSS) | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2 from VSS) | - (stage bench) | met |
-| model_agreement: model against decoder, worst margin, tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | 0.12 mV (model 80.55, decoder 80.43 mV, MAG0) | RTL by d_cosim | met |
-| logic_bench: failed checks, Verilog view, Icarus | 0 | - | 0 | 0 | RTL, RTL with power pins, Yosys netlist | met |
-| logic_reset: outputs unknown after reset | 0 | - | 0 | 0 | RTL and Yosys netlist | met |
-| flow_setup: worst setup slack, routed, 5 % derate | >= 0 ns | - | 21.91 ns (ss_n40C_1v60) | 21.91 ns (ss_n40C_1v60) | routed kit cells | met |
-| flow_hold: worst hold slack | >= 0 ns | - | 0.298 ns (ff_n40C_1v95) | 0.298 ns (ff_n40C_1v95) | routed kit cells | met |
-| flow_drc: detailed-route and antenna violations | 0 | - | 0 | 0 | routed kit cells | met |
-| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | -0.004 V (ss_cold, SGN, power-down) | RTL by d_cosim | met |
-| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | -0.191 V (ss_cold, U175, EV) | RTL by d_cosim | met |
-| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | 8 in all 18 runs | RTL by d_cosim | met |
-| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | 0.75 mV (tt) | phases from ls_phase | met |
+| row | limit | schematic | LSB path extracted | all drawn | core drawn | sequencer | status |
+|---|---|---|---|---|---|---|---|
+| decode_typ: codes right of nine, mid 0.50 VDD | >= 9 | 9 (tt) | 9 (tt) | 9 (tt) | 9 (tt) | RTL by d_cosim | met |
+| decode: codes right of nine, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 18 runs | 9 in all 18 runs | 9 in all 18 runs | 9 in all 18 runs | RTL by d_cosim | met |
+| margin: worst FG margin, mean - 3 sigma of 40 samples | >= 30 mV | 73.6 mV (ss_cold, MAG2) | 68.6 mV (ss_cold, MAG0) | 72.1 mV (ss_cold, MAG0) | 74.8 mV (ss_cold, MAG0) | RTL by d_cosim | met |
+| margin_stretch (gates nothing) | >= 60 mV | 73.6 mV | 68.6 mV | 72.1 mV | 74.8 mV | RTL by d_cosim | met |
+| latch_time: START to a correct latched code | <= 2 us | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | 1.850 us (ss_cold, -40 C) | kit cells | met |
+| avg_current: START to latch, worst of nine codes | <= 400 uA | 72.3 uA (tt) | 72.9 uA (tt) | 73.8 uA (tt) | 74.0 uA (tt) | kit cells | met |
+| quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | 0.888 uA (ff_hot) | 0.894 uA (ff_hot) | kit cells | met |
+| az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | 90.1 deg (ss_cold) | - (stage bench) | met |
+| az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold, MAG2 from VSS) | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2 from VSS) | 44.0 ns (ss_cold, MAG2 from VSS) | - (stage bench) | met |
+| model_agreement: model against decoder, worst margin, tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | 0.12 mV (model 80.55, decoder 80.43 mV, MAG0) | 2.44 mV (model 80.72, decoder 83.16 mV, MAG0) | RTL by d_cosim | met |
+| logic_bench: failed checks, Verilog view, Icarus | 0 | - | 0 | 0 | 0 | RTL, RTL with power pins, Yosys netlist | met |
+| logic_reset: outputs unknown after reset | 0 | - | 0 | 0 | 0 | RTL and Yosys netlist | met |
+| flow_setup: worst setup slack, routed, 5 % derate | >= 0 ns | - | 21.91 ns (ss_n40C_1v60) | 21.91 ns (ss_n40C_1v60) | 21.91 ns (ss_n40C_1v60) | routed kit cells | met |
+| flow_hold: worst hold slack | >= 0 ns | - | 0.298 ns (ff_n40C_1v95) | 0.298 ns (ff_n40C_1v95) | 0.298 ns (ff_n40C_1v95) | routed kit cells | met |
+| flow_drc: detailed-route and antenna violations | 0 | - | 0 | 0 | 0 | routed kit cells | met |
+| fg_low (own): lowest FG over EV and power-down | >= -0.2 V | -0.005 V (ss_cold) | -0.004 V (ss_cold) | -0.004 V (ss_cold, SGN, power-down) | -0.005 V (ss_cold) | RTL by d_cosim | met |
+| fg_high (own): highest FG less VDD | <= 0.2 V | -0.165 V (ss_cold) | -0.199 V (ss_cold) | -0.191 V (ss_cold, U175, EV) | -0.191 V (ss_cold) | RTL by d_cosim | met |
+| valid_clear (own): VALID low after each later START | >= 8 | 8 in all 18 runs | 8 in all 18 runs | 8 in all 18 runs | 8 in all 18 runs | RTL by d_cosim | met |
+| az_injection (own): FG step when AZ opens | <= 1 mV | 0.79 mV (tt) | 0.84 mV (tt) | 0.75 mV (tt) | 0.55 mV (tt) | phases from ls_phase | met |
 
 The stage benches (az_stability, az_startup) run one stage with its own
 array from its schematic. Four planted faults are caught, each a patch
@@ -94,24 +98,32 @@ injection figures) by az_injection, both with the paths drawn again from
 the patched netlists in the copy; tests/faults/valid_not_cleared.patch
 (VALID not cleared by an accepted START) by logic_bench, all in the
 all-drawn run; tests/faults/lsb_via2_slip.patch (a via on the wrong bus in
-the path script) by LVS in `signoff run signoff/lsb_path.toml`. Each drawn
-leaf's own row (mag0_margin, msb_margin, residual, hold, phase_skew) is in
-section 6 with its block. Open items of this configuration: none in signoff/pending; the list holds two of the project's own (section 7).
+the path script) by LVS in `signoff run signoff/lsb_path.toml`. The first
+three are caught again in the core-drawn run, the paths and the core drawn
+again from the patched netlists in the copy; the core's and the macro's
+layout faults are in section 6.13. Each drawn leaf's own row (mag0_margin,
+msb_margin, residual, hold, phase_skew) is in section 6 with its block, and
+the core's (core_margin) and the macro's (macro_decode, macro_idle) in
+section 6.13. Open items of this configuration: none in signoff/pending; the list holds two of the project's own (section 7).
 
 Outside CI the short benches run over the whole range (`make crossings`,
 crossings/crossings.toml, judged by signoff; doc/crossings.md is its table):
 each of tt, ss, ff, sf and fs at 1.62 and 1.98 V and at -40 and 125 C, and
-four corners that set the passives against the transistors, 24 corners,
-every leaf extracted, no mismatch. The run of 2026-12-25 01:19 to 01:33 UTC
-(commit bac2748, SIGNOFF PASS) decodes all nine codes in all 48 decode runs
+four corners that set the passives against the transistors, 24 corners, no
+mismatch. The run on the extracted core, 2026-12-25 11:51 to 12:04 UTC
+(commit cdbeab0, SIGNOFF PASS), decodes all nine codes in all 48 decode runs
 (mid 0.48 and 0.52 VDD) with VALID cleared each time. Its worst nominal
-margin is 70.96 mV at ss, 1.62 V, -40 C with res and cap low, and 71.03 mV
-at ff, 1.62 V, -40 C among the range corners (MAG0 both, pin A at ground and
-pin B at 0.48 VDD); the best is 90.17 mV (ss, 1.98 V, 125 C). The lowest
-floating gate is -0.104 V (SGN, sf, 1.98 V, -40 C) and the highest 0.084 V
-under VDD (U175, fs, 1.62 V, 125 C), both more than 50 mV inside their
-bounds; the AZ loop's phase margin is at least 79.2 degrees (fs, 1.62 V,
--40 C) and its start-up at most 44.0 ns (ss, 1.62 V, -40 C).
+margin is 73.40 mV at ss, 1.62 V, -40 C with res and cap low, and 73.46 mV
+at ff, 1.62 V, -40 C among the range corners (MAG0 both); the best is
+93.00 mV (ss, 1.98 V, 125 C). The lowest floating gate is -0.107 V (sf,
+1.98 V, -40 C) and the highest 0.083 V under VDD (fs, 1.62 V, 125 C), both
+more than 50 mV inside their bounds; the AZ loop's phase margin is at least
+79.2 degrees (fs, 1.62 V, -40 C) and its start-up at most 44.0 ns (ss,
+1.62 V, -40 C). The run before, with every leaf extracted and the wiring
+between them estimated (2026-12-25 01:19 to 01:33 UTC, commit bac2748), gave
+70.96 and 71.03 mV at those two corners; the 2.4 mV are read as the plate
+buses' top-level wiring, 8 to 13 fF against 30 fF estimated (no run
+separates it from the other changes).
 
 ## 4 Idle current budget (ff_hot: ff, 1.98 V, 125 C, CLK running, START high)
 
@@ -127,6 +139,14 @@ runs, not a separate measurement of each block.
 | analog core: phase drivers, latches, gated inverters, samplers, clamps, and pin B's strap | 0.583 uA | quiescent run with pin A at ground (0.862 uA, worst of its three codes) less the sequencer |
 | pin A's strap at VDD leaking through its off samplers into the buses held at VSS | 0.025 uA | run with pin A at VDD less run with pin A at ground |
 | total, worst code | 0.888 uA | quiescent run with pin A at VDD (limit 2 uA) |
+
+With the core drawn (section 3, core drawn) the same worst code draws
+0.894 uA, the phase drivers' second output finger adding little leakage.
+In the macro the sequencer is the routed block, whose flow adds buffers and
+hold-delay cells that the synthesised netlist lacks: row macro_idle of
+`signoff run signoff/macro.toml` (2026-12-25 11:34 UTC, extracted, pin A at
+VDD) gives 1.015 uA at ff_hot, about 0.12 uA over the decoder with the
+synthesised sequencer, against the same 2 uA.
 
 ## 5 Curves
 
@@ -791,8 +811,8 @@ sit 0.9 um apart, as wide as their via pads.
 The core passes DRC in KLayout's and Magic's decks and matches its
 schematic in LVS, and its LEF passes signoff's check; row core_margin, the
 worst nominal floating-gate margin over the sixteen pin states at ss_cold
-with no mismatch, is 75.41 mV against 30 mV (`signoff run
-signoff/core.toml`, extracted). A planted fault,
+with no mismatch, is 75.43 mV (MAG0) against 30 mV (`signoff run
+signoff/core.toml`, 2026-12-25 11:54 UTC, commit 5026b10, extracted). A planted fault,
 tests/faults/core_cn_via_dropped.patch (the CN line drawn onto the LSB
 path's CN track without its via), is caught by LVS.
 
