@@ -112,6 +112,33 @@ def mos(x0, y0, d, pins, up=False):
     return xs + 0.2
 
 
+# ---- top-level wiring, each shape kept with its net -------------------------
+WIRES = {"m2": [], "m3": [], "m4": []}       # (x0, y0, x1, y1, net)
+
+
+def draw(lay, net, x0, y0, x1, y1):
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    rect(lay, x0, y0, x1, y1)
+    WIRES[lay].append((x0, y0, x1, y1, net))
+
+
+def v2(net, x, y):
+    via2(x, y)
+    WIRES["m2"].append((x - 0.2, y - 0.15, x + 0.2, y + 0.15, net))
+    WIRES["m3"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
+
+
+def v3(net, x, y):
+    via3(x, y)
+    WIRES["m3"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
+    WIRES["m4"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
+
+
+def overlap(a, b, d):
+    """Boxes a and b closer than d."""
+    return a[0] < b[2] + d and b[0] < a[2] + d and a[1] < b[3] + d and b[1] < a[3] + d
+
+
 # ---- device row --------------------------------------------------------------
 DEV_GAP = 1.4          # source column to next drain column
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import gdstk
 
-from kit import L, label, rect, via2, via3
+from kit import L, WIRES as NEW, draw, label, overlap, v2, v3
 import kit
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -139,27 +139,6 @@ TOPC.add(gdstk.Reference(SEQ, (XS + SW, YQ + SH), rotation=pi))
 # block's substrate its own node: a dropped ground joint fails LVS
 TOPC.add(gdstk.rectangle((XS, YQ), (XS + SW, YT), layer=81, datatype=53))
 
-NEW = {"m2": [], "m3": [], "m4": []}               # (x0, y0, x1, y1, net)
-
-
-def draw(lay, net, x0, y0, x1, y1):
-    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
-    rect(lay, x0, y0, x1, y1)
-    NEW[lay].append((x0, y0, x1, y1, net))
-
-
-def v2(net, x, y):
-    via2(x, y)
-    NEW["m2"].append((x - 0.2, y - 0.15, x + 0.2, y + 0.15, net))
-    NEW["m3"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
-
-
-def v3(net, x, y):
-    via3(x, y)
-    NEW["m3"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
-    NEW["m4"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
-
-
 def core_port(name, edge=True):
     if name not in CPORT:
         sys.exit(f"lockstrap: the core has no label {name}")
@@ -267,10 +246,6 @@ for net, x, y0, y1, w in STRAPS:
 
 
 # ---- spacing of the new wiring ---------------------------------------------------------
-def overlap(a, b, d):
-    return a[0] < b[2] + d and b[0] < a[2] + d and a[1] < b[3] + d and b[1] < a[3] + d
-
-
 bad = [f"{lay} {a[4]} {a[:4]} meets {b[4]} {b[:4]}"
        for lay, d in SPACE.items() for i, a in enumerate(NEW[lay])
        for b in NEW[lay][i + 1:] if a[4] != b[4] and overlap(a, b, d)]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from kit import L, label, rect, subckts, via2, via3
+from kit import L, WIRES as NEW, draw, label, overlap, subckts, v2, v3
 import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,25 +87,7 @@ for inst, (x, y) in PLACE.items():
         (a, b), (c, d) = max(under, key=lambda bb: bb[1][0] - bb[0][0])
         PINS.setdefault((inst, lab.text), []).append((a + x, c + x, (b + d) / 2 + y))
 
-NEW  = {"m2": [], "m3": [], "m4": []}              # (x0, y0, x1, y1, net)
 OWN  = {}                                          # leaf tracks a net lands on
-
-
-def draw(lay, net, x0, y0, x1, y1):
-    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
-    rect(lay, x0, y0, x1, y1)
-    NEW[lay].append((x0, y0, x1, y1, net))
-
-
-def v2(net, x, y):
-    via2(x, y)
-    NEW["m2"].append((x - 0.2, y - 0.15, x + 0.2, y + 0.15, net))
-    NEW["m3"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
-
-
-def v3(net, x, y):
-    via3(x, y)
-    NEW["m3"].append((x - 0.2, y - 0.2, x + 0.2, y + 0.2, net))
 
 
 def pin(inst, name, k=0):
@@ -240,10 +222,6 @@ while x < XR["VSS"] - 2:
 
 
 # ---- spacing of the new wiring against the leaves and itself ---------------------
-def overlap(a, b, d):
-    return a[0] < b[2] + d and b[0] < a[2] + d and a[1] < b[3] + d and b[1] < a[3] + d
-
-
 def check():
     bad = []
     for lay, d in SPACE.items():
