@@ -92,6 +92,8 @@ def test_source_named(tmp_path):
     assert plots.source(tmp_path) == "ls_lsb_path, ls_msb_path, ls_sampler, ls_latch extracted"
     (tmp_path / "netlists" / "ls_phase.spice").write_text("")
     assert plots.source(tmp_path) == "every leaf extracted"
+    (tmp_path / "netlists" / "ls_core.spice").write_text("")
+    assert plots.source(tmp_path) == "core extracted"
 
 
 def test_source_without_netlists(tmp_path):

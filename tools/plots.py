@@ -44,10 +44,12 @@ LEAVES = ("ls_lsb_path", "ls_msb_path", "ls_sampler", "ls_latch", "ls_phase")
 
 
 def source(run):
-    """Which drawn leaves the run simulated extracted, from its netlists."""
+    """The drawn core or leaves the run simulated extracted, from its netlists."""
     nets = sorted((run / "netlists").glob("*.spice"))
     if not nets:
         raise PlotError(f"{run}/netlists: no netlist, so the source cannot be named")
+    if any(p.name == "ls_core.spice" for p in nets):
+        return "core extracted"
     drawn = [c for c in LEAVES if any(p.name == f"{c}.spice" for p in nets)]
     if not drawn:
         return "schematic"

@@ -90,7 +90,10 @@ worst over the corners run, with its corner: tt (1.8 V, 27 C), ss_cold (ss,
   the decoder with no wiring between the blocks at all.
 - core extracted: the core drawn whole and extracted by Magic, every net of
   the decoder from the extraction (`signoff run signoff/lockstrap.toml -j 6`
-  on commit 5026b10, 2026-12-25 11:24 to 11:50 UTC, SIGNOFF PASS).
+  on commit 5026b10, 2026-12-25 11:24 to 11:50 UTC, SIGNOFF PASS). The
+  clean-clone CI run of commit d985518 (12:55 to 14:01 UTC for this
+  configuration, SIGNOFF PASS) gave every figure of the column again, to
+  the digits shown.
 
 The datasheet, section 3, keeps the runs between these two: the LSB path
 extracted, and every leaf extracted with the wiring between them estimated.
@@ -200,30 +203,36 @@ and the two-pin kit-cell benches' 5 ns print step.
 
 lockstrap3 is judged on the schematic, every block with its estimated wire
 loads, by `signoff run signoff/lockstrap3.toml` in the clean-clone CI run
-of commit c175013 (2026-12-25 08:10 to 08:57 UTC, SIGNOFF PASS). Its rows
+of commit d985518 (2026-12-25 14:01 to 15:16 UTC for this configuration,
+SIGNOFF PASS). Its rows
 are its own, at the specification's limits and the same three corners; the
 datasheet, section 7, gives the design, the code table and every figure.
 
-| row | limit | schematic (CI run of c175013) | status |
+| row | limit | schematic (CI run of d985518) | status |
 |---|---|---|---|
 | decode3_typ: settings right of nine, pin C at each level, mid 0.50 VDD | >= 9 | 9 in all 3 runs (tt) | met |
 | decode3: the same, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 54 runs | met |
-| margin3: worst FG margin, mean - 3 sigma of 40 samples, eleven hardest states | >= 30 mV | 55.17 mV (ss_cold, MAG0) | met |
-| margin3_stretch (gates nothing) | >= 60 mV | 55.17 mV | missed, in signoff/pending |
+| margin3: worst FG margin, mean - 3 sigma of 40 samples, eleven hardest states | >= 30 mV | 55.80 mV (ss_cold, MAG0) | met |
+| margin3_stretch (gates nothing) | >= 60 mV | 55.80 mV | missed, in signoff/pending |
 | margin3_nominal (own): 64 states, no mismatch, every corner | >= 30 mV | 56.87 mV (ss_cold, MAG0) | met |
-| fg3_low, fg3_high (own): FG range, 64 states | >= -0.2 V, <= 0.2 V | -0.130 V, +0.018 V (ss_cold) | met |
+| fg3_low, fg3_high (own): FG range, 64 states | >= -0.2 V, <= 0.2 V | -0.132 V, +0.018 V (ss_cold) | met |
 | settle3 (own): plate bus residual when AZ opens, every pin at VDD | <= 3 mV | 1.19 mV (ss_cold) | met |
-| phase3_skew (own): phase-line skew in the whole core | <= 1000 ps | 353 ps (ss_cold) | met |
-| latch3_time: START to a correct latched code (kit cells) | <= 2 us | 1.8495 us (ss_cold, -40 C) | met |
-| avg3_current: START to latch (kit cells) | <= 400 uA | 131.99 uA (tt) | met |
-| quiescent3: after latch, CLK running (kit cells) | <= 2 uA | 0.909 uA (ff_hot) | met |
-| model3_agreement: model against decoder, worst margin at tt | <= 10 mV | 0.149 mV (MAG0) | met |
+| phase3_skew (own): phase-line skew in the whole core | <= 1000 ps | 148 ps (ss_cold) | met |
+| latch3_time: START to a correct latched code (kit cells) | <= 2 us | 1.8496 us (ss_cold, -40 C) | met |
+| avg3_current: START to latch (kit cells) | <= 400 uA | 132.13 uA (tt) | met |
+| quiescent3: after latch, CLK running (kit cells) | <= 2 uA | 0.894 uA (ff_hot) | met |
+| model3_agreement: model against decoder, worst margin at tt | <= 10 mV | 0.151 mV (MAG0) | met |
 | logic3_bench: failed checks of the three-pin view's bench | 0 | 0 | met |
 
-The 40 mismatch samples run the eleven hardest of the 64 pin states; the
-whole 64-state run with 40 samples (`make margin3-full`, 2026-12-25 07:05
-to 08:00 UTC, commit 6dd6101, SIGNOFF PASS, schematic) gives the same
-55.17 mV. The kit-cell rows run the worst code of the 27-code sweep at
+The phase drivers' two output fingers (datasheet, section 6.5) came in
+after the previous CI run (commit c175013): phase3_skew fell from 353 to
+148 ps, margin3 rose from 55.17 to 55.80 mV and quiescent3 fell from 0.909
+to 0.894 uA; the others moved by at most 1.7 mV (fg3_low), 0.1 ns and
+0.14 uA. The 40 mismatch samples
+run the eleven hardest of the 64 pin states; the whole 64-state run with 40
+samples (`make margin3-full`, 2026-12-25 07:05 to 08:00 UTC, commit
+6dd6101, SIGNOFF PASS, schematic) gave 55.17 mV, as the eleven-state row
+did on the same commit's phase drivers; it has not been run since. The kit-cell rows run the worst code of the 27-code sweep at
 their corner (`make codes3`, doc/codes3.md: every code right at every
 corner). Two planted faults, tests/faults/mag0_ab175_polarity.patch (caught
 by decode3_typ) and tests/faults/view3_mag1_bc_swap.patch (caught by
@@ -303,8 +312,9 @@ supply currents include it.
 
 With the core drawn, each configuration that lists it extracts it once, in
 3 to 4 s. A nine-decode d_cosim run of the extracted core at ss_cold takes
-about 50 core-seconds (`signoff sim signoff/lockstrap.toml decode --corner
-ss_cold -j 1`, seven runs in 376 s, 2026-12-25), and one kit-cell decode of
+about 54 s wall (`signoff sim signoff/lockstrap.toml decode --corner
+ss_cold -j 1`, seven runs in 376 s, 2026-12-25, on the machine of that
+session), with Icarus's thread busy beside ngspice's (below), and one kit-cell decode of
 the extracted macro at tt 126 core-seconds (the quiescent deck's 3.0 us run
 for one code). From those: core.toml runs one sixteen-state margin run at
 ss_cold, about 150 core-seconds with its checks and the fault (112 s wall);
@@ -323,22 +333,41 @@ runs), margin3_hard 2200 (40 samples of eleven states), the kit-cell rows
 2.5 core-hours) and the 64-state mismatch run (40 runs of 64 decodes, about
 4.6 core-hours) are make targets outside CI.
 
-The whole of CI (`.ci/run` in a fresh clone of commit c175013 with an empty
-HOME, ../shared beside it, 8 cores, nothing else running) took 2795 s
-(47 min) on 2026-12-25 from 08:10 UTC: unit tests (277), then `signoff run`
-of each configuration, all SIGNOFF PASS. That is over the 30 minutes aimed
-at, and two configurations take nearly all of it: lockstrap.toml 1134 s
-(benches 1068 s, faults 66 s; the margin row's 40 samples and the kit-cell
-benches) and lockstrap3.toml 1484 s (benches 1428 s, faults 56 s). Of
-lockstrap3's 9060 core-seconds of runs, decode3 took 3970 (57 runs, 70 s a
-run with eight at once), margin3_hard 2950 (40 runs, 74 s), margin3 1340,
-model3 370 and the kit-cell rows 400; the runs took about 40 % more a run
-than alone, with every core busy. Of the drawn blocks alone, phase.toml
-took about 100 s and each of the others under 20 s. The wall time varies
-from machine to machine; on a machine with 2 cores, expect about four
-times as long. A second whole CI run, in a fresh clone of commit 6dbbdbe
-(which changes only documents), took 2490 s from 09:02 UTC on the same
-8 cores, every configuration SIGNOFF PASS with the same figures.
+The whole of CI (`.ci/run` in a fresh clone of commit d985518 with an
+empty HOME, ../shared beside it, 8 cores, nothing else running) took
+9414 s (2 h 37 min) on 2026-12-25 from 12:39 UTC, every configuration
+SIGNOFF PASS. That is far over the 30 minutes aimed at. Its stages:
+
+| stage | wall |
+|---|---|
+| install and unit tests (347) | 2 min |
+| core, latch, lsb_path, macro, msb_path, phase, sampler, side by side on two cores each (`make signoff`) | 14 min (macro.toml the last) |
+| lockstrap.toml, the whole decoder on the extracted core | 66 min (benches 3616 s, faults 138 s) |
+| lockstrap3.toml, the three-pin decoder on the schematic | 75 min (benches 4511 s, faults 155 s) |
+
+The two whole decoders take nearly all of it. Summed over their runs, each
+taken from its start to its end with eight at once: in lockstrap.toml the
+margin row's 43 runs took 17660 s (411 s a run), decode 4031 s (19 runs)
+and the kit-cell benches 5078 s (12 runs, 300 to 620 s each); in
+lockstrap3.toml decode3 took 13280 s (57 runs, 233 s a run), margin3_hard
+9890 s (40 runs), margin3 4457 s (12 runs), and the model3 bench 1045 s
+alone at the end, its decoder runs one after another. Every d_cosim run
+keeps two threads busy, ngspice's and Icarus's: one nine-decode run of the
+extracted core at ss_cold took 62 s wall and 120 s of CPU alone and 87 s
+on one core (a decode deck of that CI run, rerun at 15:25 UTC), and one
+decode3 run 68 s wall alone against 233 s with eight at once. The
+previous whole CI run (commit c175013, 08:10 UTC, the leaves extracted
+one by one and the core's wiring estimated) took 2795 s on another
+machine of this kind, where decode3 took 70 s a run with eight at once,
+against 233 s here for the same decks but the phase drivers' second output
+finger.
+
+What was done: the seven small configurations run side by side on two
+cores each, so that the macro's 14 minutes cover the others; every row
+keeps its runs, its corners and its 40 samples, since no gate is eased. Not yet tried: fewer d_cosim
+runs at once than cores, and the model benches' decoder runs in parallel.
+The wall time varies from machine to machine; on a machine with 2 cores,
+expect about four times as long.
 
 ## Documents
 

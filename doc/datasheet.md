@@ -62,8 +62,10 @@ floating-gate wiring, and model_agreement, whose figure that run took for
 one lacking a prefix). "core drawn": the core drawn whole and extracted, so
 that every net of the decoder comes from the extraction (`signoff run
 signoff/lockstrap.toml -j 6` on commit 5026b10, 2026-12-25 11:24 to 11:50
-UTC, SIGNOFF PASS); the estimates left ls_core with it, so the schematic
-column is not run again. Each figure is the worst over the corners, with its corner: tt
+UTC, SIGNOFF PASS; the clean-clone CI run of commit d985518, 12:55 to
+14:01 UTC, gave every figure of the column again to the digits shown); the
+estimates left ls_core with it, so the schematic column is not run again.
+Each figure is the worst over the corners, with its corner: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
 1.98 V, 125 C, res and cap low).
 
@@ -151,8 +153,9 @@ synthesised sequencer, against the same 2 uA.
 ## 5 Curves
 
 Every curve below is drawn by `make plots` (tools/plots.py) from the
-all-drawn run of section 3 (build/signoff/lockstrap, 2026-12-25 00:33 to
-01:03 UTC), every leaf from its extracted layout.
+whole decoder's configuration in the clean-clone CI run of commit d985518
+(`signoff run signoff/lockstrap.toml`, 2026-12-25 12:55 to 14:01 UTC,
+SIGNOFF PASS), the core from its extracted layout.
 
 ![margins](margins.png)
 
@@ -971,9 +974,9 @@ instances drive them in parallel (bench skew3, section 7.4).
 ### 7.4 Results
 
 Every row of signoff/lockstrap3.toml was run in the clean-clone CI run of
-commit c175013 (`signoff run signoff/lockstrap3.toml`, 2026-12-25 08:10 to
-08:57 UTC for the whole CI, SIGNOFF PASS), every block from its schematic
-with the estimated wire loads. The limits are the specification's, restated
+commit d985518 (`signoff run signoff/lockstrap3.toml`, 2026-12-25 14:01 to
+15:16 UTC, SIGNOFF PASS), every block from its schematic with the
+estimated wire loads. The limits are the specification's, restated
 as the mode's own rows at the same corners; each figure is the worst over
 the corners run, with its corner.
 
@@ -981,22 +984,27 @@ the corners run, with its corner.
 |---|---|---|---|---|
 | decode3_typ: settings right of the nine with pin C at each level, mid 0.50 VDD | >= 9 | 9 in all 3 runs (tt) | RTL by d_cosim | met |
 | decode3: the same at every corner, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 54 runs | RTL by d_cosim | met |
-| margin3: worst FG margin, mean - 3 sigma of 40 samples, eleven hardest states | >= 30 mV | 55.17 mV (ss_cold, MAG0) | RTL by d_cosim | met |
-| margin3_stretch (gates nothing) | >= 60 mV | 55.17 mV | RTL by d_cosim | missed (stretch) |
+| margin3: worst FG margin, mean - 3 sigma of 40 samples, eleven hardest states | >= 30 mV | 55.80 mV (ss_cold, MAG0) | RTL by d_cosim | met |
+| margin3_stretch (gates nothing) | >= 60 mV | 55.80 mV | RTL by d_cosim | missed (stretch) |
 | margin3_nominal (own): worst FG margin, 64 states, no mismatch | >= 30 mV | 56.87 mV (ss_cold, MAG0) | RTL by d_cosim | met |
-| fg3_low (own): lowest FG over EV and power-down, 64 states | >= -0.2 V | -0.130 V (ss_cold, ABC075, all pins at VDD, EV) | RTL by d_cosim | met |
+| fg3_low (own): lowest FG over EV and power-down, 64 states | >= -0.2 V | -0.132 V (ss_cold, ABC075, all pins at VDD, EV) | RTL by d_cosim | met |
 | fg3_high (own): highest FG less VDD, 64 states | <= 0.2 V | 0.018 V (ss_cold, ABC225, all pins at VSS, EV) | RTL by d_cosim | met |
 | settle3 (own): plate bus farthest from its strap when AZ opens, every pin at VDD | <= 3 mV | 1.19 mV (ss_cold; A 1.05, B 1.19, C 0.90 mV) | RTL by d_cosim | met |
-| phase3_skew (own): true against complement at VDD/2, both edges | <= 1000 ps | 353 ps (ss_cold) | RTL by d_cosim | met |
-| latch3_time: START to a correct latched code, code -13 | <= 2 us | 1.8495 us (ss_cold, -40 C) | kit cells | met |
-| avg3_current: START to latch, code +1 | <= 400 uA | 131.99 uA (tt) | kit cells | met |
-| quiescent3: after latch, powered down, CLK running, code +13 | <= 2 uA | 0.909 uA (ff_hot) | kit cells | met |
+| phase3_skew (own): true against complement at VDD/2, both edges | <= 1000 ps | 148 ps (ss_cold) | RTL by d_cosim | met |
+| latch3_time: START to a correct latched code, code -13 | <= 2 us | 1.8496 us (ss_cold, -40 C) | kit cells | met |
+| avg3_current: START to latch, code +1 | <= 400 uA | 132.13 uA (tt) | kit cells | met |
+| quiescent3: after latch, powered down, CLK running, code +13 | <= 2 uA | 0.894 uA (ff_hot) | kit cells | met |
 | cells3_decode_* (own): codes right, sequencer as kit cells | 1 a run | 4 of 4 runs | kit cells | met |
-| model3_agreement: model against decoder, worst margin, tt | <= 10 mV | 0.149 mV (model 62.14, decoder 62.29 mV, MAG0) | RTL by d_cosim | met |
+| model3_agreement: model against decoder, worst margin, tt | <= 10 mV | 0.151 mV (model 62.14, decoder 62.29 mV, MAG0) | RTL by d_cosim | met |
 | logic3_bench: failed checks, three-pin Verilog view, Icarus | 0 | 0 (RTL, RTL with power pins, Yosys netlist) | RTL and netlist | met |
 
-The 64-state nominal runs give 62.29 mV at tt and 64.31 mV at ff_hot
-(MAG0 both). The kit-cell rows run the codes that the sweep of section 7.6
+The 64-state nominal runs give 62.29 mV at tt and 64.30 mV at ff_hot
+(MAG0 both). The 40 samples of margin3 have a worst margin of mean 56.45 mV
+and sigma 0.21 mV, lowest 55.93 mV; every sample's worst is MAG0's. Against
+the previous CI run (commit c175013), before the phase drivers' second
+output finger (section 6.5), phase3_skew fell from 353 to 148 ps, margin3
+rose from 55.17 to 55.80 mV and quiescent3 fell from 0.909 to 0.894 uA.
+The kit-cell rows run the codes that the sweep of section 7.6
 shows worst. Two planted faults are caught: tests/faults/mag0_ab175_polarity.patch
 (MAG0's array on AB175's true line in place of its complement) by
 decode3_typ, 8 codes of 9 at tt with pin C at VSS and at VDD, and
@@ -1033,8 +1041,11 @@ schematic) gave:
 | lowest floating gate, any sample | -0.159 V (limit -0.2 V) |
 
 Three of those six states (1 3 1, 2 2 2, 1 2 2) are not among the eleven;
-each has the line steps of one that is, so the eleven-state row reads the
-same worst: 55.17 mV in CI, as the whole 64-state run.
+each has the line steps of one that is, so the eleven-state row read the
+same worst on those phase drivers: 55.17 mV in the CI run of commit
+c175013, as the whole 64-state run. With the phase drivers' second output
+finger the eleven-state row reads 55.80 mV (section 7.4); the 64-state run
+has not been repeated since.
 The stretch goal of 60 mV is not met: MAG0's ideal margin is 59.6 mV at
 1.62 V before any parasitic (section 7.3), so the nominal 56.9 mV is the
 most that the table allows; it is listed in signoff/pending.
@@ -1071,30 +1082,30 @@ of each distinct stage circuit (B025, ABC075, SGN, MAG3, MAG2, MAG0; the
 other stages take the nearest of the same kind, scaled by their gate's
 capacitance) with the other stages present so that the phase lines carry
 their load, and compares with the whole decoder's four sixteen-state margin
-runs at tt. The CI run of section 7.4 (the model3 bench at tt, schematic, 370 s of
-CPU) gave these margins, in mV (ideal: the table's, before parasitics, at
+runs at tt. The CI run of section 7.4 (the model3 bench at tt, schematic,
+1045 s wall with the faults' runs beside it) gave these margins, in mV (ideal: the table's, before parasitics, at
 1.8 V; model: its worst mean over the 64 states; decoder: the transistors,
 no mismatch):
 
 | stage | ideal | model | model - 3 sigma | decoder |
 |---|---|---|---|---|
 | B025 | 110.40 | 103.30 | 102.04 | 103.20 |
-| B075 | 110.40 | 102.02 | 100.75 | 102.11 |
+| B075 | 110.40 | 102.02 | 100.75 | 102.12 |
 | AB075 | 100.80 | 94.38 | 92.91 | 94.19 |
 | AB125 | 100.80 | 93.04 | 91.56 | 93.22 |
-| AB175 | 110.40 | 102.02 | 100.75 | 102.25 |
+| AB175 | 110.40 | 102.02 | 100.75 | 102.26 |
 | AC025 | 110.40 | 103.30 | 102.04 | 103.22 |
 | AC175 | 110.40 | 102.02 | 100.75 | 102.22 |
-| BC025 | 110.40 | 103.30 | 102.04 | 103.22 |
+| BC025 | 110.40 | 103.30 | 102.04 | 103.21 |
 | BC175 | 110.40 | 102.02 | 100.75 | 102.25 |
 | ABC075 | 88.94 | 83.71 | 81.87 | 83.56 |
 | ABC125 | 91.20 | 85.47 | 83.83 | 85.20 |
-| ABC225 | 100.80 | 93.04 | 90.97 | 93.35 |
+| ABC225 | 100.80 | 93.04 | 90.97 | 93.36 |
 | SGN | 163.64 | 154.04 | 151.58 | 154.15 |
 | MAG3 | 97.41 | 91.62 | 89.46 | 91.50 |
 | MAG2 | 138.46 | 130.86 | 128.75 | 130.97 |
-| MAG1 | 72.00 | 67.61 | 65.56 | 67.75 |
-| MAG0 | 66.24 | 62.14 | 59.94 | 62.28 |
+| MAG1 | 72.00 | 67.61 | 65.56 | 67.74 |
+| MAG0 | 66.24 | 62.14 | 59.94 | 62.29 |
 
 Every stage agrees within 0.31 mV. MAG0's sigma is 0.73 mV (unit mismatch
 0.70 mV, noise 0.20 mV).
