@@ -348,14 +348,15 @@ SIGNOFF PASS. That is far over the 30 minutes aimed at. Its stages:
 The two whole decoders take nearly all of it. Summed over their runs, each
 taken from its start to its end with eight at once: in lockstrap.toml the
 margin row's 43 runs took 17660 s (411 s a run), decode 4031 s (19 runs)
-and the kit-cell benches 5078 s (12 runs, 300 to 620 s each); in
+and the kit-cell benches 5078 s (12 runs); in
 lockstrap3.toml decode3 took 13280 s (57 runs, 233 s a run), margin3_hard
 9890 s (40 runs), margin3 4457 s (12 runs), and the model3 bench 1045 s
-alone at the end, its decoder runs one after another. Every d_cosim run
+at the end, beside only the faults' runs, its decoder runs one after
+another. Every d_cosim run
 keeps two threads busy, ngspice's and Icarus's: one nine-decode run of the
 extracted core at ss_cold took 62 s wall and 120 s of CPU alone and 87 s
-on one core (a decode deck of that CI run, rerun at 15:25 UTC), and one
-decode3 run 68 s wall alone against 233 s with eight at once. The
+on one core (a decode deck of that CI run, rerun alone after it ended),
+and one decode3 run 68 s wall alone against 233 s with eight at once. The
 previous whole CI run (commit c175013, 08:10 UTC, the leaves extracted
 one by one and the core's wiring estimated) took 2795 s on another
 machine of this kind, where decode3 took 70 s a run with eight at once,
@@ -364,8 +365,9 @@ finger.
 
 What was done: the seven small configurations run side by side on two
 cores each, so that the macro's 14 minutes cover the others; every row
-keeps its runs, its corners and its 40 samples, since no gate is eased. Not yet tried: fewer d_cosim
-runs at once than cores, and the model benches' decoder runs in parallel.
+keeps its runs, its corners and its 40 samples, since no gate is eased.
+Not yet tried: fewer d_cosim runs at once than cores, and the model
+benches' decoder runs in parallel.
 The wall time varies from machine to machine; on a machine with 2 cores,
 expect about four times as long.
 
