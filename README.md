@@ -366,7 +366,11 @@ finger.
 What was done: the seven small configurations run side by side on two
 cores each, so that the macro's 14 minutes cover the others; every row
 keeps its runs, its corners and its 40 samples, since no gate is eased.
-Not yet tried: fewer d_cosim runs at once than cores, and the model
+Fewer runs at once does not help on this machine: with four d_cosim runs
+at once (lockstrap.toml and lockstrap3.toml at `-j 2` each on commit
+74a6b2f, 2026-12-25 15:41 to 15:52 UTC, stopped after their decode runs
+for time), a decode run took 164 to 190 s and a decode3 run 162 to 196 s,
+so eight at once still finish more runs an hour. Not yet tried: the model
 benches' decoder runs in parallel.
 The wall time varies from machine to machine; on a machine with 2 cores,
 expect about four times as long.
