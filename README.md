@@ -371,7 +371,9 @@ at once (lockstrap.toml and lockstrap3.toml at `-j 2` each on commit
 74a6b2f, 2026-12-25 15:41 to 15:52 UTC, stopped after their decode runs
 for time), a decode run took 164 to 190 s and a decode3 run 162 to 196 s,
 so eight at once still finish more runs an hour. Not yet tried: the model
-benches' decoder runs in parallel.
+benches' decoder runs in parallel. `signoff run signoff/lockstrap.toml`
+alone on commit 82aef13 (15:54 to 16:57 UTC, SIGNOFF PASS, every value the
+same as in the CI run) took 63 minutes, as in CI.
 The wall time varies from machine to machine; on a machine with 2 cores,
 expect about four times as long.
 
