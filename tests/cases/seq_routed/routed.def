@@ -1,3 +1,4 @@
+# typed for the tests of seq2spice --def: six made-up components, no flow run
 VERSION 5.8 ;
 DESIGN top ;
 UNITS DISTANCE MICRONS 1000 ;
