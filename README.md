@@ -103,6 +103,9 @@ schematic" for the rows that name no cell; in the core-extracted run every
 deck of the whole decoder received the extracted core (each run's
 cells.spice says "ls_core, extracted by Magic"), and the stage benches
 (az_stability, az_startup) one stage with its array from their schematics.
+signoff's table names row model_agreement "whole decoder with its LSB path
+extracted", the wording of the locked limits from before the core was
+drawn; in this run the model and the decoder both took the extracted core.
 
 | row | limit | schematic, frozen | core extracted | status |
 |---|---|---|---|---|
