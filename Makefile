@@ -125,17 +125,9 @@ check-margin3:
 unit: all
 	$(PYTHON) -m pytest -q tests
 
-# the small configurations side by side, two cores each; then the two
-# whole decoders one after the other on every core
-BIG   ?= signoff/lockstrap.toml signoff/lockstrap3.toml
-SMALL ?= $(filter-out $(BIG) %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in two lanes on every core (tools/signoff_all.sh)
 signoff: all
-	@mkdir -p build/ci
-	@for c in $(SMALL); do n=$$(basename $$c .toml); rm -f build/ci/$$n.rc; \
-	  ( signoff run $$c -j 2 > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc ) & done; wait; \
-	rc=0; for c in $(SMALL); do n=$$(basename $$c .toml); echo "== signoff run $$c -j 2"; \
-	  cat build/ci/$$n.log; [ "$$(cat build/ci/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
-	for c in $(BIG); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	bash tools/signoff_all.sh
 
 test: unit signoff
 

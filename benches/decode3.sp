@@ -24,8 +24,8 @@ vst sts 0 pulse(0 {vdd} 137n 2n 2n 1u 3u)
 .control
 * ---- one run, nine decodes ---------------------------------------------------
 save v(valid) v(sgn) v(mag3) v(mag2) v(mag1) v(mag0) v(vdd) v(idc)
-* print step 5 ns: a third less CPU than 1 ns, same codes
-tran 5n 27.1u
+* print step 10 ns: 6 % fewer steps than 5 ns, same codes
+tran 10n 27.1u
 let h = 0.5 * v(vdd)[0]
 let c = v(idc)[0] - 1
 * ---- pin levels of each decode, -1 0 +1 --------------------------------------

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,20 +96,28 @@ def decoder_worst(runs):
     return by_stage, (v, name, state)
 
 
+def decoder_run(folder, header, netlist, cells, vdd, ia):
+    """One sixteen-state run with pin A at level ia, read by margin.py."""
+    dfold = folder / f"decoder_ia{ia}"
+    base.run(f"margin3 ia={ia}", DECODER, dfold, header, netlist, cells, vdd, {"ia": ia})
+    penv = dict(os.environ, SIGNOFF_DIR=str(dfold))
+    p = subprocess.run([sys.executable, str(POST), "--pins", "3"], cwd=ROOT, env=penv,
+                       capture_output=True, text=True)
+    (dfold / "post.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BenchError(f"margin.py failed (pin A at level {ia}): {p.stderr.strip()}")
+    return read_decoder(p.stdout, ia)
+
+
 def decoder(folder, header, netlist, cells, vdd):
-    """The four sixteen-state runs, one after another, each read by margin.py."""
-    runs = []
-    for ia in RUNS_IA:
-        dfold = folder / f"decoder_ia{ia}"
-        base.run(f"margin3 ia={ia}", DECODER, dfold, header, netlist, cells, vdd, {"ia": ia})
-        penv = dict(os.environ, SIGNOFF_DIR=str(dfold))
-        p = subprocess.run([sys.executable, str(POST), "--pins", "3"], cwd=ROOT, env=penv,
-                           capture_output=True, text=True)
-        (dfold / "post.log").write_text(p.stdout + p.stderr)
-        if p.returncode != 0:
-            raise BenchError(f"margin.py failed (pin A at level {ia}): {p.stderr.strip()}")
-        runs.append(read_decoder(p.stdout, ia))
-    return runs
+    """The four sixteen-state runs side by side, in the order of RUNS_IA.
+
+    All four end before the first error, if any, is raised.
+    """
+    with ThreadPoolExecutor(len(RUNS_IA)) as pool:
+        futures = [pool.submit(decoder_run, folder, header, netlist, cells, vdd, ia)
+                   for ia in RUNS_IA]
+    return [f.result() for f in futures]
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,65 @@
+# ==============================================================================
+# test_signoff_all.py: the two-lane sign-off run with a stand-in command
+# ==============================================================================
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# stand-in for signoff: prints its arguments; exit 2 for a missing file, 1
+# for a name with "fail", else 0; lockstrap3.toml waits so that it ends last
+STANDIN = """#!/usr/bin/env bash
+echo "ran $*"
+[ -f "$2" ] || { echo "SIGNOFF ERROR: no $2"; exit 2; }
+case "$2" in
+  *lockstrap3.toml) sleep 1; echo "SIGNOFF PASS"; exit 0 ;;
+  *fail*)           echo "SIGNOFF FAIL"; exit 1 ;;
+  *)                echo "SIGNOFF PASS"; exit 0 ;;
+esac
+"""
+
+
+def tree(tmp_path, configs):
+    (tmp_path / "tools").mkdir()
+    shutil.copy(ROOT / "tools" / "signoff_all.sh", tmp_path / "tools")
+    (tmp_path / "signoff").mkdir()
+    for name in configs:
+        (tmp_path / "signoff" / name).write_text("")
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "signoff").write_text(STANDIN)
+    (bin_dir / "signoff").chmod(0o755)
+    env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}")
+    return subprocess.run(["bash", str(tmp_path / "tools" / "signoff_all.sh")], env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_all_pass(tmp_path):
+    p = tree(tmp_path, ["lockstrap.toml", "lockstrap3.toml", "lockstrap.limits.toml",
+                        "core.toml", "macro.toml"])
+    assert p.returncode == 0, p.stdout + p.stderr
+    out = p.stdout
+    assert "ran run signoff/core.toml -j 2" in out
+    assert "ran run signoff/macro.toml -j 2" in out
+    assert "ran run signoff/lockstrap.toml" in out
+    assert "ran run signoff/lockstrap3.toml" in out
+    assert "limits" not in out
+    # lane 2: the two-pin decoder only after the small ones
+    assert out.index("signoff/lockstrap.toml") > out.index("signoff/core.toml")
+    assert out.index("signoff/lockstrap.toml") > out.index("signoff/macro.toml")
+    assert out.count("== signoff run") == 4
+
+
+def test_small_failure_fails(tmp_path):
+    p = tree(tmp_path, ["lockstrap.toml", "lockstrap3.toml", "core.toml", "fail.toml"])
+    assert p.returncode == 1
+    assert "signoff/fail.toml did not pass (exit 1)" in p.stdout
+    assert "signoff/core.toml did not pass" not in p.stdout
+
+
+def test_missing_decoder_fails(tmp_path):
+    p = tree(tmp_path, ["lockstrap3.toml", "core.toml"])
+    assert p.returncode == 1
+    assert "signoff/lockstrap.toml did not pass (exit 2)" in p.stdout
