@@ -9,12 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # stand-in for signoff: prints its arguments; exit 2 for a missing file, 1
-# for a name with "fail", else 0; lockstrap3.toml waits so that it ends last
+# for a name with "fail", else 0; lockstrap.toml waits so that it ends last
 STANDIN = """#!/usr/bin/env bash
 echo "ran $*"
 [ -f "$2" ] || { echo "SIGNOFF ERROR: no $2"; exit 2; }
 case "$2" in
-  *lockstrap3.toml) sleep 1; echo "SIGNOFF PASS"; exit 0 ;;
+  *lockstrap.toml)  sleep 1; echo "SIGNOFF PASS"; exit 0 ;;
   *fail*)           echo "SIGNOFF FAIL"; exit 1 ;;
   *)                echo "SIGNOFF PASS"; exit 0 ;;
 esac
@@ -46,9 +46,9 @@ def test_all_pass(tmp_path):
     assert "ran run signoff/lockstrap.toml" in out
     assert "ran run signoff/lockstrap3.toml" in out
     assert "limits" not in out
-    # lane 2: the two-pin decoder only after the small ones
-    assert out.index("signoff/lockstrap.toml") > out.index("signoff/core.toml")
-    assert out.index("signoff/lockstrap.toml") > out.index("signoff/macro.toml")
+    # lane 2: the three-pin decoder only after the small ones
+    assert out.index("signoff/lockstrap3.toml") > out.index("signoff/core.toml")
+    assert out.index("signoff/lockstrap3.toml") > out.index("signoff/macro.toml")
     assert out.count("== signoff run") == 4
 
 
@@ -60,6 +60,6 @@ def test_small_failure_fails(tmp_path):
 
 
 def test_missing_decoder_fails(tmp_path):
-    p = tree(tmp_path, ["lockstrap3.toml", "core.toml"])
+    p = tree(tmp_path, ["lockstrap.toml", "core.toml"])
     assert p.returncode == 1
-    assert "signoff/lockstrap.toml did not pass (exit 2)" in p.stdout
+    assert "signoff/lockstrap3.toml did not pass (exit 2)" in p.stdout

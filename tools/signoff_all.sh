@@ -5,8 +5,8 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-LANE1=${LANE1:-signoff/lockstrap3.toml}
-LANE2=${LANE2:-signoff/lockstrap.toml}
+LANE1=${LANE1:-signoff/lockstrap.toml}
+LANE2=${LANE2:-signoff/lockstrap3.toml}
 SMALL_JOBS=${SMALL_JOBS:-2}
 OUT=build/ci
 mkdir -p "$OUT"
@@ -32,10 +32,10 @@ one() {
 }
 
 # ---- the two lanes -------------------------------------------------------------
-# lane 1: three-pin decoder from the start
+# lane 1: two-pin decoder from the start
 one "$LANE1" &
 lane1=$!
-# lane 2: small ones side by side, then two-pin decoder
+# lane 2: small ones side by side, then three-pin decoder
 (
   for c in "${small[@]}"; do one "$c" -j "$SMALL_JOBS" & done
   wait

@@ -317,8 +317,7 @@ With the core drawn, each configuration that lists it extracts it once, in
 3 to 4 s. A nine-decode d_cosim run of the extracted core at ss_cold takes
 about 54 s wall (`signoff sim signoff/lockstrap.toml decode --corner
 ss_cold -j 1`, seven runs in 376 s, 2026-12-25, on the machine of that
-session), with Icarus's thread busy beside ngspice's (below), and one kit-cell decode of
-the extracted macro at tt 126 core-seconds (the quiescent deck's 3.0 us run
+session), and one kit-cell decode of the extracted macro at tt 126 core-seconds (the quiescent deck's 3.0 us run
 for one code). From those: core.toml runs one sixteen-state margin run at
 ss_cold, about 150 core-seconds with its checks and the fault (112 s wall);
 macro.toml runs two three-code kit-cell runs, budget 1200 core-seconds (995
