@@ -89,11 +89,14 @@ worst over the corners run, with its corner: tt (1.8 V, 27 C), ss_cold (ss,
   the core, so this column is not run again: rerun now, it would simulate
   the decoder with no wiring between the blocks at all.
 - core extracted: the core drawn whole and extracted by Magic, every net of
-  the decoder from the extraction (`signoff run signoff/lockstrap.toml -j 6`
-  on commit 5026b10, 2026-12-25 11:24 to 11:50 UTC, SIGNOFF PASS). The
-  clean-clone CI run of commit d985518 (12:55 to 14:01 UTC for this
-  configuration, SIGNOFF PASS) gave every figure of the column again, to
-  the digits shown.
+  the decoder from the extraction, in the clean-clone CI run of commit
+  4a3b6af (2026-12-25 21:41 to 22:52 UTC for this configuration, SIGNOFF
+  PASS), the decode and margin decks at a 10 ns print step. The runs before
+  it at a 1 ns step (`signoff run signoff/lockstrap.toml -j 6` on commit
+  5026b10, 11:24 to 11:50 UTC, and the clean-clone CI run of commit
+  d985518, 12:55 to 14:01 UTC, both SIGNOFF PASS) gave every figure of the
+  column to the digits shown but model_agreement, 2.44 mV (decoder 83.16
+  mV).
 
 The datasheet, section 3, keeps the runs between these two: the LSB path
 extracted, and every leaf extracted with the wiring between them estimated.
@@ -118,7 +121,7 @@ drawn; in this run the model and the decoder both took the extracted core.
 | quiescent, quiescent_codes (own): after latch, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.894 uA (ff_hot) | met |
 | az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | met |
 | az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2) | met |
-| model_agreement: numpy model against the decoder, worst margin at tt | <= 10 mV | - | 2.44 mV (model 80.72, decoder 83.16 mV, MAG0) | met |
+| model_agreement: numpy model against the decoder, worst margin at tt | <= 10 mV | - | 2.42 mV (model 80.72, decoder 83.15 mV, MAG0) | met |
 | logic_bench: failed checks of the Verilog view's bench, Icarus | 0 | - | 0 (RTL, RTL with power pins, Yosys netlist) | met |
 | logic_reset: outputs unknown after reset | 0 | - | 0 (RTL and Yosys netlist) | met |
 | flow_setup, flow_hold: routed sequencer, stock OpenROAD flow, 5 % derate | >= 0 ns | - | setup 21.91 ns (ss_n40C_1v60), hold 0.298 ns (ff_n40C_1v95) | met |
@@ -134,7 +137,8 @@ extracted and the wiring between them estimated (datasheet, section 3). The
 margin rose 2.7 mV (72.1 to 74.8 mV, MAG0): the plate buses' top-level wiring
 came out at 8 to 13 fF against 30 fF estimated, so less of each step is
 lost (read from the extraction; no run separates it from the other
-changes). model_agreement rose from 0.12 to 2.44 mV: the margin bench reads each
+changes). model_agreement rose from 0.12 to 2.44 mV (2.42 mV at the 10 ns
+print step): the margin bench reads each
 floating gate at AZ's and LAT's crossings, which in the drawn core fall
 inside the edges' coupling transients (doc/failures.md); the model agrees
 within 0.37 mV with the gates read a few ns before those edges.
@@ -206,12 +210,14 @@ and the two-pin kit-cell benches' 5 ns print step.
 
 lockstrap3 is judged on the schematic, every block with its estimated wire
 loads, by `signoff run signoff/lockstrap3.toml` in the clean-clone CI run
-of commit d985518 (2026-12-25 14:01 to 15:16 UTC for this configuration,
-SIGNOFF PASS). Its rows
+of commit 4a3b6af (2026-12-25 22:04 to 23:22 UTC for this configuration,
+SIGNOFF PASS), the decode3 and margin decks at a 10 ns print step; the CI
+run of commit d985518 at 5 ns gave the same figures to the digits shown.
+Its rows
 are its own, at the specification's limits and the same three corners; the
 datasheet, section 7, gives the design, the code table and every figure.
 
-| row | limit | schematic (CI run of d985518) | status |
+| row | limit | schematic (CI run of 4a3b6af) | status |
 |---|---|---|---|
 | decode3_typ: settings right of nine, pin C at each level, mid 0.50 VDD | >= 9 | 9 in all 3 runs (tt) | met |
 | decode3: the same, -40/27/125 C, mid 0.48 and 0.52 VDD | >= 9 | 9 in all 54 runs | met |
@@ -317,7 +323,8 @@ With the core drawn, each configuration that lists it extracts it once, in
 3 to 4 s. A nine-decode d_cosim run of the extracted core at ss_cold takes
 about 54 s wall (`signoff sim signoff/lockstrap.toml decode --corner
 ss_cold -j 1`, seven runs in 376 s, 2026-12-25, on the machine of that
-session), and one kit-cell decode of the extracted macro at tt 126 core-seconds (the quiescent deck's 3.0 us run
+session, at the 1 ns print step of the time), and one kit-cell decode of
+the extracted macro at tt 126 core-seconds (the quiescent deck's 3.0 us run
 for one code). From those: core.toml runs one sixteen-state margin run at
 ss_cold, about 150 core-seconds with its checks and the fault (112 s wall);
 macro.toml runs two three-code kit-cell runs, budget 1200 core-seconds (995
@@ -328,54 +335,100 @@ The three-pin mode costs more a decode: `make cpu` gives 73.0 s at ss_cold
 with the sequencer as kit cells and 5.5 s by d_cosim (one 2.3 us decode,
 transient analysis only, 2026-12-25). Its configuration's budget, set from that
 timing and one run of each bench, in core-seconds: decode3 3000 (57 runs of
-nine decodes, at a 5 ns print step), margin3 1100 (twelve sixteen-state
-runs), margin3_hard 2200 (40 samples of eleven states), the kit-cell rows
+nine decodes, at the 5 ns print step of the time), margin3 1100 (twelve
+sixteen-state runs), margin3_hard 2200 (40 samples of eleven states), the kit-cell rows
 500 (four runs of one code), model3 600, the rest and the faults 300: about
 7700, or 16 minutes on 8 cores. The 27-code kit-cell sweep (108 runs, about
 2.5 core-hours) and the 64-state mismatch run (40 runs of 64 decodes, about
 4.6 core-hours) are make targets outside CI.
 
-The whole of CI (`.ci/run` in a fresh clone of commit d985518 with an
-empty HOME, ../shared beside it, 8 cores, nothing else running) took
-9414 s (2 h 37 min) on 2026-12-25 from 12:39 UTC, every configuration
-SIGNOFF PASS. That is far over the 30 minutes aimed at. Its stages:
+The CI machine stops a run after two hours. The clean-clone CI run of
+commit d985518 (2026-12-25 from 12:39 UTC, 8 cores, every configuration
+SIGNOFF PASS) took 9414 s (2 h 37 min), the small configurations side by
+side and then the two whole decoders one after the other; the run of
+commit e6c6a2f on the CI machine was stopped inside lockstrap3.toml.
+Summed over their runs, each from its start to its end with eight at
+once, the two decoders took about 55500 s: in lockstrap.toml the margin
+row's 43 runs 17660 s, decode 4031 s (19 runs) and the kit-cell benches
+5078 s (12 runs); in lockstrap3.toml decode3 13280 s (57 runs), margin3_hard
+9890 s (40 runs) and margin3 4457 s (12 runs); the model3 bench ran its
+four decoder runs one after another for 17 minutes at the end, beside only
+the faults' runs.
+
+Every row keeps its runs, its corners and its 40 samples, since no gate is
+eased. What changed, in commits 54b967c and 4a3b6af:
+
+| change | what it saves |
+|---|---|
+| the decode and margin decks of both decoders print at 10 ns (two-pin 1 ns, three-pin 5 ns before) | steps where nothing switches: about two fifths of the two-pin margin deck's CPU (below); 6 % of a decode3 run's steps |
+| lockstrap3.toml lists its longest runs first: the model bench, the kit-cell benches, margin3, margin3_hard, then decode3 | no long run left to end alone |
+| model3 runs its four decoder runs side by side | its 17 minutes at the end of the CI run of d985518, with few runs beside it |
+| two lanes (`make signoff`, tools/signoff_all.sh): lockstrap.toml from the start; beside it the seven small configurations side by side on two cores each, then lockstrap3.toml | no core idle while one configuration ends |
+| patience = 2 in lockstrap.toml, lockstrap3.toml and macro.toml | nothing: each run's time-out is doubled, since the runs share the cores with the other lane |
+
+signoff takes a configuration's runs in the order of its rows, the
+included locked rows first; so lockstrap.toml runs decode, then margin,
+then its twelve kit-cell runs and the model bench, and the order of its
+benches in the file changes nothing. The first two-lane run (commit
+54b967c, 2026-12-25 from 20:21 UTC) had lockstrap3.toml in the first
+lane; it was stopped after 76 minutes, when its end could be foreseen:
+lockstrap.toml's kit-cell runs, about 1400 s each with sixteen runs at
+once, would have come last. Till then every configuration that had ended
+passed (the seven small ones), and a macro run took 26 minutes against its
+time-out of 30, hence patience in macro.toml.
+
+The print step, measured on one ss_cold mismatch sample of the two-pin
+margin deck on the extracted core, with signoff's start-up file: 155 s alone
+at 1 ns; with three runs at once 153 s at 5 ns and 132 s at 10 ns. The
+worst margin read 75.113, 75.111 and 75.111 mV, every
+stage within 0.07 mV of 1 ns. The three-pin decks at 10 ns against the
+5 ns runs of the CI run of d985518 (one run each, rerun): decode3 the same
+nine codes with 6 % fewer steps, margin3 within 0.008 mV, margin3_hard
+within 0.001 mV. decode at 10 ns read 9 of 9 codes and 8 VALID edges in all
+seven ss_cold runs (`signoff sim signoff/lockstrap.toml decode --corner
+ss_cold`). The two-pin runs are on the extracted core (folders of the
+rerun of lockstrap.toml on commit 82aef13), the three-pin runs on the
+schematic (folders of the CI run of d985518), all 2026-12-25 between 19:40
+and 20:20 UTC, the decks changed by hand in their print step only.
+
+The clean-clone CI run of commit 4a3b6af (`.ci/run`, empty HOME,
+../shared beside it, 8 cores, nothing else running; 2026-12-25 21:38 to
+23:24 UTC) took 6219 s (1 h 44 min), every configuration SIGNOFF PASS, with
+the figures of the tables above. Its stages:
 
 | stage | wall |
 |---|---|
-| install and unit tests (347) | 2 min |
-| core, latch, lsb_path, macro, msb_path, phase, sampler, side by side on two cores each (`make signoff`) | 14 min (macro.toml the last) |
-| lockstrap.toml, the whole decoder on the extracted core | 66 min (benches 3616 s, faults 138 s) |
-| lockstrap3.toml, the three-pin decoder on the schematic | 75 min (benches 4511 s, faults 155 s) |
+| install, build and unit tests (350) | 3 min |
+| lane 1: lockstrap.toml | 21:41 to 22:52 UTC, 70 min (benches 4078 s, faults 143 s) |
+| lane 2: core, latch, lsb_path, macro, msb_path, phase, sampler, side by side on two cores each | 21:41 to 22:04 UTC, 22 min (macro.toml the last) |
+| lane 2: lockstrap3.toml | 22:04 to 23:22 UTC, 78 min (benches 4553 s, faults 145 s) |
 
-The two whole decoders take nearly all of it. Summed over their runs, each
-taken from its start to its end with eight at once: in lockstrap.toml the
-margin row's 43 runs took 17660 s (411 s a run), decode 4031 s (19 runs)
-and the kit-cell benches 5078 s (12 runs); in
-lockstrap3.toml decode3 took 13280 s (57 runs, 233 s a run), margin3_hard
-9890 s (40 runs), margin3 4457 s (12 runs), and the model3 bench 1045 s
-at the end, beside only the faults' runs, its decoder runs one after
-another. Every d_cosim run
-keeps two threads busy, ngspice's and Icarus's: one nine-decode run of the
-extracted core at ss_cold took 62 s wall and 120 s of CPU alone and 87 s
-on one core (a decode deck of that CI run, rerun alone after it ended),
-and one decode3 run 68 s wall alone against 233 s with eight at once. The
-previous whole CI run (commit c175013, 08:10 UTC, the leaves extracted
-one by one and the core's wiring estimated) took 2795 s on another
-machine of this kind, where decode3 took 70 s a run with eight at once,
-against 233 s here for the same decks but the phase drivers' second output
-finger.
+Until 22:52 sixteen to twenty runs shared the eight cores, so each took
+about twice as long as with eight at once. Summed over their runs, each
+from its start to its end: decode 3982 s (19 runs), margin 16712 s (43
+runs), the two-pin kit-cell benches 8885 s (12 runs), margin3 9343 s (12
+runs), margin3_hard 13747 s (40 runs), and decode3, mostly after
+lockstrap.toml had ended, 10230 s (57 runs, 179 s a run). The model3 bench
+took 16 minutes (22:04 to 22:20 UTC), at the start of its configuration.
 
-What was done: the seven small configurations run side by side on two
-cores each, so that the macro's 14 minutes cover the others; every row
-keeps its runs, its corners and its 40 samples, since no gate is eased.
-Fewer runs at once does not help on this machine: with four d_cosim runs
-at once (lockstrap.toml and lockstrap3.toml at `-j 2` each on commit
-74a6b2f, 2026-12-25 15:41 to 15:52 UTC, stopped after their decode runs
-for time), a decode run took 164 to 190 s and a decode3 run 162 to 196 s,
-so eight at once still finish more runs an hour. Not yet tried: the model
-benches' decoder runs in parallel. `signoff run signoff/lockstrap.toml`
-alone on commit 82aef13 (15:54 to 16:57 UTC, SIGNOFF PASS, every value the
-same as in the CI run) took 63 minutes, as in CI.
+A reading of the previous paragraph here was wrong: every d_cosim run kept
+two threads busy, ngspice's and Icarus's. That came from ngspice run by hand
+without signoff's start-up file, where ngspice starts two OpenMP threads
+for the device models; signoff's file sets one, and then Icarus's thread
+takes 0.15 s of CPU in the first 30 s of a margin run. Runs are slower with
+eight at once because the eight cores of this machine share more than they
+show: one 1 ns margin run took 155 s alone and 345 to 393 s with seven
+others (four of them at 5 ns), and a pure-Python loop 6.3 s alone and 7.8
+to 10.2 s with eight at once. Fewer runs at once did not help either: with four d_cosim runs at once
+(commit 74a6b2f, 2026-12-25 15:41 to 15:52 UTC) a decode run took 164 to
+190 s and a decode3 run 162 to 196 s, fewer runs an hour than eight at once.
+Tried and left out: the sequencer by Verilator (ngspice's vlnggen) with its
+clock from an XSPICE oscillator in place of the board's clock pulse, so that
+the transient no longer stops at each clock edge: 19255 steps against 34003
+in the 5 ns margin deck, but 90 to 94 s alone against 97 to 99 s with the
+board's clock (that run without signoff's start-up file), and Icarus's shim
+reports time reversal at rejected steps; and Gear integration, 173 s
+against 153 s at 5 ns with three runs at once.
 The wall time varies from machine to machine; on a machine with 2 cores,
 expect about four times as long.
 

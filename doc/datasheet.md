@@ -60,11 +60,14 @@ same figures as a run on commit 5b64f72 at 00:33 UTC but for az_stability
 and az_startup, whose stage benches have since carried the paths' extracted
 floating-gate wiring, and model_agreement, whose figure that run took for
 one lacking a prefix). "core drawn": the core drawn whole and extracted, so
-that every net of the decoder comes from the extraction (`signoff run
-signoff/lockstrap.toml -j 6` on commit 5026b10, 2026-12-25 11:24 to 11:50
-UTC, SIGNOFF PASS; the clean-clone CI run of commit d985518, 12:55 to
-14:01 UTC, gave every figure of the column again to the digits shown); the
-estimates left ls_core with it, so the schematic column is not run again.
+that every net of the decoder comes from the extraction (the clean-clone
+CI run of commit 4a3b6af, 2026-12-25 21:41 to 22:52 UTC for this
+configuration, SIGNOFF PASS, the decode and margin decks at a 10 ns print
+step; the runs before it at 1 ns, `signoff run signoff/lockstrap.toml -j 6`
+on commit 5026b10 and the clean-clone CI run of commit d985518, gave every
+figure of the column to the digits shown but model_agreement, 2.44 mV with
+the decoder at 83.16 mV); the estimates left ls_core with it, so the
+schematic column is not run again.
 Each figure is the worst over the corners, with its corner: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
 1.98 V, 125 C, res and cap low).
@@ -80,7 +83,7 @@ Each figure is the worst over the corners, with its corner: tt
 | quiescent: after latch, worst of nine codes, CLK running | <= 2 uA | 0.860 uA (ff_hot) | 0.859 uA (ff_hot) | 0.888 uA (ff_hot) | 0.894 uA (ff_hot) | kit cells | met |
 | az_stability: AZ loop phase margin, worst stage | >= 45 deg | 90.0 deg (ss_cold) | 90.0 deg (ss_cold) | 90.1 deg (ss_cold) | 90.1 deg (ss_cold) | - (stage bench) | met |
 | az_startup: AZ from either rail to 1 mV | <= 300 ns | 41.0 ns (ss_cold, MAG2 from VSS) | 41.0 ns (ss_cold) | 44.0 ns (ss_cold, MAG2 from VSS) | 44.0 ns (ss_cold, MAG2 from VSS) | - (stage bench) | met |
-| model_agreement: model against decoder, worst margin, tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | 0.12 mV (model 80.55, decoder 80.43 mV, MAG0) | 2.44 mV (model 80.72, decoder 83.16 mV, MAG0) | RTL by d_cosim | met |
+| model_agreement: model against decoder, worst margin, tt | <= 10 mV | - | 1.33 mV (model 78.24, decoder 76.91 mV, MAG0) | 0.12 mV (model 80.55, decoder 80.43 mV, MAG0) | 2.42 mV (model 80.72, decoder 83.15 mV, MAG0) | RTL by d_cosim | met |
 | logic_bench: failed checks, Verilog view, Icarus | 0 | - | 0 | 0 | 0 | RTL, RTL with power pins, Yosys netlist | met |
 | logic_reset: outputs unknown after reset | 0 | - | 0 | 0 | 0 | RTL and Yosys netlist | met |
 | flow_setup: worst setup slack, routed, 5 % derate | >= 0 ns | - | 21.91 ns (ss_n40C_1v60) | 21.91 ns (ss_n40C_1v60) | 21.91 ns (ss_n40C_1v60) | routed kit cells | met |
@@ -974,9 +977,11 @@ instances drive them in parallel (bench skew3, section 7.4).
 ### 7.4 Results
 
 Every row of signoff/lockstrap3.toml was run in the clean-clone CI run of
-commit d985518 (`signoff run signoff/lockstrap3.toml`, 2026-12-25 14:01 to
-15:16 UTC, SIGNOFF PASS), every block from its schematic with the
-estimated wire loads. The limits are the specification's, restated
+commit 4a3b6af (`signoff run signoff/lockstrap3.toml`, 2026-12-25 22:04 to
+23:22 UTC, SIGNOFF PASS), every block from its schematic with the
+estimated wire loads, the decode3 and margin decks at a 10 ns print step;
+the CI run of commit d985518 at 5 ns gave the same figures to the digits
+shown. The limits are the specification's, restated
 as the mode's own rows at the same corners; each figure is the worst over
 the corners run, with its corner.
 

@@ -415,7 +415,9 @@ edges' coupling transients (+1.3 to +1.8 mV at AZ, up to 3 mV at LAT). Read
 Fix: none; the row is met, and the margin's reading instants are those the
 margin rows were signed off with. With the AZ pair back at one finger the
 signed-off run gives 2.44 mV (model 80.72 mV, decoder 83.16 mV, MAG0;
-`signoff run signoff/lockstrap.toml`, commit 5026b10, extracted core).
+`signoff run signoff/lockstrap.toml`, commit 5026b10, extracted core), and
+2.42 mV with the margin deck at a 10 ns print step (CI run of commit
+4a3b6af).
 
 ## Macro: a kit cell that fails Magic's DRC in the routed block
 Seen: Magic reported 16 licon.8a errors inside clkdlybuf4s15_1 of the routed
