@@ -19,7 +19,7 @@ vst sts 0 pulse(0 {vdd} 137n 2n 2n 1u 3u)
 .control
 * ---- one run, nine decodes ---------------------------------------------------
 save v(valid) v(sgn) v(mag2) v(mag1) v(mag0) v(vdd)
-* print step 10 ns: half the CPU of 1 ns, same codes
+* print step 10 ns: the codes of 1 ns, fewer steps
 tran 10n 27.1u
 let h = 0.5 * v(vdd)[0]
 * ---- expected code, v = -4 +3 -3 +4 0 -1 +2 -2 +1 ----------------------------

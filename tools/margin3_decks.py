@@ -30,7 +30,7 @@ WINDOW_US = 3.0      # one decode
 CHANGE_US = 2.037    # straps move after power-down
 EDGE_US   = 0.010    # strap edge
 TAIL_US   = 2.163    # last START to past its power-down
-TSTEP     = "10n"    # print step: margins within 0.001 mV of 5n at ss_cold
+TSTEP     = "10n"    # print step: margins within 0.01 mV of 5n at ss_cold
 
 # ---- the hardest states ---------------------------------------------------------
 # Each stage's two lowest ideal margins (weights.ideal_margin_v per state), and
