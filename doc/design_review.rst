@@ -16,7 +16,7 @@ for the drawn decoder and the three-pin mode (D1 and D2 bear on the
 three-pin mode, judged by ``signoff run signoff/lockstrap3.toml`` on the
 schematic); rows L1 onwards were met while drawing the blocks; rows M1 to
 M7 are the findings of the review of the plan for the core drawn whole and
-the macro.
+the macro, row M8 a later reading of their documents.
 This table keeps, for each, the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Figures are from the
 schematic and name their run; the sign-off run is ``signoff run
@@ -463,3 +463,10 @@ signoff/lockstrap.toml`` (its table is in the README).
        (datasheet, section 4); the macro's ff_hot run prints its idle
        current with the routed sequencer, row macro_idle, held to 2 uA.
      - row macro_idle of ``signoff run signoff/macro.toml``
+   * - M8
+     - RST_N high from power-up: no decode at the first START; row
+       avg_current read as the macro's decode current.
+     - minor
+     - Datasheet and README: RST_N low at power-up; the macro's decode
+       current above avg_current, not measured.
+     - documents only

@@ -75,6 +75,7 @@ ignored, and START may stay high. VALID falls when a START edge is accepted
 and rises once the new code is latched and the decoder is powered down; the
 code holds until the next decode latches. Ports of lockstrap3: VDD VSS PA PB
 PC CLK RST_N START SGN MAG3 MAG2 MAG1 MAG0 VALID, with the same timing.
+RST_N must be low while VDD comes up (datasheet, section 1).
 
 ## Results
 
@@ -101,14 +102,17 @@ worst over the corners run, with its corner: tt (1.8 V, 27 C), ss_cold (ss,
 The datasheet, section 3, keeps the runs between these two: the LSB path
 extracted, and every leaf extracted with the wiring between them estimated.
 The decode and margin benches run the RTL sequencer by d_cosim; latch_time,
-avg_current and quiescent run it as kit cells. signoff prints "met on the
-schematic" for the rows that name no cell; in the core-extracted run every
-deck of the whole decoder received the extracted core (each run's
-cells.spice says "ls_core, extracted by Magic"), and the stage benches
-(az_stability, az_startup) one stage with its array from their schematics.
-signoff's table names row model_agreement "whole decoder with its LSB path
-extracted", the wording of the locked limits from before the core was
-drawn; in this run the model and the decoder both took the extracted core.
+avg_current and quiescent run the synthesised netlist as kit-cell
+schematics without wiring; the macro's routed sequencer, with its clock
+tree and buffers, draws more during a decode, and that current is not
+measured. signoff prints "met on the schematic" for the rows that name no
+cell; in the core-extracted run every deck of the whole decoder received
+the extracted core (each run's cells.spice says "ls_core, extracted by
+Magic"), and the stage benches (az_stability, az_startup) one stage with
+its array from their schematics. signoff's table names row model_agreement
+"whole decoder with its LSB path extracted", the wording of the locked
+limits from before the core was drawn; in this run the model and the
+decoder both took the extracted core.
 
 | row | limit | schematic, frozen | core extracted | status |
 |---|---|---|---|---|

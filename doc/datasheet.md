@@ -19,7 +19,7 @@ and the schematic elsewhere.
 | VDD, VSS | supply | 1.62..1.98 V |
 | PA, PB | analog in | strap: ground, mid-supply (0.48..0.52 VDD, a divider on the same supply) or supply; up to 100 kOhm source and 2 pF; PA is the weight-3 trit |
 | CLK | in | 20 MHz bench clock; in idle it reaches only one kit clock gate |
-| RST_N | in | asynchronous reset, active low: sequencer idle, VALID low |
+| RST_N | in | asynchronous reset, active low: sequencer idle, VALID low. Hold it low while VDD comes up. With RST_N high from power-up, VALID was seen high before any decode and the first START ended with no decode. |
 | START | in | a rising edge starts one decode; edges during a decode are ignored; may be held high |
 | SGN MAG2 MAG1 MAG0 | out | code, sign-magnitude of v: -4 1100, -3 1011, -2 1010, -1 1001, 0 0000, +1 0001, +2 0010, +3 0011, +4 0100; held through power-down until the next decode latches |
 | VALID | out | falls when a START edge is accepted; rises once the code is latched and the decoder is powered down |
@@ -151,7 +151,9 @@ In the macro the sequencer is the routed block, whose flow adds buffers and
 hold-delay cells that the synthesised netlist lacks: row macro_idle of
 `signoff run signoff/macro.toml` (2026-12-25 11:34 UTC, extracted, pin A at
 VDD) gives 1.015 uA at ff_hot, about 0.12 uA over the decoder with the
-synthesised sequencer, against the same 2 uA.
+synthesised sequencer, against the same 2 uA. Its decode current is likewise
+above row avg_current, which runs the synthesised netlist, and has not been
+measured.
 
 ## 5 Curves
 
