@@ -48,7 +48,7 @@ $(WL_INC) &: tools/wire_loads.py ip/ls_core.spice $(WL_CELLS:%=build/extracted/%
 	$(PYTHON) tools/wire_loads.py
 
 # ---- the macro: core and routed sequencer, layout/lockstrap.py -------------------
-# the flow's final files: the bench flow of lockstrap.toml reruns the same command
+# the flow's final files; the bench flow of lockstrap.toml reads this run's reports
 FLOW_RUN := build/flow
 FLOW_RES := $(FLOW_RUN)/results/sky130hd/ls_seq/base
 MACRO    := build/gds/lockstrap.gds
@@ -152,7 +152,7 @@ crossings: all
 	  && mv build/crossings/crossings.md doc/crossings.md && exit $$rc
 
 # The sequencer through the stock OpenROAD flow, sky130hd, slow and fast
-# Liberty, into build/flow/ on two cores (the bench flow runs the same).
+# Liberty, into build/flow/ on two cores (the bench flow reads its reports).
 flow:
 	$(PYTHON) tools/flow.py
 

@@ -140,11 +140,33 @@ def test_routed_netlist():
 def test_flow_run_folder(tmp_path):
     """--run reads that folder: an empty one is missing the final files."""
     import flow
-    saved = flow.RUN
+    saved = flow.RUN, flow.OUT
     try:
-        with pytest.raises(flow.FlowError, match="needs a folder"):
+        with pytest.raises(flow.FlowError, match="--run needs a folder"):
             flow.main(["--run"])
+        with pytest.raises(flow.FlowError, match="--out needs a folder"):
+            flow.main(["--reports", "--out"])
+        with pytest.raises(flow.FlowError, match="--out is for --reports"):
+            flow.main(["--run", str(tmp_path / "run"), "--out", str(tmp_path / "sta")])
+        assert not (tmp_path / "run").exists()
         with pytest.raises(flow.FlowError, match=f"missing {re.escape(str(tmp_path))}"):
             flow.main(["--reports", "--run", str(tmp_path)])
     finally:
-        flow.RUN = saved
+        flow.RUN, flow.OUT = saved
+
+
+def test_flow_reports_out(tmp_path, capsys):
+    """--reports --out: STA files in that folder, the run folder untouched."""
+    import flow
+    run = ROOT / "build/flow"
+    assert (FLOW / "6_final.odb").is_file(), "build/flow missing: run make (the flow)"
+    before = {p: p.stat().st_mtime_ns for p in run.rglob("*")}
+    saved = flow.RUN, flow.OUT
+    try:
+        assert flow.main(["--reports", "--run", str(run), "--out", str(tmp_path)]) == 0
+    finally:
+        flow.RUN, flow.OUT = saved
+    assert {p: p.stat().st_mtime_ns for p in run.rglob("*")} == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == \
+        ["sta_fast.log", "sta_fast.tcl", "sta_slow.log", "sta_slow.tcl", "vars.log"]
+    assert re.search(r"^setup_slack_ns = \d+\.\d{4}$", capsys.readouterr().out, re.M)

@@ -9,13 +9,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # stand-in for signoff: prints its arguments; exit 2 for a missing file, 1
-# for a name with "fail", else 0; lockstrap.toml waits so that it ends last
+# and a failed check for a name with "fail" or "cut" (no verdict line),
+# else 0; lockstrap.toml waits so that it ends last
 STANDIN = """#!/usr/bin/env bash
 echo "ran $*"
 [ -f "$2" ] || { echo "SIGNOFF ERROR: no $2"; exit 2; }
 case "$2" in
   *lockstrap.toml)  sleep 1; echo "SIGNOFF PASS"; exit 0 ;;
-  *fail*)           echo "SIGNOFF FAIL"; exit 1 ;;
+  *cut*)            printf 'ERROR spec  0 of 2\n        error r: crashed\n'; exit 1 ;;
+  *fail*)           printf 'PASS  lvs  1 of 1\nFAIL  faults  0 of 1\n        error f: no catch\nN/A   goals  none\nSIGNOFF FAIL\n'; exit 1 ;;
   *)                echo "SIGNOFF PASS"; exit 0 ;;
 esac
 """
@@ -57,9 +59,20 @@ def test_small_failure_fails(tmp_path):
     assert p.returncode == 1
     assert "signoff/fail.toml did not pass (exit 1)" in p.stdout
     assert "signoff/core.toml did not pass" not in p.stdout
+    # the failed check again at the end, under its verdict line
+    tail = p.stdout.split("signoff/fail.toml did not pass (exit 1)\n", 1)[1].splitlines()
+    assert tail == ["  FAIL  faults  0 of 1", "          error f: no catch", "  SIGNOFF FAIL"]
+
+
+def test_cut_log_printed_once(tmp_path):
+    p = tree(tmp_path, ["lockstrap.toml", "lockstrap3.toml", "cut.toml"])
+    assert p.returncode == 1
+    tail = p.stdout.split("signoff/cut.toml did not pass (exit 1)\n", 1)[1].splitlines()
+    assert tail == ["  ERROR spec  0 of 2", "          error r: crashed"]
 
 
 def test_missing_decoder_fails(tmp_path):
     p = tree(tmp_path, ["lockstrap.toml", "core.toml"])
     assert p.returncode == 1
     assert "signoff/lockstrap3.toml did not pass (exit 2)" in p.stdout
+    assert "  SIGNOFF ERROR: no signoff/lockstrap3.toml" in p.stdout

@@ -4,6 +4,7 @@
 # python3 tools/flow.py           run the flow in build/flow, print the figures
 # python3 tools/flow.py --reports only read the reports of the last run
 # python3 tools/flow.py --run DIR another run folder than build/flow
+# python3 tools/flow.py --out DIR STA scripts and logs there, not in the run folder
 import json
 import math
 import os
@@ -17,6 +18,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "ls_seq" / "config.mk"
 RUN    = ROOT / "build" / "flow"               # the one run folder
+OUT    = None                                  # STA files; None: the run folder
 CORES  = 2
 STAGE  = "sky130hd/ls_seq/base"
 TOL_NS = 0.025                                 # one corner a session against the flow's two
@@ -149,7 +151,7 @@ def make(flow_home, args, log):
 
 def corner_libs(flow_home):
     text = make(flow_home, ["--no-print-directory", "print-CORNERS",
-                            "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], RUN / "vars.log")
+                            "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], OUT / "vars.log")
     found = dict(re.findall(r"^(CORNERS|SLOW_LIB_FILES|FAST_LIB_FILES): (.*)$", text, re.M))
     if found.get("CORNERS", "").split() != ["slow", "fast"]:
         raise FlowError("config.mk: CORNERS is %r, not 'slow fast'" % found.get("CORNERS"))
@@ -178,14 +180,14 @@ def figures(libs):
     parse_derate((res / "6_final.sdc").read_text())
     per_corner = {}
     for corner, lib in libs.items():
-        tcl = RUN / ("sta_%s.tcl" % corner)
+        tcl = OUT / ("sta_%s.tcl" % corner)
         tcl.write_text(STA_TCL.format(lib=lib, res=res))
         proc = subprocess.run(["openroad", "-no_init", "-threads", str(CORES), "-exit", str(tcl)],
                               capture_output=True, text=True)
-        (RUN / ("sta_%s.log" % corner)).write_text(proc.stdout + proc.stderr)
+        (OUT / ("sta_%s.log" % corner)).write_text(proc.stdout + proc.stderr)
         if proc.returncode != 0 or re.search(r"^(Error|\[ERROR)", proc.stdout + proc.stderr, re.M):
             raise FlowError("STA at %s failed (exit %d), see %s"
-                            % (corner, proc.returncode, RUN / ("sta_%s.log" % corner)))
+                            % (corner, proc.returncode, OUT / ("sta_%s.log" % corner)))
         per_corner[corner] = parse_sta(proc.stdout)
     flow_setup, flow_hold = flow_slack(read_json(logs / "6_report.json"))
     drc, antenna = parse_route(read_json(logs / "5_2_route.json"),
@@ -193,15 +195,25 @@ def figures(libs):
     return per_corner, (flow_setup, flow_hold), drc, antenna
 
 
+def folder_option(argv, name):
+    """The folder after NAME, taken out of argv; None without NAME."""
+    if name not in argv:
+        return None
+    i = argv.index(name)
+    if i + 1 >= len(argv):
+        raise FlowError("%s needs a folder" % name)
+    path = (ROOT / argv.pop(i + 1)).resolve()
+    argv.pop(i)
+    return path
+
+
 def main(argv):
-    global RUN
+    global RUN, OUT
     argv = list(argv)
-    if "--run" in argv:
-        i = argv.index("--run")
-        if i + 1 >= len(argv):
-            raise FlowError("--run needs a folder")
-        RUN = (ROOT / argv.pop(i + 1)).resolve()
-        argv.pop(i)
+    RUN = folder_option(argv, "--run") or RUN
+    OUT = folder_option(argv, "--out") or RUN
+    if OUT != RUN and "--reports" not in argv:
+        raise FlowError("--out is for --reports: a run keeps its STA files in its folder")
     flow_home = os.environ.get("FLOW_HOME", "")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME (%r) holds no OpenROAD flow" % flow_home)
@@ -210,6 +222,7 @@ def main(argv):
         if RUN.exists():
             shutil.rmtree(RUN)
         RUN.mkdir(parents=True)
+    OUT.mkdir(parents=True, exist_ok=True)
     libs = corner_libs(flow_home)
     if "--reports" not in argv:
         make(flow_home, ["finish"], RUN / "make.log")
@@ -232,8 +245,8 @@ def main(argv):
     print("flow: worst setup at %s, worst hold at %s; figures: the least of both reports"
           % (s_corner, h_corner))
     print("flow: detailed route %d DRC, %d antenna nets" % (drc, antenna))
-    # the flow's own make lvs fails as installed: no LVS of the routed logic
-    print("flow: LVS not run: the flow's make lvs fails as installed")
+    # make lvs fails as installed
+    print("flow: the flow's LVS not run; the routed block's LVS is the macro's (signoff/macro.toml)")
     if "--reports" in argv:
         print("flow: reports of the last run read, flow not run")
     else:

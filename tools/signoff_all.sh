@@ -45,11 +45,25 @@ lane2=$!
 wait "$lane1" "$lane2"
 
 # ---- verdict -------------------------------------------------------------------
+# a failed configuration's failed checks again, since CI may keep only the tail
+failed_checks() {
+  awk '/^(FAIL|ERROR) /            { on = 1 }
+       /^[^ ]/ && !/^(FAIL|ERROR) / { on = 0 }
+                                    { last = $0; shown = on }
+       on                           { print }
+       END                          { if (!shown) print last }' "$1"
+}
+
 rc=0
 for c in "${small[@]}" "$LANE2" "$LANE1"; do
   n=$(basename "$c" .toml)
   if [ "$(cat "$OUT/$n.rc" 2>/dev/null)" != 0 ]; then
     echo "signoff_all: $c did not pass (exit $(cat "$OUT/$n.rc" 2>/dev/null || echo none))"
+    if [ -s "$OUT/$n.log" ]; then
+      failed_checks "$OUT/$n.log" | sed 's/^/  /'
+    else
+      echo "  no log in $OUT/$n.log"
+    fi
     rc=1
   fi
 done

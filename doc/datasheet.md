@@ -660,8 +660,10 @@ RST_N bounded to one period, a 5 % derate early and late), slow view
 ss_n40C_1v60 and fast view ff_n40C_1v95, both at -40 C, since at 1.60 V the
 ss cells are slower cold than hot. It prints the worst setup and hold slack
 over both views and the detailed router's and antenna check's violations
-(rows flow_setup, flow_hold, flow_drc). The flow's own LVS fails as
-installed and is not run; the routed sequencer is not in the drawn layout.
+(rows flow_setup, flow_hold, flow_drc). `make` runs it; the sign-off bench
+reads that run's reports (`--reports`), so the block judged is the one the
+macro places. The flow's own LVS fails as installed and is not run; the
+routed block's LVS is the macro's (section 6.13).
 
 ### 6.12 Benches
 

@@ -446,3 +446,19 @@ Fix: with `--def` an open output gets a node of its own (an open input still
 fails), `--ports-of build/ls_seq.json` keeps the RTL's port order, and the
 DEF's physical-only instances that carry devices are added with their power
 pins joined by name; this flow places none (266 fill and tap cells, no decap).
+
+## CI: the macro's planted fault built from an emptied flow folder
+Seen: the CI run of commit b967f6b failed in signoff/macro.toml alone (exit
+1), every other configuration SIGNOFF PASS; the CI output kept only its
+tail, so the macro's own lines were not read.
+Cause, inferred from the timing and a rerun: the bench flow of
+lockstrap.toml, in the other lane, reran the flow into build/flow and
+emptied it first, while macro_vss_joint copies the project and rebuilds the
+macro from that folder. In the `make test` run of the same commit here the
+fault's copy was made at 12:15:08 UTC and build/flow was emptied at
+12:15:36. With build/flow moved away, `signoff run signoff/macro.toml --only
+faults` fails: "the fault's build failed, which is no catch".
+Fix: the bench flow reads the reports of the run that make built
+(`tools/flow.py --reports --out "$SIGNOFF_DIR"`), its STA files in its own
+folder; no run writes into build/flow during sign-off. tools/signoff_all.sh
+prints each failed configuration's failed checks again at the end.
