@@ -382,13 +382,11 @@ passed (the seven small ones), and a macro run took 26 minutes against its
 time-out of 30, hence patience in macro.toml.
 
 The lanes share the build folder, and no run of one writes what the other
-reads. The bench flow of lockstrap.toml reads the reports of the flow run
+reads: the bench flow of lockstrap.toml reads the reports of the flow run
 that make built in build/flow (`tools/flow.py --reports`), with its STA
-files in its own run folder. In the CI run of commit b967f6b it still
-reran the flow there, emptying the folder from which macro.toml's planted
-fault rebuilds the macro, and macro.toml failed (doc/failures.md). At its
-end tools/signoff_all.sh prints again the failed checks of each
-configuration that did not pass, since CI may keep only its output's tail.
+files in its own run folder (doc/failures.md says why). At its end
+tools/signoff_all.sh prints again the failed checks of each configuration
+that did not pass, since CI may keep only its output's tail.
 
 The print step, measured on one ss_cold mismatch sample of the two-pin
 margin deck on the extracted core, with signoff's start-up file: 155 s alone
